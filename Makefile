@@ -1,0 +1,88 @@
+# Characterisation runs. `make sample` runs the CI sample, `make check` the tests and sign-off.
+
+SET ?= sample
+JOBS ?= sets/$(SET).jobs
+BUILD := build
+ZOSET := $(BUILD)/cmake/zoset
+TESTS := $(BUILD)/cmake/zoset_tests
+CACHE ?= $(BUILD)/cache
+SHELL := /bin/bash
+
+# Job list: library:corner:cell:rule
+JOB_LINES := $(shell awk '!/^\#/ && NF == 4 { print $$1 ":" $$2 ":" $$3 ":" $$4 }' $(JOBS))
+field = $(word $(2),$(subst :, ,$(1)))
+
+RESULTS := $(BUILD)/results/$(SET)
+LIBS := $(BUILD)/lib/$(SET)
+CONTOURS := $(BUILD)/contours/$(SET)
+PLAYBACK := $(BUILD)/playback/$(SET)
+
+.PHONY: all sample check zoset unit playback benchmark clean
+all: sample
+
+zoset:
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/cmake -j $$(nproc)
+
+$(ZOSET) $(TESTS): zoset
+
+# Netlists
+$(BUILD)/netlists/sky130_fd_sc_hdll/sky130_fd_sc_hdll__%.spice: | zoset
+	$(ZOSET) netlist --library sky130_fd_sc_hdll --cell $* --out $@
+
+# One job: workers for the rising and the falling data edge, and one for the delays
+job_file = $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).json
+define worker
+$(call job_file,$(1),$(2)): $(BUILD)/netlists/$(call field,$(1),1)/$(call field,$(1),1)__$(call field,$(1),3).spice \
+		cells/$(call field,$(1),3).cell decks/$(if $(filter delays,$(2)),delay,constraint).sp | zoset
+	@mkdir -p $$(@D)
+	$(ZOSET) characterise --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
+		--rule $(call field,$(1),4) --part $(2) $(if $(filter delays,$(2)),,--cache $(CACHE)) --out $$@ \
+		2> $$(@:.json=.txt) || { tail -20 $$(@:.json=.txt); exit 1; }
+RESULT_FILES += $(call job_file,$(1),$(2))
+endef
+define job
+$(foreach part,constraints-rise constraints-fall delays,$(eval $(call worker,$(1),$(part))))
+endef
+$(foreach line,$(JOB_LINES),$(eval $(call job,$(line))))
+
+# One library per library and corner, from every cell of the set there
+LIBRARY_KEYS := $(sort $(foreach line,$(JOB_LINES),$(call field,$(line),1):$(call field,$(line),2):$(call field,$(line),4)))
+cells_of = $(subst $(eval) ,$(comma),$(strip $(foreach line,$(JOB_LINES),$(if $(and $(filter $(call field,$(line),1),$(1)),$(filter $(call field,$(line),2),$(2))),$(call field,$(line),3)))))
+comma := ,
+
+define library
+$(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib: $(filter $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/%,$(RESULT_FILES))
+	$(ZOSET) library --library $(call field,$(1),1) --corner $(call field,$(1),2) \
+		--cells $(call cells_of,$(call field,$(1),1),$(call field,$(1),2)) --rule $(call field,$(1),3) \
+		--results $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2) --run "make $(SET)" --out $$@ \
+		$(if $(filter min-window,$(call field,$(1),3)),--contours $(CONTOURS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).csv)
+LIBRARY_FILES += $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib
+endef
+$(foreach key,$(LIBRARY_KEYS),$(eval $(call library,$(key))))
+
+# Playback of every job against its written library, each in a fresh process
+define playback_job
+$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).txt: $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib
+	$(ZOSET) playback --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
+		--rule $(call field,$(1),4) --liberty $$< --out $$@ \
+		$(if $(filter min-window,$(call field,$(1),4)),--contours $(CONTOURS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).csv)
+PLAYBACK_FILES += $(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).txt
+endef
+$(foreach line,$(JOB_LINES),$(eval $(call playback_job,$(line))))
+
+sample: $(LIBRARY_FILES)
+
+playback: $(PLAYBACK_FILES)
+
+unit: zoset
+	scripts/unit.sh
+
+check:
+	scripts/check.sh
+
+clean:
+	rm -rf $(BUILD)
+
+benchmark: zoset
+	scripts/benchmark.sh

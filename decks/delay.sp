@@ -1,0 +1,17 @@
+* zoset delay deck: {cell} at {corner}
+* One input edge into a load. The edge, the initialising sequence and the load are
+* rewritten with alter before every transient.
+.lib "{models}" {process}
+.include "{netlist}"
+.temp {temperature}
+.options {options}
+
+{supplies}
+{sides}
+VCLOCK {clock} 0 PWL(0 {clock_inactive} 1 {clock_inactive})
+VDATA {data} 0 PWL(0 {data_from} 1 {data_from})
+XDUT {ports} {subcircuit}
+CLOAD {output} 0 {load}
+
+.save v({output}) v({clock}) v({data}) i(VCLOCK) i(VDATA) {side_currents}
+.end

@@ -1,0 +1,128 @@
+Design
+======
+
+Zoset writes setup and hold tables by tracing, at every table point, the contour of (setup,
+hold) pairs that push the clock-to-Q time out by exactly 10%. It follows the Euler-Newton
+method of Srivastava and Roychowdhury, "Interdependent Latch Setup/Hold Time Characterization
+via Euler-Newton Curve Tracing on State-Transition Equations" (DAC 2007): a Moore-Penrose
+Newton step puts one point on the curve and an Euler step along its tangent predicts the next.
+One pair from the contour goes into Liberty and the whole contour goes into a CSV beside it.
+
+This first slice covers hdll dfrtp_2, its D pin against CLK rising, at the delivered corners
+tt_025C_1v60 and ss_125C_1v60 and at the kit-comparison corner tt_025C_1v80.
+
+The equation
+------------
+
+A data pulse is placed around the clock edge. The new value arrives ``s`` before the clock's
+50% point and leaves ``t`` after it, both measured between 50% points. ``tq(s, t)`` is the
+first crossing of Q's 50% point toward the captured value, measured from the clock's 50%
+point, and ``tq_nom`` is its value with both offsets held large. The contour is
+
+.. code-block:: text
+
+   h(s, t) = tq(s, t) - 1.1 * tq_nom = 0
+
+with the pushout a parameter (``--pushout``, 0.10). A point passes when ``h <= 0``, Q ends
+the window at the captured value and its largest excursion back toward the old rail after
+the crossing stays below 10% of the swing (``--glitch``). The excursion is measured on every
+evaluation. For dfrtp_2 it never binds, so the pushout is traced on both branches.
+
+Note that a contour's hold belongs to the *returning* edge of the data pulse. A pulse that
+rises to capture a 1 returns with a falling edge, so its hold is the hold_rising
+``fall_constraint``, while its setup is the setup_rising ``rise_constraint``. The contour file
+keeps the arriving edge in its ``edge`` column.
+
+Simulation
+----------
+
+Each worker is one process with one libngspice instance on one thread (``set num_threads=1``,
+because ngspice's device loop runs OpenMP threads otherwise). It loads the models
+(``libs.tech/combined/sky130.lib.spice``), the converted netlist and one filled deck template
+once, then changes the clock and data sources with ``alter`` before every transient and reads
+Q, CLK and D back through the SendData callback.
+
+=====================  ===================================================================
+Template               Use
+=====================  ===================================================================
+``decks/constraint.sp``  Data pulse around the clock edge, for ``tq`` and the excursion
+``decks/delay.sp``       One clock edge into a load, for delay, slew and pin capacitance
+=====================  ===================================================================
+
+The clock first pulses once with 20 ps edges to store the old value, then makes the
+reference edge. A Liberty transition ``T`` is applied as a straight full-swing ramp of
+``T * 0.75 / 0.6`` (the kit's derate and 20/80 thresholds), so 1.5 ns becomes 1.875 ns. When
+the two data ramps overlap, the pulse is the triangle where they meet, which keeps both 50%
+points and both slopes. Every evaluation reads the clock and both data 50% points back and
+requires them within 0.01 ps of what was asked.
+
+An evaluation counts only when the transient reached its stop time and ngspice printed no
+error, warning, "aborted" or "too small" text and asked for no exit. Otherwise it is rerun
+once at half the maximum step, and a second failure stops the job. It is never read as a
+failing point. The one accepted line is BSIM4's notice that the ss fet cards give a negative
+Eta0 at 125 C, matched exactly, because the model clamps it at every temperature update.
+
+Accuracy settings are ``reltol = 1e-5`` and ``trtol = 1`` with a 50 ps maximum step. Each
+constraint worker checks at its first table point that a held-large reading lies within
+0.2 ps of a run at a 1 ps step (halving the step otherwise), then measures its reading noise
+over six points 0.01 ps apart near the setup boundary and stops above 0.05 ps. With
+``reltol = 1e-4`` the noise was 0.055 ps at tt_025C_1v60 and the delay slews were 2 ps off,
+which is why the tighter value is used. Each delay worker checks that its sharpest point lies
+within a quarter of the arc bound of a 1 ps run.
+
+Measurement and tracing
+-----------------------
+
+For each table point the held-large offset starts at the data ramp plus 0.5 ns and doubles
+until ``tq`` moves by less than 0.5 ps, at most four times. The endpoints ``s0`` (at
+``t = T``) and ``t0`` (at ``s = S``) are found by bisection to 0.1 ps, with at most 12
+bracket steps and 40 halvings.
+
+The tracer starts 1 ps right of the setup asymptote, at ``(s0 + 1 ps, t)`` solved along the
+hold axis, and ends at the first point within 1 ps of the hold asymptote, solved along the
+setup axis. The corrector takes central differences over 2 ps, reuses a Jacobian that halved
+``|h|``, and stops below 0.2 ps within 8 iterations. The step lies between 0.5 and 50 ps,
+grows by 1.5 after a quick corrector and halves after a failure or a turn over 15 degrees. A
+trace that leaves the box from ``(s0 - 50, t0 - 50)`` to ``(S, T)``, reaches 200 points or
+spends 2000 evaluations ends as incomplete, and its cell is left out of the library.
+Evaluations are cached under ``build/cache`` by the SHA-256 of the deck, netlist, models and
+altered values.
+
+Pairs and files
+---------------
+
+================  ================================================  ============================
+Rule              Pair                                              Library
+================  ================================================  ============================
+min-window        traced point with the least ``s + t``, lower      tt_025C_1v60, ss_125C_1v60
+                  setup on a tie
+independent       ``(s0, t0)``, as the kit's tables                 tt_025C_1v80 only
+================  ================================================  ============================
+
+The independent pair fails when both offsets are at their minimum at once, so it is never
+delivered, and ``signoff/hdll.toml`` tells signoff so with ``[models] differs``. Delay tables
+use the kit's 7 by 7 grid. Every cell centre is simulated as well, and a cell whose bilinear
+interpolation misses its centre by more than half the arc bound (2.5% or 1 ps) gains the
+centre's slew and load as grid lines. Pin capacitance is charge over swing at the kit's middle
+slew.
+
+Header values and grids come from the kit's tt_025C_1v80 Liberty of the same library, and the
+area from the kit LEF. Libraries are ``zoset_sky130_fd_sc_hdll__CORNER.lib``, and contours of
+the delivered corners go into a CSV of the same name.
+
+Checks
+------
+
+``zoset playback`` re-simulates, in a fresh process without the cache, every written pair,
+every contour point and the midpoint of every segment, and in the kit library ``(s0, T)`` and
+``(S, t0)``. Each must reach the target within max(5% of the target, 2 ps) with no glitch.
+It is an accuracy gate and fails ``make check``. ``signoff run`` does the rest: reading by
+OpenSTA and Yosys, function, delays and slews against fresh runs on and between grid points,
+rough constraint and capacitance checks, and the comparison with the kit's tables.
+
+Runs
+----
+
+A job is one library, corner and cell. It runs as three workers: the rising data edge, the
+falling data edge and the delay tables. The job list is a plain file (``sets/sample.jobs``)
+that ``make -j`` expands into workers, libraries and playback runs.

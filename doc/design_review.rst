@@ -1,0 +1,113 @@
+Design review
+=============
+
+The design review of the plan found eleven faults with their failing cases, and a twelfth was
+found afterwards while checking one of them. They are kept here under their numbers with the
+fix and the test or run that covers each. Rows whose part is not built yet say so, and stand
+on ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - hdll dfrtp_2, tt_025C_1v80, data slew 1.5 ns (a 1.875 ns ramp) with setup plus hold of
+       0.13 ns. One PWL with both edges had time points out of order, and ngspice only warned
+       and moved the falling 50% point 0.81 ns late.
+     - high
+     - The driver computes the pulse: a trapezoid, or the triangle where overlapping ramps meet,
+       so both 50% points and both slopes stay put (``stimulus::data_pulse``). Every evaluation
+       reads both data 50% points back within 0.01 ps, and any warning fails it.
+     - ``DataPulse.OverlapTriangleOfDesignReviewCase`` and the cases just past the overlap
+       limit, ``ConstraintDeck.OverlappingRampsKeepTheirMiddles`` (ngspice, data slew 1.5 ns,
+       s + t = 0.13 ns) and ``ConstraintDeck.OutOfOrderSourceFails``.
+   * - DR-2
+     - hdll dfrtp_2, tt_025C_1v80, both slews 0.01 ns. The independent pair (about 69 ps and
+       -35 ps) played back together never holds the new value, so a delivered library with it
+       would fail playback.
+     - high
+     - The independent pair goes only into the kit-comparison library at tt_025C_1v80, whose
+       playback checks (s0, T) and (S, t0). Delivered libraries carry the min-window pair.
+     - ``signoff/hdll-kit.toml`` and the playback of ``make check``.
+   * - DR-3
+     - Latch holds and the clock gate's disabling edge have no pushout zero, so bisection and the
+       corrector fail on 12 of the 39 jobs.
+     - high
+     - A disturbance criterion, traced where it binds, with a switch at the corner between the
+       two. The disturbance is measured on every evaluation and checked on every contour point
+       of dfrtp_2. The switch and the latch and clock-gate cells are not built yet.
+     - Not built: ``zoset:solver:corner-switch`` and the latch and clock-gate rows of
+       ``signoff/pending``.
+   * - DR-4
+     - Readings repeat only to about 0.2 ps, so stop rules finer than that never trigger.
+     - high
+     - Each job measures its reading noise first (six points 0.01 ps apart, spread about a
+       fitted line) and stops above 0.05 ps. Differences are central over 2 ps, the corrector
+       stops on \|f\| < 0.2 ps, the held-large settle test is 0.5 ps. The time step and reltol
+       were chosen so the noise is met (reltol = 1e-5; 1e-4 gave 0.055 ps at tt_025C_1v60).
+     - ``ConstraintDeck.ReadingRepeats``; ``SolverCorrector.ConvergesWithReadingNoise`` and
+       ``ConstraintDeck.NoiseNearBothAsymptotes``, both listed misses (near the hold asymptote
+       readings spread by 0.40 ps); the noise figures of every job's results.
+   * - DR-5
+     - Flipping the tangent before orientation is undone; after orientation the trace climbs
+       to the point limit, which was an error.
+     - high
+     - The tracer ends incomplete, never with an error, when it leaves the box
+       (s0 - 50 ps, t0 - 50 ps) to (S, T) or reaches 200 points. An incomplete contour is
+       never written into Liberty.
+     - ``SolverTracer.LeavingTheBoxIsIncomplete``, ``SolverTracer.PointLimit`` and
+       ``SolverTracer.NegatedTangentLeavesTheBox``. The tangent [[fault]] and the brute-force
+       reference that catches it are not built yet (``zoset:fault:tangent-sign``).
+   * - DR-6
+     - Linear marching squares on a 25 ps grid puts the dfrtp_2 contour 6 to 12 ps off.
+     - high
+     - Brute force refines every sign change on a grid edge by bisection. Not built yet.
+     - Not built: ``zoset:check:brute-force``.
+   * - DR-7
+     - The old CI sample came to about 246 core-minutes.
+     - high
+     - The sample is dfrtp_2 at three corners for this first slice, and CI prints its own
+       core-minutes per step.
+     - The step table that ``make check`` prints, and ``reports/benchmark.md``.
+   * - DR-8
+     - hd dfrtp_2, data slew 1.5 ns: a trace from (s0, T) to (S, t0) is at least 2.8 ns long.
+     - high
+     - The trace starts 1 ps from the setup asymptote and ends 1 ps from the hold asymptote,
+       and held-large offsets start at the data ramp plus 0.5 ns.
+     - ``SolverTracer.FollowsHyperbola`` (start 1 ps right of the setup asymptote, end within
+       1 ps of the hold asymptote), and evaluations per contour at the 1.5 ns slew point in
+       ``reports/benchmark.md``.
+   * - DR-9
+     - The full-run count left out endpoints, off-grid runs and delay tables.
+     - medium
+     - Budgets are stated per item and in core-hours. The full run is not built yet.
+     - Not built: ``zoset:run:full``.
+   * - DR-10
+     - Committing every contour of a full run is 2 MB of CSV rewritten by every run.
+     - medium
+     - Only the CI sample's contours are committed, under ``contours/sample``.
+     - The repository layout and ``.gitignore``.
+   * - DR-11
+     - A select pin stores either level, but only one side state was traced.
+     - medium
+     - Each SCE edge is traced storing each level and the envelope is written. sdfxtp_1 is not
+       built yet.
+     - Not built: ``zoset:cell:sky130_fd_sc_hdll/sdfxtp_1``.
+   * - DR-12
+     - hdll dfrtp_2, tt_025C_1v80, 0.5 fF, clock ramp 12.5 ps: ngspice printed "Timestep too
+       small" and "aborted" after ``alter`` and carried on, and a reader that only looked for
+       "error" returned a setup of -200 ps.
+     - high
+     - An evaluation counts only when the transient reached its stop time with no error,
+       warning, "aborted" or "too small" text and no controlled exit. It is then rerun once at
+       half the maximum step, and a second failure stops the job. The one accepted line is
+       BSIM4's Eta0 card notice at 125 C, matched exactly. The time step is chosen by comparing
+       a reading with a 1 ps run.
+     - ``ConstraintDeck.AbortStimulusGivesReadingOrSimulatorError`` replays the stimulus,
+       ``ConstraintDeck.OverdrivenSourceAbortsTransient`` forces an abort, and
+       ``SessionLines`` covers the trigger words and the Eta0 notice with its near misses.

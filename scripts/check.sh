@@ -1,0 +1,56 @@
+#!/usr/bin/env bash
+# The project's test command: build, unit tests, the CI sample, playback and both signoff
+# configurations, each run whole. Prints signoff/pending and the core-minutes of each step.
+set -u
+cd "$(dirname "$0")/.."
+if [ -z "${PDK_ROOT:-}" ]; then
+    export PDK_ROOT=/opt/pdk
+    echo "check.sh: PDK_ROOT is unset, using $PDK_ROOT"
+fi
+jobs=$(nproc)
+rm -rf build/ci build/signoff
+mkdir -p build/ci
+failed=()
+
+step() {
+    local name=$1
+    shift
+    echo "=== $name"
+    if ! scripts/step "$name" "$@"; then
+        failed+=("$name")
+    fi
+}
+
+step build make zoset
+step unit scripts/unit.sh
+step sample make -j "$jobs" sample
+step playback make -j "$jobs" playback
+for config in hdll hdll-kit; do
+    step "signoff $config" bash -c "signoff run signoff/$config.toml 2>&1 | tee build/ci/signoff-$config.log; exit \${PIPESTATUS[0]}"
+done
+
+echo
+echo "=== signoff verdicts"
+for config in hdll hdll-kit; do
+    printf '%-10s %s\n' "$config" "$(tail -n 1 build/ci/signoff-$config.log 2> /dev/null || echo 'no log')"
+done
+echo
+echo "=== playback"
+cat build/playback/sample/*/*/*.txt 2> /dev/null | grep '^# [0-9]* points' || echo "no playback report"
+echo
+echo "=== signoff/pending"
+cat signoff/pending
+echo
+echo "=== core-minutes per step (cores: $jobs)"
+printf '%-24s %8s %8s %s\n' step core-min wall-min verdict
+cat build/ci/steps.txt
+awk '{ cpu += $(NF-2); wall += $(NF-1) } END { printf "%-24s %8.1f %8.1f\n", "total", cpu, wall }' \
+    <(grep -v '^step' build/ci/steps.txt | sed 's/ FAIL (.*)$/ FAIL/')
+
+if [ ${#failed[@]} -gt 0 ]; then
+    echo
+    echo "check failed: ${failed[*]}"
+    exit 1
+fi
+echo
+echo "check passed"

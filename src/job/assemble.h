@@ -1,0 +1,39 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "contour/csv.h"
+#include "model/library.h"
+
+namespace zoset::job {
+
+struct LibrarySpec {
+    std::string library;  // sky130_fd_sc_hdll
+    std::string corner;
+    std::vector<std::string> cells;
+    std::string rule;             // min-window or independent
+    std::string results;          // folder of CELL.constraints.json and CELL.delays.json
+    std::string root = ".";
+    std::string run;              // names the run in generated files
+};
+
+// A cell left out of the library, with the reason
+struct Omission {
+    std::string cell;
+    std::string reason;
+};
+
+struct Assembled {
+    model::Library library;
+    std::vector<contour::Record> contours;  // delivered corners only
+    std::vector<Omission> omitted;
+};
+
+// Builds one Liberty library of a corner from its job results
+Assembled assemble(const LibrarySpec& spec);
+
+// Library and file names of a corner
+std::string library_name(const std::string& library, const std::string& corner);
+
+}  // namespace zoset::job

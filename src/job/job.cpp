@@ -1,0 +1,315 @@
+#include "job/job.h"
+
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+
+#include <nlohmann/json.hpp>
+
+#include "deck/template.h"
+#include "delay/tables.h"
+#include "error.h"
+#include "solver/pick.h"
+
+namespace zoset::job {
+
+using nlohmann::json;
+
+namespace {
+
+const kit::TableGrid& table(const kit::PinGrid& pin, const std::string& related, const std::string& type,
+                            const std::string& name)
+{
+    for (const auto& timing : pin.timings)
+        if (timing.related_pin == related && timing.timing_type == type)
+            for (const auto& grid : timing.tables)
+                if (grid.name == name)
+                    return grid;
+    throw Error("kit has no " + name + " table for pin " + pin.name + " related to " + related + " (" + type + ")");
+}
+
+double share(double percent, const std::string& what)
+{
+    if (!(percent > 0 && percent < 100))
+        throw Error("kit threshold " + what + " is not a percentage");
+    return percent / 100;
+}
+
+json contour_json(const solver::Contour& contour)
+{
+    json points = json::array();
+    for (const auto& point : contour.points)
+        points.push_back({point.at.setup, point.at.hold, point.value, solver::to_string(point.kind)});
+    return points;
+}
+
+void log(const std::string& line)
+{
+    std::cerr << line << std::endl;
+}
+
+}  // namespace
+
+std::string models_path()
+{
+    return kit::pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice";
+}
+
+Setup prepare(const Spec& spec)
+{
+    Setup setup;
+    setup.cell = cell::load(spec.root + "/cells/" + spec.cell + ".cell");
+    if (std::find(setup.cell.libraries.begin(), setup.cell.libraries.end(), spec.library) ==
+        setup.cell.libraries.end())
+        throw Error(spec.cell + " is not planned for " + spec.library);
+    if (spec.rule != "min-window" && spec.rule != "independent")
+        throw Error("pair rule '" + spec.rule + "' is neither min-window nor independent");
+
+    std::string kit_path = kit::kit_liberty_path(spec.library, kit_header_corner);
+    setup.kit = kit::read_header(kit_path);
+    std::string full_name = kit::kit_cell_name(spec.library, spec.cell);
+    setup.grid = kit::read_cell_grid(kit_path, full_name);
+
+    // Thresholds
+    const auto& header = setup.kit.header;
+    if (header.input_threshold_pct_rise != header.input_threshold_pct_fall ||
+        header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall ||
+        header.slew_upper_threshold_pct_rise != header.slew_upper_threshold_pct_fall)
+        throw Error("kit thresholds differ between rise and fall; only equal ones are built");
+    setup.levels.input = share(header.input_threshold_pct_rise, "input");
+    setup.levels.output_rise = share(header.output_threshold_pct_rise, "output rise");
+    setup.levels.output_fall = share(header.output_threshold_pct_fall, "output fall");
+    setup.levels.slew_lower = share(header.slew_lower_threshold_pct_rise, "slew lower");
+    setup.levels.slew_upper = share(header.slew_upper_threshold_pct_rise, "slew upper");
+    setup.levels.derate = header.slew_derate_from_library;
+
+    // Grids
+    const auto& arc = setup.cell.constraints.front();
+    const auto& constraint = table(setup.grid.pin(arc.pin), setup.cell.clock, arc.setup_type, "rise_constraint");
+    setup.clock_slews = constraint.index_1;
+    setup.data_slews = constraint.index_2;
+    const auto& delay_arc = setup.cell.delays.front();
+    const auto& delay = table(setup.grid.pin(delay_arc.to), delay_arc.from, delay_arc.timing_type, "cell_rise");
+    setup.delay_slews = delay.index_1;
+    setup.delay_loads = delay.index_2;
+    if (setup.clock_slews.empty() || setup.data_slews.empty() || setup.delay_slews.size() < 2 ||
+        setup.delay_loads.size() < 2)
+        throw Error("kit grids of " + full_name + " are incomplete");
+
+    // Bench
+    auto& bench = setup.bench;
+    bench.cell = setup.cell;
+    bench.subcircuit = full_name;
+    bench.netlist = spec.netlist.empty() ? spec.root + "/build/netlists/" + spec.library + "/" + full_name + ".spice"
+                                         : spec.netlist;
+    bench.models = models_path();
+    bench.corner = measure::parse_corner(spec.corner);
+    bench.levels = setup.levels;
+    bench.run_folder = spec.run_folder.empty()
+                           ? spec.root + "/build/runs/" + spec.library + "/" + spec.corner + "/" + spec.cell
+                           : spec.run_folder;
+    bench.load_pf = setup.delay_loads.front();
+    std::filesystem::create_directories(bench.run_folder);
+    return setup;
+}
+
+void enter(const std::string& folder)
+{
+    // BSIM4 writes its card check into the current folder, so a worker runs in its own
+    std::filesystem::create_directories(folder);
+    std::filesystem::current_path(folder);
+}
+
+void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, const std::string& out_path)
+{
+    if (rising_edges.empty())
+        throw Error("no data edge to characterise");
+    Setup setup = prepare(spec);
+    auto config = setup.bench;
+    config.deck = spec.root + "/decks/constraint.sp";
+    config.run_folder += rising_edges.size() == 1 ? (rising_edges.front() ? "/rise" : "/fall") : "/both";
+    enter(config.run_folder);
+    std::shared_ptr<cache::Store> store;
+    if (!spec.cache_folder.empty())
+        store = std::make_shared<cache::Store>(spec.cache_folder);
+    measure::ConstraintBench bench(config, store);
+
+    measure::CoreSettings settings;
+    settings.pushout = spec.pushout;
+    settings.glitch = spec.glitch;
+    measure::Core core(bench, settings);
+    bool trace = spec.rule == "min-window";
+    auto rule = solver::pair_rule(spec.rule);
+
+    // Time step and reading noise, at the first table point
+    measure::Edge first{rising_edges.front(), setup.clock_slews.front(), setup.data_slews.front()};
+    double step = core.choose_step(first);
+    log("time step " + std::to_string(step * 1e12) + " ps");
+
+    json points = json::array();
+    double noise = -1;
+    double hold_end_noise = -1;
+    for (const auto& arc : setup.cell.constraints) {
+        for (bool rise : rising_edges) {
+            for (double clock_slew : setup.clock_slews) {
+                for (double data_slew : setup.data_slews) {
+                    measure::Edge edge{rise, clock_slew, data_slew};
+                    auto result = trace ? core.contour(edge, rule) : core.endpoints(edge);
+                    if (noise < 0) {
+                        solver::Offsets near{result.endpoints.setup + 2, result.endpoints.held_hold};
+                        noise = core.measure_noise(edge, near);
+                        log("reading noise " + std::to_string(noise) + " ps");
+
+                        // Near the hold asymptote readings can jump between simulator step
+                        // sequences; the spread there is recorded, not gated
+                        if (result.traced && !result.contour.points.empty()) {
+                            auto end = result.contour.points.back().at;
+                            hold_end_noise = core.spread(edge, end);
+                            log("reading spread near the hold asymptote " + std::to_string(hold_end_noise) + " ps");
+                        }
+                    }
+                    json point = {
+                        {"pin", arc.pin},
+                        {"edge", rise ? "rise" : "fall"},
+                        {"clock_slew_ns", clock_slew},
+                        {"data_slew_ns", data_slew},
+                        {"held_ps", result.held},
+                        {"tq_nominal_ps", result.tq_nominal},
+                        {"target_ps", result.target},
+                        {"setup_ps", result.endpoints.setup},
+                        {"hold_ps", result.endpoints.hold},
+                        {"setup_value_ps", result.setup_value},
+                        {"hold_value_ps", result.hold_value},
+                        {"traced", result.traced},
+                        {"evaluations", result.evaluations},
+                    };
+                    if (result.traced) {
+                        point["status"] = solver::to_string(result.contour.status);
+                        point["reason"] = result.contour.reason;
+                        point["contour"] = contour_json(result.contour);
+                        point["worst_disturbance"] = result.worst_disturbance;
+                    }
+                    if (result.picked)
+                        point["picked"] = {result.picked->setup, result.picked->hold};
+                    else if (!trace)
+                        point["picked"] = {result.endpoints.setup, result.endpoints.hold};
+                    points.push_back(point);
+                    log(arc.pin + " " + (rise ? "rise" : "fall") + " clock " + std::to_string(clock_slew) +
+                        " data " + std::to_string(data_slew) + ": setup " + std::to_string(result.endpoints.setup) +
+                        " hold " + std::to_string(result.endpoints.hold) + " ps, " +
+                        std::to_string(result.evaluations) + " evaluations" +
+                        (result.traced ? ", " + solver::to_string(result.contour.status) + " contour of " +
+                                             std::to_string(result.contour.points.size()) + " points"
+                                       : ""));
+                }
+            }
+        }
+    }
+
+    json out = {
+        {"generator", "zoset characterise --part constraints"},
+        {"library", spec.library},
+        {"corner", spec.corner},
+        {"cell", spec.cell},
+        {"rule", spec.rule},
+        {"pushout", spec.pushout},
+        {"glitch", spec.glitch},
+        {"load_pf", config.load_pf},
+        {"max_step_ps", step * 1e12},
+        {"noise_ps", noise},
+        {"hold_end_spread_ps", hold_end_noise},
+        {"evaluations", bench.evaluations},
+        {"simulations", bench.simulations},
+        {"cache_hits", bench.cache_hits},
+        {"reruns", bench.reruns},
+        {"points", points},
+    };
+    deck::write_file(out_path, out.dump(1) + "\n");
+}
+
+void run_delays(const Spec& spec, const std::string& out_path)
+{
+    Setup setup = prepare(spec);
+    auto config = setup.bench;
+    config.deck = spec.root + "/decks/delay.sp";
+    config.run_folder += "/delays";
+    enter(config.run_folder);
+    std::string currents;
+    for (const auto& side : setup.cell.side)
+        currents += (currents.empty() ? "" : " ") + std::string("i(V") + side.pin + ")";
+    config.extra["side_currents"] = currents;
+    measure::DelayBench bench(config);
+
+    // Time step: the smallest slew and load, where the output edge is sharpest. The reading
+    // must lie within a quarter of the arc bound of a 1 ps run.
+    double step_error = bench.step_error({true, setup.delay_slews.front(), setup.delay_loads.front()}, 1e-12,
+                                         0.05, 2e-12);
+    if (step_error > 0.25)
+        throw Error("delay reading at the " + std::to_string(bench.max_step * 1e12) + " ps step misses a 1 ps run by " +
+                    std::to_string(step_error) + " of the arc bound, over 0.25");
+    log("delay time step " + std::to_string(bench.max_step * 1e12) + " ps, " + std::to_string(step_error) +
+        " of the arc bound from a 1 ps run");
+
+    // Kit grid, refined where the bound between points needs it
+    delay::Bound bound;
+    bound.share = 0.025;
+    bound.absolute = 0.001;
+    json arcs = json::array();
+    for (const auto& arc : setup.cell.delays) {
+        json tables;
+        for (bool rise : {true, false}) {
+            delay::Measure measure = [&](double slew, double load) {
+                auto reading = bench.read({rise, slew, load});
+                return delay::Entry{reading.delay * 1e9, reading.transition * 1e9};
+            };
+            auto refined = delay::refine(measure, setup.delay_slews, setup.delay_loads, bound, 2);
+            log(arc.from + " to " + arc.to + (rise ? " rise" : " fall") + ": " +
+                std::to_string(refined.delay.index_1.size()) + " by " + std::to_string(refined.delay.index_2.size()) +
+                " grid, worst centre miss " + std::to_string(refined.worst_share) + " of half the arc bound");
+            json entry = {
+                {"index_1", refined.delay.index_1},
+                {"index_2", refined.delay.index_2},
+                {"delay", refined.delay.values},
+                {"transition", refined.transition.values},
+                {"added_slews", refined.added_slews},
+                {"added_loads", refined.added_loads},
+                {"runs", refined.runs},
+                {"worst_centre_share", refined.worst_share},
+            };
+            tables[rise ? "rise" : "fall"] = entry;
+        }
+        arcs.push_back({{"from", arc.from}, {"to", arc.to}, {"timing_type", arc.timing_type}, {"tables", tables}});
+    }
+
+    // Pin capacitance at the kit's middle slew
+    double slew = setup.delay_slews[setup.delay_slews.size() / 2];
+    auto clock = bench.clock_capacitance(slew);
+    auto data = bench.data_capacitance(slew);
+    json capacitance = {
+        {setup.cell.clock, {{"rise", clock.rise}, {"fall", clock.fall}}},
+        {setup.cell.constraints.front().pin, {{"rise", data.rise}, {"fall", data.fall}}},
+    };
+    for (const auto& side : setup.cell.side) {
+        auto reading = bench.side_capacitance(side.pin, slew);
+        capacitance[side.pin] = {{"rise", reading.rise}, {"fall", reading.fall}};
+    }
+
+    json out = {
+        {"generator", "zoset characterise --part delays"},
+        {"library", spec.library},
+        {"corner", spec.corner},
+        {"cell", spec.cell},
+        {"max_step_ps", bench.max_step * 1e12},
+        {"step_error_share", step_error},
+        {"capacitance_slew_ns", slew},
+        {"simulations", bench.simulations},
+        {"reruns", bench.reruns},
+        {"arcs", arcs},
+        {"capacitance", capacitance},
+        {"max_transition_ns", setup.delay_slews.back()},
+        {"max_capacitance_pf", setup.delay_loads.back()},
+    };
+    deck::write_file(out_path, out.dump(1) + "\n");
+}
+
+}  // namespace zoset::job

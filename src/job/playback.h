@@ -1,0 +1,59 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "job/job.h"
+#include "model/library.h"
+
+namespace zoset::job {
+
+// One re-simulated point
+struct Check {
+    std::string what;   // pair, contour, midpoint, setup endpoint, hold endpoint
+    std::string where;  // pin, edge and table point
+    double setup = 0;   // ps
+    double hold = 0;    // ps
+    bool crossed = false;
+    bool final_ok = false;
+    double tq = 0;      // ps
+    double target = 0;  // ps
+    double error = 0;   // |tq - target|, ps
+    double bound = 0;   // ps
+    double disturbance = 0;
+    bool passed = false;
+};
+
+// Bound of a played-back point: max(5% of the target, 2 ps)
+double playback_bound(double target_ps);
+
+// Fills error, bound and the verdict of a check from its reading
+void judge(Check& check, double glitch);
+
+struct PlaybackResult {
+    std::vector<Check> checks;
+    int failures = 0;
+    double worst_share = 0;  // worst error over its bound
+};
+
+// Constraint tables of one pin as written: rise and fall of setup and hold
+struct WrittenConstraints {
+    model::Table setup_rise, setup_fall, hold_rise, hold_fall;
+};
+
+// Reads a written library's constraint tables of one cell and pin
+WrittenConstraints read_written(const std::string& liberty_path, const std::string& cell,
+                                const std::string& pin, const std::string& related_pin);
+
+// Re-simulates, in this fresh process and without the cache, every written pair, every
+// contour point of the CSV and the midpoint of every segment between neighbours. For the
+// kit-comparison rule it re-simulates (s0, T) and (S, t0). The bound is max(5% of the
+// target, 2 ps) on tq and the glitch limit on the disturbance.
+PlaybackResult playback(const Spec& spec, const std::string& liberty_path, const std::string& contours_path);
+
+// Adds a judged check, keeping the failure count and the worst share of the bound
+void add(PlaybackResult& result, const Check& check);
+
+std::string report(const PlaybackResult& result, const Spec& spec);
+
+}  // namespace zoset::job

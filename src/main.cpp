@@ -1,0 +1,289 @@
+#include <sys/resource.h>
+
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "contour/csv.h"
+#include "deck/template.h"
+#include "error.h"
+#include "job/assemble.h"
+#include "job/job.h"
+#include "job/playback.h"
+#include "kit/header.h"
+#include "liberty/writer.h"
+#include "netlist/cdl.h"
+
+namespace {
+
+const char* usage = R"(usage: zoset COMMAND [--option value ...]
+
+  netlist       --library L --cell C [--out FILE]
+  characterise  --library L --corner K --cell C --rule min-window|independent
+                --part constraints|constraints-rise|constraints-fall|delays
+                [--out FILE] [--cache DIR] [--pushout 0.10] [--glitch 0.10]
+  library       --library L --corner K --cells C1,C2 --rule R --results DIR --out FILE
+                [--contours FILE] [--run NAME]
+  playback      --library L --corner K --cell C --rule R --liberty FILE [--contours FILE] --out FILE
+  bench         --library L --corner K --cell C [--slews 0.01,1.5]
+)";
+
+using Options = std::map<std::string, std::string>;
+
+Options parse(int argc, char** argv, int first)
+{
+    Options options;
+    for (int i = first; i < argc; i += 2) {
+        std::string key = argv[i];
+        if (key.compare(0, 2, "--") != 0 || i + 1 >= argc)
+            throw zoset::Error("expected --option value, got '" + key + "'");
+        options[key.substr(2)] = argv[i + 1];
+    }
+    return options;
+}
+
+std::string take(Options& options, const std::string& key, const std::string& fallback = "\x01")
+{
+    auto found = options.find(key);
+    if (found == options.end()) {
+        if (fallback == "\x01")
+            throw zoset::Error("--" + key + " is required");
+        return fallback;
+    }
+    std::string value = found->second;
+    options.erase(found);
+    return value;
+}
+
+double number(const std::string& text, const std::string& key)
+{
+    size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || used == 0)
+        throw zoset::Error("--" + key + " needs a number, got '" + text + "'");
+    return value;
+}
+
+void finish(const Options& options)
+{
+    if (!options.empty())
+        throw zoset::Error("unknown option --" + options.begin()->first);
+}
+
+std::vector<std::string> split(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::string item;
+    std::istringstream stream(text);
+    while (std::getline(stream, item, ','))
+        if (!item.empty())
+            items.push_back(item);
+    return items;
+}
+
+double cpu_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+double peak_memory_mb()
+{
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return usage.ru_maxrss / 1024.0;
+}
+
+// Workers change into their run folder, so every path they are given is made absolute
+std::string absolute(const std::string& path)
+{
+    return path.empty() ? path : std::filesystem::absolute(path).lexically_normal().string();
+}
+
+zoset::job::Spec job_spec(Options& options)
+{
+    zoset::job::Spec spec;
+    spec.root = absolute(".");
+    spec.library = take(options, "library");
+    spec.corner = take(options, "corner");
+    spec.cell = take(options, "cell");
+    spec.rule = take(options, "rule");
+    spec.cache_folder = absolute(take(options, "cache", ""));
+    spec.pushout = number(take(options, "pushout", "0.10"), "pushout");
+    spec.glitch = number(take(options, "glitch", "0.10"), "glitch");
+    return spec;
+}
+
+int netlist(Options options)
+{
+    std::string library = take(options, "library");
+    std::string cell = take(options, "cell");
+    std::string out = take(options, "out", "build/netlists/" + library + "/" + zoset::kit::kit_cell_name(library, cell) + ".spice");
+    finish(options);
+    if (library != "sky130_fd_sc_hdll")
+        throw zoset::Error("netlist conversion is built for sky130_fd_sc_hdll only, not " + library);
+    std::string cdl = zoset::kit::pdk_root() + "/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl";
+    zoset::deck::write_file(out, zoset::netlist::convert_cdl(cdl, zoset::kit::kit_cell_name(library, cell)));
+    return 0;
+}
+
+int characterise(Options options)
+{
+    auto spec = job_spec(options);
+    std::string part = take(options, "part");
+    std::string out = absolute(take(options, "out", "build/results/" + spec.library + "/" + spec.corner + "/" +
+                                                        spec.cell + "." + part + ".json"));
+    finish(options);
+    if (part == "constraints")
+        zoset::job::run_constraints(spec, {true, false}, out);
+    else if (part == "constraints-rise")
+        zoset::job::run_constraints(spec, {true}, out);
+    else if (part == "constraints-fall")
+        zoset::job::run_constraints(spec, {false}, out);
+    else if (part == "delays")
+        zoset::job::run_delays(spec, out);
+    else
+        throw zoset::Error("--part is constraints, constraints-rise, constraints-fall or delays, not '" + part + "'");
+    return 0;
+}
+
+int library(Options options)
+{
+    zoset::job::LibrarySpec spec;
+    spec.library = take(options, "library");
+    spec.corner = take(options, "corner");
+    spec.cells = split(take(options, "cells"));
+    spec.rule = take(options, "rule");
+    spec.results = take(options, "results");
+    spec.run = take(options, "run", "local");
+    std::string out = take(options, "out");
+    std::string contours = take(options, "contours", "");
+    finish(options);
+    if (spec.cells.empty())
+        throw zoset::Error("--cells names no cell");
+
+    auto assembled = zoset::job::assemble(spec);
+    for (const auto& omission : assembled.omitted)
+        std::cerr << "left out: " << omission.cell << " at " << spec.corner << ": " << omission.reason << "\n";
+    std::string omitted_path = out + ".omitted";
+    std::ostringstream omitted;
+    for (const auto& omission : assembled.omitted)
+        omitted << omission.cell << " " << spec.corner << " " << omission.reason << "\n";
+    zoset::deck::write_file(omitted_path, omitted.str());
+    if (assembled.library.cells.empty())
+        throw zoset::Error("every cell of " + spec.library + " " + spec.corner + " was left out");
+
+    // Contours first, so that a library on disk always has its contour file
+    if (!contours.empty()) {
+        if (assembled.contours.empty())
+            throw zoset::Error("no contour rows for " + contours);
+        std::vector<std::string> comment = {
+            "Generated by zoset library from zoset characterise results; do not edit.",
+            "Command: zoset library --library " + spec.library + " --corner " + spec.corner + " --rule " + spec.rule,
+            "Run: " + spec.run,
+            "Offsets in ns between 50% points. A row's setup constrains its data edge and its hold the returning edge.",
+        };
+        std::filesystem::create_directories(std::filesystem::path(contours).parent_path());
+        zoset::contour::write_csv_file(contours, comment, assembled.contours);
+    }
+    zoset::liberty::write_file(out, assembled.library);
+    return 0;
+}
+
+int playback(Options options)
+{
+    auto spec = job_spec(options);
+    std::string liberty = absolute(take(options, "liberty"));
+    std::string contours = absolute(take(options, "contours", ""));
+    std::string out = absolute(take(options, "out"));
+    finish(options);
+    if (spec.rule == "min-window" && contours.empty())
+        throw zoset::Error("playback of a delivered library needs --contours");
+    auto result = zoset::job::playback(spec, liberty, contours);
+    std::string text = zoset::job::report(result, spec);
+    zoset::deck::write_file(out, text);
+    std::cout << spec.library << " " << spec.corner << " " << spec.cell << ": " << result.checks.size()
+              << " points played back, " << result.failures << " failed, worst error "
+              << result.worst_share * 100 << "% of its bound\n";
+    return result.failures == 0 ? 0 : 1;
+}
+
+// Seconds per evaluation at table points, from the endpoint searches of each: CPU time of this
+// process over the evaluations it made, without the cache
+int bench(Options options)
+{
+    zoset::job::Spec spec;
+    spec.root = absolute(".");
+    spec.library = take(options, "library");
+    spec.corner = take(options, "corner");
+    spec.cell = take(options, "cell");
+    spec.rule = "independent";
+    std::vector<double> slews;
+    for (const auto& item : split(take(options, "slews", "0.01,1.5")))
+        slews.push_back(number(item, "slews"));
+    finish(options);
+
+    auto setup = zoset::job::prepare(spec);
+    auto config = setup.bench;
+    config.deck = spec.root + "/decks/constraint.sp";
+    config.run_folder += "/bench";
+    zoset::job::enter(config.run_folder);
+    double load_start = cpu_seconds();
+    zoset::measure::ConstraintBench constraint(config, nullptr);
+    double load = cpu_seconds() - load_start;
+    zoset::measure::Core core(constraint, {});
+    std::cout << "library " << spec.library << "\ncorner " << spec.corner << "\ncell " << spec.cell << "\n";
+    std::cout << "load_seconds " << load << "\n";
+    for (double slew : slews) {
+        for (bool rise : {true, false}) {
+            int before = constraint.evaluations;
+            double start = cpu_seconds();
+            core.endpoints({rise, slew, slew});
+            double seconds = cpu_seconds() - start;
+            int count = constraint.evaluations - before;
+            std::cout << "evaluation_seconds " << (rise ? "rise" : "fall") << " " << slew << " " << seconds / count
+                      << " over " << count << "\n";
+        }
+    }
+    std::cout << "peak_memory_mb " << peak_memory_mb() << "\n";
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    std::string command = argv[1];
+    try {
+        Options options = parse(argc, argv, 2);
+        if (command == "netlist")
+            return netlist(options);
+        if (command == "characterise")
+            return characterise(options);
+        if (command == "library")
+            return library(options);
+        if (command == "playback")
+            return playback(options);
+        if (command == "bench")
+            return bench(options);
+        std::cerr << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "zoset " << command << ": " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,556 @@
+#include "measure/bench.h"
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <regex>
+#include <sstream>
+
+#include "deck/template.h"
+#include "measure/waveform.h"
+#include "stimulus/pulse.h"
+
+namespace zoset::measure {
+
+namespace {
+
+// Initialising clock pulse and the quiet time before any edge under test
+constexpr double first_edge = 0.2e-9;
+constexpr double second_edge = 1.9e-9;
+constexpr double fast_ramp = 20e-12;
+constexpr double quiet = 2.4e-9;
+
+// Read-back tolerance of the stimulus 50% points
+constexpr double stimulus_tolerance = 0.01e-12;
+
+std::string number(double value)
+{
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.17g", value);
+    return buffer;
+}
+
+std::string spice_number(double value)
+{
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+}  // namespace
+
+Corner parse_corner(const std::string& name)
+{
+    static const std::regex pattern("(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)");
+    std::smatch match;
+    if (!std::regex_match(name, match, pattern))
+        throw Error("corner name '" + name + "' is not PROCESS_TEMPC_VvMV");
+    Corner corner;
+    corner.name = name;
+    corner.process = match[1];
+    corner.temperature = std::stod(match[3]) * (match[2].length() ? -1 : 1);
+    corner.vdd = std::stod(match[4].str() + "." + match[5].str());
+    return corner;
+}
+
+double full_ramp(double transition_ns, const Levels& levels)
+{
+    double span = levels.slew_upper - levels.slew_lower;
+    if (!(transition_ns > 0) || !(span > 0) || !(levels.derate > 0))
+        throw Error("ramp needs a positive transition, threshold span and derate");
+    return transition_ns * 1e-9 * levels.derate / span;
+}
+
+std::string fill_deck(const BenchConfig& config)
+{
+    const auto& cell = config.cell;
+    const double vdd = config.corner.vdd;
+    std::string supplies;
+    for (const auto& pin : cell.power)
+        supplies += "V" + pin + " " + pin + " 0 " + spice_number(vdd) + "\n";
+    for (const auto& pin : cell.ground)
+        supplies += "V" + pin + " " + pin + " 0 0\n";
+    std::string sides;
+    for (const auto& side : cell.side)
+        sides += "V" + side.pin + " " + side.pin + " 0 PWL(0 " + spice_number(side.high ? vdd : 0) + " 1 " +
+                 spice_number(side.high ? vdd : 0) + ")\n";
+    std::string ports;
+    for (const auto& port : cell.ports)
+        ports += (ports.empty() ? "" : " ") + port;
+    if (cell.constraints.empty())
+        throw Error(cell.name + " has no constrained pin");
+
+    std::map<std::string, std::string> values = {
+        {"cell", config.subcircuit},
+        {"corner", config.corner.name},
+        {"models", config.models},
+        {"process", config.corner.process},
+        {"netlist", config.netlist},
+        {"temperature", spice_number(config.corner.temperature)},
+        {"options", config.options},
+        {"supplies", supplies},
+        {"sides", sides},
+        {"clock", cell.clock},
+        {"clock_inactive", spice_number(cell.clock_rise ? 0 : vdd)},
+        {"data", cell.constraints.front().pin},
+        {"data_from", "0"},
+        {"ports", ports},
+        {"subcircuit", config.subcircuit},
+        {"output", cell.output},
+        {"load", spice_number(config.load_pf * 1e-12)},
+    };
+    for (const auto& [name, value] : config.extra)
+        values[name] = value;
+    return deck::fill(deck::read_file(config.deck), values, config.deck);
+}
+
+std::string encode(const Reading& reading)
+{
+    std::ostringstream text;
+    text << "carried " << reading.carried << " crossed " << reading.crossed << " tq "
+         << number(reading.tq) << " disturbance " << number(reading.disturbance) << " final "
+         << reading.final_ok << "\n";
+    return text.str();
+}
+
+Reading decode(const std::string& text)
+{
+    std::istringstream stream(text);
+    Reading reading;
+    std::string carried, crossed, tq, disturbance, final_ok;
+    if (!(stream >> carried >> reading.carried >> crossed >> reading.crossed >> tq >> reading.tq >>
+          disturbance >> reading.disturbance >> final_ok >> reading.final_ok) ||
+        carried != "carried" || crossed != "crossed" || tq != "tq" || disturbance != "disturbance" ||
+        final_ok != "final")
+        throw Error("garbled cached reading: " + text);
+    std::string rest;
+    if (stream >> rest)
+        throw Error("garbled cached reading, text after the last field: " + text);
+    return reading;
+}
+
+ConstraintBench::ConstraintBench(BenchConfig config, std::shared_ptr<cache::Store> cache)
+    : config_(std::move(config)), cache_(std::move(cache))
+{
+    const auto& cell = config_.cell;
+    const auto& arc = cell.constraints.front();
+    if (cell.ff.count("next_state") == 0 || cell.ff.at("next_state") != arc.pin)
+        throw Error(cell.name + ": only a flip-flop whose next state is its data pin is built");
+    if (std::abs(config_.levels.input - 0.5) > 1e-9)
+        throw Error("input thresholds other than 50% are not built");
+
+    std::string deck_text = fill_deck(config_);
+    std::string deck_path = config_.run_folder + "/constraint.sp";
+    deck::write_file(deck_path, deck_text);
+    identity_ = cache::sha256_hex(deck_text + deck::read_file(config_.netlist) +
+                                  deck::read_file(config_.models) + config_.corner.process);
+    spice::Session::instance().load(deck_path);
+}
+
+bool ConstraintBench::output_rises() const { return edge_.data_rise; }
+
+double ConstraintBench::data_ramp() const { return full_ramp(edge_.data_slew_ns, config_.levels); }
+
+double ConstraintBench::clock_ramp() const { return full_ramp(edge_.clock_slew_ns, config_.levels); }
+
+void ConstraintBench::set_edge(const Edge& edge)
+{
+    edge_ = edge;
+    data_ramp();
+    clock_ramp();
+}
+
+void ConstraintBench::set_window(double expected_tq)
+{
+    if (!(expected_tq > 0))
+        throw Error("window needs a positive expected output time");
+    window_ = 2 * expected_tq + 0.5e-9;
+}
+
+void ConstraintBench::set_span(double setup, double hold)
+{
+    if (!std::isfinite(setup) || !std::isfinite(hold))
+        throw Error("timeline span is not a number");
+    span_setup_ = setup;
+    span_hold_ = hold;
+}
+
+void ConstraintBench::settle(double held_offset, double target_tq)
+{
+    // Room for the corrector's differences beyond the held-large corner
+    constexpr double margin = 10e-12;
+    set_span(held_offset + margin, held_offset + margin);
+    set_window(target_tq);
+}
+
+std::string ConstraintBench::key(double setup, double hold) const
+{
+    return cache::sha256_hex(identity_ + " rise " + std::to_string(edge_.data_rise) + " clock " +
+                             number(edge_.clock_slew_ns) + " data " + number(edge_.data_slew_ns) +
+                             " window " + number(window_) + " step " + number(max_step) + " span " +
+                             number(span_setup_) + " " + number(span_hold_) +
+                             " setup " + number(setup) + " hold " + number(hold));
+}
+
+Reading ConstraintBench::read(double setup, double hold)
+{
+    ++evaluations;
+    if (!(setup + hold > 0)) {
+        Reading reading;
+        reading.carried = false;
+        return reading;
+    }
+
+    std::string cache_key;
+    if (cache_) {
+        cache_key = key(setup, hold);
+        if (auto text = cache_->get(cache_key)) {
+            ++cache_hits;
+            return decode(*text);
+        }
+    }
+
+    Reading reading;
+    try {
+        reading = simulate(setup, hold, max_step);
+    } catch (const spice::SimulatorError& first) {
+        // One rerun at half the step, as a failed transient is never a failing point
+        ++reruns;
+        try {
+            reading = simulate(setup, hold, max_step / 2);
+        } catch (const spice::SimulatorError& second) {
+            throw spice::SimulatorError(std::string("evaluation at setup ") + number(setup) +
+                                        " s, hold " + number(hold) + " s failed twice:\n" +
+                                        first.what() + "\n" + second.what());
+        }
+    }
+    if (cache_)
+        cache_->put(cache_key, encode(reading));
+    return reading;
+}
+
+Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
+{
+    ++simulations;
+    auto& session = spice::Session::instance();
+    const double vdd = config_.corner.vdd;
+    const double data_ramp_s = data_ramp();
+    const double clock_ramp_s = clock_ramp();
+
+    // Timeline
+    double reference = quiet + std::max({std::max(setup, span_setup_) + data_ramp_s / 2, clock_ramp_s / 2, 0.0});
+    double stop = reference + std::max(std::max(hold, span_hold_) + data_ramp_s / 2, clock_ramp_s / 2) + window_;
+
+    const bool rise = edge_.data_rise;
+    double data_from = rise ? 0 : vdd;
+    double data_to = rise ? vdd : 0;
+    stimulus::ClockTiming timing;
+    timing.first_edge = first_edge;
+    timing.second_edge = second_edge;
+    timing.fast_ramp = fast_ramp;
+    timing.reference = reference;
+    timing.ramp = clock_ramp_s;
+    double inactive = config_.cell.clock_rise ? 0 : vdd;
+    double active = config_.cell.clock_rise ? vdd : 0;
+
+    session.alter_pwl("vclock", stimulus::clock_wave(inactive, active, timing, stop));
+    session.alter_pwl("vdata", stimulus::data_pulse(data_from, data_to, data_ramp_s, reference - setup,
+                                                    reference + hold, stop));
+
+    spice::TransientSettings settings;
+    settings.step = std::min(1e-12, step_limit);
+    settings.stop = stop;
+    settings.max_step = step_limit;
+    const std::string& output = config_.cell.output;
+    const std::string& clock = config_.cell.clock;
+    const std::string& data = config_.cell.constraints.front().pin;
+    auto wave = session.transient(settings, {output, clock, data});
+
+    // Stimulus read back
+    auto clock_direction = config_.cell.clock_rise ? Direction::rise : Direction::fall;
+    auto clock_cross = crossing(wave.time, wave.node(clock), vdd * config_.levels.input, clock_direction, quiet);
+    auto data_direction = rise ? Direction::rise : Direction::fall;
+    auto back_direction = rise ? Direction::fall : Direction::rise;
+    auto data_first = crossing(wave.time, wave.node(data), vdd * config_.levels.input, data_direction, quiet);
+    std::optional<double> data_second;
+    if (data_first)
+        data_second = crossing(wave.time, wave.node(data), vdd * config_.levels.input, back_direction, *data_first);
+    if (!clock_cross || std::abs(*clock_cross - reference) > stimulus_tolerance || !data_first ||
+        std::abs(*data_first - (reference - setup)) > stimulus_tolerance || !data_second ||
+        std::abs(*data_second - (reference + hold)) > stimulus_tolerance)
+        throw spice::SimulatorError("stimulus 50% points did not read back as applied");
+
+    // Output state before the edge
+    const auto& out = wave.node(output);
+    double old_level = rise ? 0 : vdd;
+    double new_level = rise ? vdd : 0;
+    double before = value_at(wave.time, out, reference - clock_ramp_s / 2);
+    if (std::abs(before - old_level) > 0.1 * vdd)
+        throw Error(config_.cell.name + ": output is not at its initial level before the reference edge (setup " +
+                    number(setup) + " s, hold " + number(hold) + " s, output " + number(before) + " V)");
+
+    Reading reading;
+    double threshold = vdd * (rise ? config_.levels.output_rise : config_.levels.output_fall);
+    auto cross = crossing(wave.time, out, threshold, data_direction, reference - clock_ramp_s / 2);
+    reading.crossed = cross.has_value();
+    if (cross) {
+        reading.tq = *cross - *clock_cross;
+        reading.disturbance = disturbance(wave.time, out, data_direction, *cross, vdd);
+    }
+    double final_value = out.back();
+    reading.final_ok = std::abs(final_value - new_level) <= 0.1 * vdd;
+    return reading;
+}
+
+HeldLarge find_held_large(ConstraintBench& bench)
+{
+    HeldLarge held;
+    held.offset = bench.data_ramp() + 0.5e-9;
+    bench.set_span(held.offset, held.offset);
+    auto first = bench.read(held.offset, held.offset);
+    if (!first.crossed || !first.final_ok)
+        throw Error(bench.config().cell.name + ": output does not capture at held-large offsets of " +
+                    std::to_string(held.offset * 1e9) + " ns");
+    double previous = first.tq;
+    for (int doubling = 1; doubling <= 4; ++doubling) {
+        held.offset *= 2;
+        bench.set_span(held.offset, held.offset);
+        bench.set_window(previous);
+        auto next = bench.read(held.offset, held.offset);
+        if (!next.crossed || !next.final_ok)
+            throw Error(bench.config().cell.name + ": output does not capture at held-large offsets of " +
+                        std::to_string(held.offset * 1e9) + " ns");
+        held.doublings = doubling;
+        if (std::abs(next.tq - previous) < 0.5e-12) {
+            held.tq = next.tq;
+            return held;
+        }
+        previous = next.tq;
+    }
+    throw Error(bench.config().cell.name + ": tq did not settle within 0.5 ps after four doublings of the held-large offset");
+}
+
+}  // namespace zoset::measure
+
+namespace zoset::measure {
+
+namespace {
+
+// Settling test of the delay window, and how often it may double
+constexpr double settled_share = 0.02;
+constexpr int window_doublings = 4;
+
+}  // namespace
+
+DelayBench::DelayBench(BenchConfig config) : config_(std::move(config))
+{
+    std::string deck_text = fill_deck(config_);
+    std::string deck_path = config_.run_folder + "/delay.sp";
+    deck::write_file(deck_path, deck_text);
+    spice::Session::instance().load(deck_path);
+}
+
+spice::Waveform DelayBench::run(bool data_rise, double clock_ramp, double data_ramp, double data_middle,
+                                double reference, double stop, double step_limit)
+{
+    ++simulations;
+    auto& session = spice::Session::instance();
+    const double vdd = config_.corner.vdd;
+    stimulus::ClockTiming timing;
+    timing.first_edge = first_edge;
+    timing.second_edge = second_edge;
+    timing.fast_ramp = fast_ramp;
+    timing.reference = reference;
+    timing.ramp = clock_ramp;
+    double inactive = config_.cell.clock_rise ? 0 : vdd;
+    double active = config_.cell.clock_rise ? vdd : 0;
+    session.alter_pwl("vclock", stimulus::clock_wave(inactive, active, timing, stop));
+    session.alter_pwl("vdata", stimulus::single_edge(data_rise ? 0 : vdd, data_rise ? vdd : 0, data_ramp,
+                                                     data_middle, stop));
+
+    spice::TransientSettings settings;
+    settings.step = std::min(1e-12, step_limit);
+    settings.stop = stop;
+    settings.max_step = step_limit;
+    const std::string& data = config_.cell.constraints.front().pin;
+    std::vector<std::string> nodes = {config_.cell.output, config_.cell.clock, data, "vclock#branch", "vdata#branch"};
+    for (const auto& side : config_.cell.side)
+        nodes.push_back("v" + side.pin + "#branch");
+    return session.transient(settings, nodes);
+}
+
+spice::Waveform DelayBench::run_twice(bool data_rise, double clock_ramp, double data_ramp,
+                                      double data_middle, double reference, double stop)
+{
+    try {
+        return run(data_rise, clock_ramp, data_ramp, data_middle, reference, stop, max_step);
+    } catch (const spice::SimulatorError& first) {
+        ++reruns;
+        try {
+            return run(data_rise, clock_ramp, data_ramp, data_middle, reference, stop, max_step / 2);
+        } catch (const spice::SimulatorError& second) {
+            throw spice::SimulatorError(std::string("delay run failed twice:\n") + first.what() + "\n" +
+                                        second.what());
+        }
+    }
+}
+
+DelayReading DelayBench::read(const DelayPoint& point)
+{
+    auto& session = spice::Session::instance();
+    session.alter("cload", point.load_pf * 1e-12);
+
+    const double vdd = config_.corner.vdd;
+    const auto& levels = config_.levels;
+    double clock_ramp = full_ramp(point.input_slew_ns, levels);
+    double data_middle = quiet;
+    auto direction = point.output_rise ? Direction::rise : Direction::fall;
+    double target = point.output_rise ? vdd : 0;
+
+    // The output must settle before the edge and after it; a heavy load at a slow corner
+    // needs longer than the first guess, so either time doubles until it does
+    double lead = 1e-9;
+    double window = 2e-9;
+    for (int attempt = 0; attempt <= 2 * window_doublings; ++attempt) {
+        double reference = quiet + fast_ramp + lead + clock_ramp / 2;
+        double start = reference - clock_ramp / 2;
+        double stop = reference + clock_ramp / 2 + window;
+        auto wave = run_twice(point.output_rise, clock_ramp, fast_ramp, data_middle, reference, stop);
+        const auto& out = wave.node(config_.cell.output);
+        bool settled_before = std::abs(value_at(wave.time, out, start) - (vdd - target)) <= settled_share * vdd;
+        bool settled_after = std::abs(out.back() - target) <= settled_share * vdd;
+        if (!settled_before || !settled_after) {
+            if (!settled_before)
+                lead *= 2;
+            if (!settled_after)
+                window *= 2;
+            continue;
+        }
+
+        auto clock_cross = crossing(wave.time, wave.node(config_.cell.clock), vdd * levels.input,
+                                    config_.cell.clock_rise ? Direction::rise : Direction::fall, quiet + fast_ramp);
+        if (!clock_cross || std::abs(*clock_cross - reference) > stimulus_tolerance)
+            throw spice::SimulatorError("clock 50% point did not read back as applied");
+
+        double delay_level = vdd * (point.output_rise ? levels.output_rise : levels.output_fall);
+        double first_level = vdd * (point.output_rise ? levels.slew_lower : levels.slew_upper);
+        double second_level = vdd * (point.output_rise ? levels.slew_upper : levels.slew_lower);
+        auto cross = crossing(wave.time, out, delay_level, direction, start);
+        auto first = crossing(wave.time, out, first_level, direction, start);
+        auto second = first ? crossing(wave.time, out, second_level, direction, *first) : std::nullopt;
+        if (!cross || !first || !second)
+            throw Error(config_.cell.name + ": output threshold crossing missing in a delay run");
+        DelayReading reading;
+        reading.delay = *cross - *clock_cross;
+        reading.transition = (*second - *first) / levels.derate;
+        return reading;
+    }
+    throw Error(config_.cell.name + ": output did not settle within 2% of its rail before and after the edge at " +
+                std::to_string(point.input_slew_ns) + " ns, " + std::to_string(point.load_pf) + " pF");
+}
+
+CapacitanceReading DelayBench::clock_capacitance(double slew_ns)
+{
+    // Clock edge with the data steady: the charge of the reference edge over the swing
+    auto& session = spice::Session::instance();
+    session.alter("cload", config_.load_pf * 1e-12);
+    const double vdd = config_.corner.vdd;
+    double ramp = full_ramp(slew_ns, config_.levels);
+    double reference = quiet + fast_ramp + 1e-9 + ramp / 2;
+    double stop = reference + ramp / 2 + 2e-9;
+    auto wave = run_twice(true, ramp, fast_ramp, quiet, reference, stop);
+    double from = reference - ramp / 2;
+    double to = reference + ramp / 2 + 0.2e-9;
+    double charge = integrate(wave.time, wave.node("vclock#branch"), from, to);
+
+    // Falling edge is the initialising pulse's return, which uses the fast ramp
+    double fall_charge = integrate(wave.time, wave.node("vclock#branch"), second_edge - fast_ramp / 2,
+                                   second_edge + fast_ramp / 2 + 0.2e-9);
+    CapacitanceReading reading;
+    bool rising_first = config_.cell.clock_rise;
+    reading.rise = std::abs(rising_first ? charge : fall_charge) / vdd * 1e12;
+    reading.fall = std::abs(rising_first ? fall_charge : charge) / vdd * 1e12;
+    return reading;
+}
+
+CapacitanceReading DelayBench::data_capacitance(double slew_ns)
+{
+    auto& session = spice::Session::instance();
+    session.alter("cload", config_.load_pf * 1e-12);
+    const double vdd = config_.corner.vdd;
+    double ramp = full_ramp(slew_ns, config_.levels);
+    double clock_ramp = fast_ramp;
+    double middle = quiet + ramp / 2;
+    double reference = middle + ramp / 2 + 1e-9;
+    double stop = reference + 2e-9;
+    CapacitanceReading reading;
+    for (bool rise : {true, false}) {
+        auto wave = run_twice(rise, clock_ramp, ramp, middle, reference, stop);
+        double charge = integrate(wave.time, wave.node("vdata#branch"), middle - ramp / 2,
+                                  middle + ramp / 2 + 0.2e-9);
+        (rise ? reading.rise : reading.fall) = std::abs(charge) / vdd * 1e12;
+    }
+    return reading;
+}
+
+}  // namespace zoset::measure
+
+namespace zoset::measure {
+
+CapacitanceReading DelayBench::side_capacitance(const std::string& pin, double slew_ns)
+{
+    const cell::SidePin* side = nullptr;
+    for (const auto& candidate : config_.cell.side)
+        if (candidate.pin == pin)
+            side = &candidate;
+    if (!side)
+        throw Error(pin + " is not a side pin of " + config_.cell.name);
+
+    // Away from its level and back, with the clock and data steady
+    auto& session = spice::Session::instance();
+    session.alter("cload", config_.load_pf * 1e-12);
+    const double vdd = config_.corner.vdd;
+    double ramp = full_ramp(slew_ns, config_.levels);
+    double level = side->high ? vdd : 0;
+    double away = quiet + ramp / 2;
+    double back = away + ramp + 1.5e-9;
+    double stop = back + ramp / 2 + 1.5e-9;
+    std::string source = "v" + pin;
+    for (auto& c : source)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    session.alter_pwl(source, stimulus::data_pulse(level, vdd - level, ramp, away, back, stop));
+    auto restore = [&]() { session.alter_pwl(source, {0, level, stop, level}); };
+
+    spice::Waveform wave;
+    try {
+        double reference = stop - 0.5e-9;
+        wave = run_twice(true, fast_ramp, fast_ramp, quiet - 0.2e-9, reference, stop);
+    } catch (...) {
+        restore();
+        throw;
+    }
+    restore();
+
+    std::string current = source + "#branch";
+    double first = integrate(wave.time, wave.node(current), away - ramp / 2, away + ramp / 2 + 0.2e-9);
+    double second = integrate(wave.time, wave.node(current), back - ramp / 2, back + ramp / 2 + 0.2e-9);
+    CapacitanceReading reading;
+    (side->high ? reading.fall : reading.rise) = std::abs(first) / vdd * 1e12;
+    (side->high ? reading.rise : reading.fall) = std::abs(second) / vdd * 1e12;
+    return reading;
+}
+
+double DelayBench::step_error(const DelayPoint& point, double reference_step, double share, double absolute)
+{
+    double step = max_step;
+    max_step = reference_step;
+    DelayReading reference = read(point);
+    max_step = step;
+    DelayReading reading = read(point);
+    auto miss = [&](double value, double against) {
+        return std::abs(value - against) / std::max(share * std::abs(against), absolute);
+    };
+    return std::max(miss(reading.delay, reference.delay), miss(reading.transition, reference.transition));
+}
+
+}  // namespace zoset::measure

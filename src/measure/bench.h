@@ -1,0 +1,180 @@
+#pragma once
+
+#include <map>
+#include <memory>
+#include <optional>
+#include <string>
+
+#include "cache/cache.h"
+#include "cell/description.h"
+#include "spice/session.h"
+
+namespace zoset::measure {
+
+struct Corner {
+    std::string name;     // tt_025C_1v60
+    std::string process;  // tt
+    double vdd = 0;
+    double temperature = 0;
+};
+
+// tt_025C_1v60, ss_n40C_1v44
+Corner parse_corner(const std::string& name);
+
+// Thresholds as shares of the swing, from the kit header
+struct Levels {
+    double input = 0.5;
+    double output_rise = 0.5;
+    double output_fall = 0.5;
+    double slew_lower = 0.2;
+    double slew_upper = 0.8;
+    double derate = 1;
+};
+
+// Full-swing ramp in s that gives a Liberty transition in ns
+double full_ramp(double transition_ns, const Levels& levels);
+
+struct BenchConfig {
+    cell::Description cell;
+    std::string subcircuit;   // sky130_fd_sc_hdll__dfrtp_2
+    std::string netlist;      // converted SPICE netlist
+    std::string models;       // sky130.lib.spice
+    std::string deck;         // template path
+    Corner corner;
+    Levels levels;
+    std::string run_folder;
+    double load_pf = 0;
+    std::string options = "reltol=1e-5 trtol=1";
+    std::map<std::string, std::string> extra;  // further template values
+};
+
+// Fills a deck template for a cell, corner and load
+std::string fill_deck(const BenchConfig& config);
+
+// Table point and data edge of a constraint evaluation
+struct Edge {
+    bool data_rise = true;
+    double clock_slew_ns = 0;
+    double data_slew_ns = 0;
+};
+
+struct Reading {
+    bool carried = true;      // false when the data pulse never held the new value
+    bool crossed = false;     // output crossed its threshold toward the captured value
+    double tq = 0;            // s, from the reference 50% point
+    double disturbance = 0;   // share of the swing
+    bool final_ok = false;    // output ends the window at the captured value
+};
+
+std::string encode(const Reading& reading);
+Reading decode(const std::string& text);
+
+// Constraint evaluations on one loaded deck. The deck and models are loaded once; every
+// evaluation rewrites the clock and data sources with alter.
+class ConstraintBench {
+public:
+    ConstraintBench(BenchConfig config, std::shared_ptr<cache::Store> cache);
+
+    void set_edge(const Edge& edge);
+    // Length of the window after the reference edge, from the expected output time
+    void set_window(double expected_tq);
+
+    // Largest offsets the timeline is laid out for. Within them the clock edge and the stop
+    // time stay put whatever the offsets, so that moving one data edge moves nothing else.
+    void set_span(double setup, double hold);
+
+    // Span and window of a table point once its held-large offset and target are known;
+    // characterisation and playback share it, so both see the same timeline
+    void settle(double held_offset, double target_tq);
+
+    // Offsets in s between 50% points: data arrives `setup` before the reference edge
+    // and leaves `hold` after it
+    Reading read(double setup, double hold);
+
+    double max_step = 50e-12;
+    int evaluations = 0;
+    int simulations = 0;
+    int reruns = 0;
+    int cache_hits = 0;
+
+    const BenchConfig& config() const { return config_; }
+    bool output_rises() const;
+    double data_ramp() const;
+    double clock_ramp() const;
+
+private:
+    Reading simulate(double setup, double hold, double step_limit);
+    std::string key(double setup, double hold) const;
+
+    BenchConfig config_;
+    std::shared_ptr<cache::Store> cache_;
+    std::string identity_;  // hash of deck, netlist and models
+    Edge edge_;
+    double window_ = 4e-9;
+    double span_setup_ = 0;
+    double span_hold_ = 0;
+};
+
+// Settled nominal output time and the offset that holds it
+struct HeldLarge {
+    double offset = 0;  // s, used for both setup and hold
+    double tq = 0;      // s
+    int doublings = 0;
+};
+
+// Starts at the data ramp plus 0.5 ns and doubles until tq moves by less than 0.5 ps,
+// at most four times
+HeldLarge find_held_large(ConstraintBench& bench);
+
+}  // namespace zoset::measure
+
+namespace zoset::measure {
+
+// Delay table point of a clock-to-output arc
+struct DelayPoint {
+    bool output_rise = true;
+    double input_slew_ns = 0;
+    double load_pf = 0;
+};
+
+struct DelayReading {
+    double delay = 0;       // s, input to output threshold points
+    double transition = 0;  // s, output slew thresholds over the derate
+};
+
+// Charge over swing of an input pin, for one edge
+struct CapacitanceReading {
+    double rise = 0;  // pF
+    double fall = 0;  // pF
+};
+
+// Delay and slew runs on the delay deck, loaded once
+class DelayBench {
+public:
+    explicit DelayBench(BenchConfig config);
+
+    // Reading of one point at the bench's step against one at the reference step: the worst
+    // of the delay and slew differences over the bound max(share of the value, absolute s)
+    double step_error(const DelayPoint& point, double reference_step, double share, double absolute);
+
+    DelayReading read(const DelayPoint& point);
+    CapacitanceReading clock_capacitance(double slew_ns);
+    CapacitanceReading data_capacitance(double slew_ns);
+    CapacitanceReading side_capacitance(const std::string& pin, double slew_ns);
+
+    double max_step = 50e-12;
+    int simulations = 0;
+    int reruns = 0;
+
+    const BenchConfig& config() const { return config_; }
+
+private:
+    spice::Waveform run(bool data_rise, double clock_ramp, double data_ramp, double data_middle,
+                        double reference, double stop, double step_limit);
+    spice::Waveform run_twice(bool data_rise, double clock_ramp, double data_ramp, double data_middle,
+                              double reference, double stop);
+
+    BenchConfig config_;
+};
+
+}  // namespace zoset::measure

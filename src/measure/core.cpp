@@ -1,0 +1,175 @@
+#include "measure/core.h"
+
+#include <cmath>
+#include <vector>
+
+#include "solver/bisect.h"
+#include "solver/pick.h"
+
+namespace zoset::measure {
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+std::string text(double value)
+{
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.4g", value);
+    return buffer;
+}
+
+}  // namespace
+
+Core::Core(ConstraintBench& bench, CoreSettings settings) : bench_(bench), settings_(std::move(settings))
+{
+    if (!(settings_.pushout > 0) || !(settings_.glitch > 0))
+        throw Error("pushout and glitch limits must be positive");
+}
+
+Reading Core::read(solver::Offsets at)
+{
+    auto key = std::make_pair(at.setup, at.hold);
+    auto found = seen_.find(key);
+    if (found != seen_.end())
+        return found->second;
+    Reading reading = bench_.read(at.setup * ps, at.hold * ps);
+    seen_.emplace(key, reading);
+    return reading;
+}
+
+bool Core::passes(const Reading& reading) const
+{
+    return reading.carried && reading.crossed && reading.final_ok && reading.tq / ps <= target_ &&
+           reading.disturbance <= settings_.glitch;
+}
+
+double Core::choose_step(const Edge& edge)
+{
+    bench_.set_edge(edge);
+    double candidate = bench_.max_step;
+    bench_.max_step = settings_.reference_step;
+    HeldLarge reference = find_held_large(bench_);
+    for (int halving = 0; halving <= settings_.step_halvings; ++halving, candidate /= 2) {
+        bench_.max_step = candidate;
+        auto reading = bench_.read(reference.offset, reference.offset);
+        if (reading.crossed && std::abs(reading.tq - reference.tq) / ps <= settings_.accuracy_limit)
+            return candidate;
+    }
+    throw Error("no time step down to " + text(candidate * 2 / ps) + " ps reads tq within " +
+                text(settings_.accuracy_limit) + " ps of a " + text(settings_.reference_step / ps) + " ps run");
+}
+
+double Core::measure_noise(const Edge& edge, solver::Offsets near)
+{
+    double sigma = spread(edge, near);
+    if (!(sigma <= settings_.noise_limit))
+        throw Error("reading noise " + text(sigma) + " ps exceeds " + text(settings_.noise_limit) + " ps");
+    return sigma;
+}
+
+double Core::spread(const Edge& edge, solver::Offsets near)
+{
+    bench_.set_edge(edge);
+    constexpr int count = 6;
+    constexpr double spacing = 0.01;  // ps
+    std::vector<double> x, y;
+    for (int k = 0; k < count; ++k) {
+        double setup = near.setup + k * spacing;
+        auto reading = bench_.read(setup * ps, near.hold * ps);
+        if (!reading.crossed)
+            throw Error("noise probe at setup " + text(setup) + " ps has no output crossing");
+        x.push_back(k * spacing);
+        y.push_back(reading.tq / ps);
+    }
+
+    // Residual spread about the least-squares line
+    double mean_x = 0, mean_y = 0;
+    for (int k = 0; k < count; ++k) {
+        mean_x += x[k] / count;
+        mean_y += y[k] / count;
+    }
+    double sxy = 0, sxx = 0;
+    for (int k = 0; k < count; ++k) {
+        sxy += (x[k] - mean_x) * (y[k] - mean_y);
+        sxx += (x[k] - mean_x) * (x[k] - mean_x);
+    }
+    double slope = sxy / sxx;
+    double sum = 0;
+    for (int k = 0; k < count; ++k) {
+        double residual = y[k] - (mean_y + slope * (x[k] - mean_x));
+        sum += residual * residual;
+    }
+    return std::sqrt(sum / (count - 2));
+}
+
+void Core::prepare(const Edge& edge, PointResult& result)
+{
+    seen_.clear();
+    bench_.set_edge(edge);
+    int before = bench_.evaluations;
+    HeldLarge held = find_held_large(bench_);
+    result.edge = edge;
+    result.held = held.offset / ps;
+    result.tq_nominal = held.tq / ps;
+    result.target = (1 + settings_.pushout) * result.tq_nominal;
+    target_ = result.target;
+    bench_.settle(held.offset, result.target * ps);
+
+    // Endpoints, each with the other offset held large
+    auto predicate = [this](solver::Offsets at) { return passes(read(at)); };
+    solver::Offsets corner{result.held, result.held};
+    if (!predicate(corner))
+        throw Error("held-large point fails after the window was set");
+    auto setup = solver::bisect(predicate, corner, solver::Axis::setup, -1);
+    auto hold = solver::bisect(predicate, corner, solver::Axis::hold, -1);
+    result.endpoints.setup = setup.passing.setup;
+    result.endpoints.hold = hold.passing.hold;
+    result.endpoints.held_setup = result.held;
+    result.endpoints.held_hold = result.held;
+    result.setup_value = read(setup.passing).tq / ps - target_;
+    result.hold_value = read(hold.passing).tq / ps - target_;
+    result.evaluations = bench_.evaluations - before;
+}
+
+PointResult Core::endpoints(const Edge& edge)
+{
+    PointResult result;
+    prepare(edge, result);
+    return result;
+}
+
+PointResult Core::contour(const Edge& edge, solver::PairRule rule)
+{
+    PointResult result;
+    prepare(edge, result);
+    int before = bench_.evaluations;
+
+    // Pushout binds on both branches of a flip-flop
+    solver::Criterion criterion = [this](solver::Offsets at) -> std::optional<double> {
+        Reading reading = read(at);
+        if (!reading.carried || !reading.crossed || !reading.final_ok)
+            return std::nullopt;
+        return reading.tq / ps - target_;
+    };
+    result.contour = solver::trace(criterion, result.endpoints, settings_.trace);
+    result.traced = true;
+
+    // Disturbance is checked on every contour point; switching to it is not built yet
+    for (const auto& point : result.contour.points) {
+        Reading reading = read(point.at);
+        result.worst_disturbance = std::max(result.worst_disturbance, reading.disturbance);
+        if (reading.disturbance > settings_.glitch && result.contour.status == solver::Status::complete) {
+            result.contour.status = solver::Status::incomplete;
+            result.contour.reason = "disturbance " + text(reading.disturbance) + " binds at setup " +
+                                    text(point.at.setup) + " ps, hold " + text(point.at.hold) +
+                                    " ps; switching criteria is not built";
+        }
+    }
+    if (result.contour.status == solver::Status::complete)
+        result.picked = solver::pick(rule, result.contour, result.endpoints);
+    result.evaluations += bench_.evaluations - before;
+    return result;
+}
+
+}  // namespace zoset::measure

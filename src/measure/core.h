@@ -1,0 +1,71 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <utility>
+
+#include "measure/bench.h"
+#include "solver/pick.h"
+#include "solver/tracer.h"
+#include "solver/types.h"
+
+namespace zoset::measure {
+
+struct CoreSettings {
+    double pushout = 0.10;        // share of tq_nom
+    double glitch = 0.10;         // share of the swing
+    double noise_limit = 0.05;    // ps
+    double accuracy_limit = 0.2;  // ps, reading at the chosen step against a 1 ps step
+    double reference_step = 1e-12;
+    int step_halvings = 4;
+    solver::TraceLimits trace;
+};
+
+// One constraint table point of one data edge
+struct PointResult {
+    Edge edge;
+    double held = 0;        // ps, S and T
+    double tq_nominal = 0;  // ps
+    double target = 0;      // ps
+    solver::Endpoints endpoints;
+    double setup_value = 0;  // ps, tq - target at (s0, T)
+    double hold_value = 0;   // ps, tq - target at (S, t0)
+    bool traced = false;
+    solver::Contour contour;
+    std::optional<solver::Offsets> picked;
+    double worst_disturbance = 0;  // share of the swing, over the contour's points
+    int evaluations = 0;
+};
+
+// Evaluation of the pass rule and the binding criterion on a bench
+class Core {
+public:
+    Core(ConstraintBench& bench, CoreSettings settings);
+
+    // Largest max_step whose held-large reading lies within accuracy_limit of a run at
+    // the reference step, starting from the bench's step and halving
+    double choose_step(const Edge& edge);
+
+    // Reading noise: the spread of tq about a straight line over six points 0.01 ps apart
+    // along setup. measure_noise stops the job above the limit, spread only reports it.
+    double measure_noise(const Edge& edge, solver::Offsets near);
+    double spread(const Edge& edge, solver::Offsets near);
+
+    PointResult endpoints(const Edge& edge);
+    PointResult contour(const Edge& edge, solver::PairRule rule);
+
+    const CoreSettings& settings() const { return settings_; }
+
+private:
+    void prepare(const Edge& edge, PointResult& result);
+    Reading read(solver::Offsets at);
+    bool passes(const Reading& reading) const;
+
+    ConstraintBench& bench_;
+    CoreSettings settings_;
+    double target_ = 0;  // ps
+    std::map<std::pair<double, double>, Reading> seen_;
+};
+
+}  // namespace zoset::measure

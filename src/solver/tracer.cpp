@@ -1,0 +1,404 @@
+#include "solver/tracer.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+#include "error.h"
+
+namespace zoset::solver {
+
+namespace {
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4g", value);
+    return text;
+}
+
+std::string point(Offsets at) {
+    return "(setup " + number(at.setup) + " ps, hold " + number(at.hold) + " ps)";
+}
+
+Offsets shifted(Offsets at, const Eigen::Vector2d& step) {
+    return {at.setup + step.x(), at.hold + step.y()};
+}
+
+bool finite(Offsets at) {
+    return std::isfinite(at.setup) && std::isfinite(at.hold);
+}
+
+// Counts every call and refuses a reading that is not a number
+Criterion counted(const Criterion& criterion, int& evaluations) {
+    if (!criterion)
+        throw Error("curve solver: no criterion");
+    return [&criterion, &evaluations](Offsets at) {
+        ++evaluations;
+        const std::optional<double> value = criterion(at);
+        if (value && !std::isfinite(*value))
+            throw Error("curve solver: criterion is not a number at " + point(at));
+        return value;
+    };
+}
+
+void check(const CorrectorLimits& limits) {
+    if (!(limits.tolerance > 0) || !std::isfinite(limits.tolerance))
+        throw Error("corrector: tolerance must be positive, got " + number(limits.tolerance));
+    if (!(limits.difference_step > 0) || !std::isfinite(limits.difference_step))
+        throw Error("corrector: difference step must be positive, got " + number(limits.difference_step));
+    if (limits.iterations < 1 || limits.step_halvings < 0)
+        throw Error("corrector: iteration and halving counts must be positive");
+}
+
+void check(const TraceLimits& limits) {
+    check(limits.corrector);
+    const bool steps_ok = limits.min_step > 0 && limits.max_step >= limits.min_step &&
+                          std::isfinite(limits.max_step) && std::isfinite(limits.first_step) &&
+                          limits.first_step > 0;
+    if (!steps_ok)
+        throw Error("tracer: steps need 0 < min_step <= max_step and a positive first step");
+    if (!(limits.growth >= 1) || !std::isfinite(limits.growth))
+        throw Error("tracer: growth must be at least 1, got " + number(limits.growth));
+    if (!(limits.asymptote_gap > 0) || !(limits.box_margin >= 0) || !(limits.max_turn > 0) ||
+        !std::isfinite(limits.asymptote_gap) || !std::isfinite(limits.box_margin))
+        throw Error("tracer: asymptote gap, box margin and turn limit must be positive numbers");
+    if (limits.max_points < 2 || limits.quick_iterations < 0)
+        throw Error("tracer: at least two points are needed");
+    if (limits.max_evaluations < 1)
+        throw Error("tracer: the evaluation limit must be positive");
+    if (limits.line.bracket_steps < 1 || limits.line.halvings < 1 || !(limits.line.resolution > 0) ||
+        !(limits.line.first_step > 0) || !std::isfinite(limits.line.first_step))
+        throw Error("tracer: line solve limits must be positive");
+}
+
+void check(const Endpoints& endpoints, const TraceLimits& limits) {
+    const Offsets low{endpoints.setup, endpoints.hold};
+    const Offsets high{endpoints.held_setup, endpoints.held_hold};
+    if (!finite(low) || !finite(high))
+        throw Error("tracer: endpoints are not numbers");
+    if (!(high.setup > low.setup + limits.asymptote_gap) || !(high.hold > low.hold + limits.asymptote_gap))
+        throw Error("tracer: held-large offsets " + point(high) + " must exceed the endpoints " +
+                    point(low) + " by more than " + number(limits.asymptote_gap) + " ps");
+}
+
+// One-dimensional solve on f along an axis, for the first and the last point
+struct LineSolve {
+    bool found = false;
+    Offsets at;
+    double value = 0;
+    std::string reason;
+};
+
+LineSolve solve_on_axis(const Criterion& f, Offsets from, Axis axis, int direction, double first_step,
+                        double bound, double tolerance, const BisectLimits& limits) {
+    LineSolve result;
+    const auto fail = [&](const std::string& why) {
+        result.reason = "solve along " + to_string(axis) + " from " + point(from) + ": " + why;
+        return result;
+    };
+    const auto found = [&](double position, double value) {
+        result.found = true;
+        result.at = moved_to(from, axis, position);
+        result.value = value;
+        return result;
+    };
+
+    std::optional<double> start = f(from);
+    if (start && std::abs(*start) < tolerance)
+        return found(along(from, axis), *start);
+    if (!start || *start > 0)
+        return fail(start ? "start fails, f = " + number(*start) : "start gives no value");
+
+    // bracket, not past the box edge
+    double pass = along(from, axis);
+    double pass_value = *start;
+    double failing = pass;
+    std::optional<double> failing_value;
+    double step = first_step;
+    bool bracketed = false;
+    for (int k = 0; k < limits.bracket_steps && !bracketed; ++k) {
+        if (pass == bound)
+            return fail("still passing at the box edge");
+        double probe = pass + direction * step;
+        if (direction * (probe - bound) > 0)
+            probe = bound;
+        const std::optional<double> value = f(moved_to(from, axis, probe));
+        if (value && std::abs(*value) < tolerance)
+            return found(probe, *value);
+        if (!value || *value > 0) {
+            failing = probe;
+            failing_value = value;
+            bracketed = true;
+        } else {
+            pass = probe;
+            pass_value = *value;
+            step *= 2;
+        }
+    }
+    if (!bracketed)
+        return fail("still passing after " + std::to_string(limits.bracket_steps) + " outward steps");
+
+    // Illinois regula falsi, halving where the failing side has no value
+    int kept = 0;  // +1 after the failing side moved, -1 after the passing side moved
+    for (int k = 0; k < limits.halvings; ++k) {
+        if (std::abs(failing - pass) < limits.resolution)
+            return fail("f jumps from " + number(pass_value) + " to " +
+                        (failing_value ? number(*failing_value) : std::string("no value")) + " within " +
+                        number(limits.resolution) + " ps");
+        const double next = failing_value
+                                ? pass - pass_value * (failing - pass) / (*failing_value - pass_value)
+                                : 0.5 * (pass + failing);
+        const std::optional<double> value = f(moved_to(from, axis, next));
+        if (value && std::abs(*value) < tolerance)
+            return found(next, *value);
+        if (!value || *value > 0) {
+            failing = next;
+            failing_value = value;
+            if (kept == 1)
+                pass_value *= 0.5;
+            kept = 1;
+        } else {
+            pass = next;
+            pass_value = *value;
+            if (kept == -1 && failing_value)
+                *failing_value *= 0.5;
+            kept = -1;
+        }
+    }
+    return fail("|f| not below " + number(tolerance) + " after " + std::to_string(limits.halvings) +
+                " iterations");
+}
+
+class Trace {
+public:
+    Trace(const Criterion& criterion, const Endpoints& endpoints, const TraceLimits& limits)
+        : f_(counted(criterion, contour_.evaluations)),
+          endpoints_(endpoints),
+          limits_(limits),
+          box_(trace_box(endpoints, limits.box_margin)),
+          end_hold_(endpoints.hold + limits.asymptote_gap),
+          length_(std::clamp(limits.first_step, limits.min_step, limits.max_step)) {}
+
+    Trace(const Trace&) = delete;
+    Trace& operator=(const Trace&) = delete;
+
+    Contour run();
+
+private:
+    Contour stop(const std::string& reason);
+    Contour finish(Offsets at, double value);
+    void accept(Offsets at, double value, const Eigen::Vector2d& heading);
+
+    Contour contour_;
+    Criterion f_;
+    Endpoints endpoints_;
+    TraceLimits limits_;
+    Box box_;
+    double end_hold_;
+    double length_;
+    Offsets current_;
+    Eigen::Vector2d heading_ = first_heading;
+};
+
+Contour Trace::stop(const std::string& reason) {
+    contour_.status = Status::incomplete;
+    contour_.reason = reason;
+    return contour_;
+}
+
+void Trace::accept(Offsets at, double value, const Eigen::Vector2d& heading) {
+    // One criterion only. The corner search between the pushout and disturbance
+    // branches belongs here, after each corrected point, and is not built yet.
+    contour_.points.push_back({at, value, Kind::traced});
+    current_ = at;
+    heading_ = heading;
+}
+
+// The first corrected point within 1 ps of the hold asymptote is the last one. It is not
+// solved again along setup at exactly t0 + 1 ps: the contour runs nearly flat there, so f
+// hardly moves along setup and a line solve would chase reading noise.
+Contour Trace::finish(Offsets at, double value) {
+    if (!box_.contains(at))
+        return stop("end point " + point(at) + " is outside the box");
+    contour_.points.push_back({at, value, Kind::traced});
+    contour_.status = Status::complete;
+    return contour_;
+}
+
+Contour Trace::run() {
+    // first point, 1 ps right of the setup asymptote
+    const Offsets from{endpoints_.setup + limits_.asymptote_gap, endpoints_.held_hold};
+    const LineSolve start = solve_on_axis(f_, from, Axis::hold, -1, limits_.line.first_step, box_.low.hold,
+                                          limits_.corrector.tolerance, limits_.line);
+    if (!start.found)
+        return stop("start point: " + start.reason);
+    if (start.at.hold <= end_hold_)
+        return finish(start.at, start.value);
+
+    const std::optional<Gradient> first = central_jacobian(f_, start.at, limits_.corrector.difference_step);
+    if (!first || first->squaredNorm() == 0)
+        return stop("start point " + point(start.at) + ": no gradient");
+    accept(start.at, start.value, orient(tangent(*first), first_heading));
+
+    while (true) {
+        if (static_cast<int>(contour_.points.size()) >= limits_.max_points)
+            return stop("reached " + std::to_string(limits_.max_points) + " points at " + point(current_));
+        if (contour_.evaluations >= limits_.max_evaluations)
+            return stop("spent " + std::to_string(contour_.evaluations) + " evaluations by " + point(current_));
+
+        // predictor
+        const Eigen::Vector2d step = length_ * heading_;
+        const Offsets predicted = shifted(current_, step);
+
+        // corrector
+        const Correction corrected = correct(f_, predicted, limits_.corrector);
+        std::optional<Gradient> jacobian = corrected.jacobian;
+        std::string failure = corrected.reason;
+        if (corrected.converged) {
+            // A point past the end is replaced by the end point, so only that one must lie in the box
+            if (corrected.at.hold <= end_hold_)
+                return finish(corrected.at, corrected.value);
+            if (!box_.contains(corrected.at))
+                return stop("left the box at " + point(corrected.at) + ", box " + point(box_.low) + " to " +
+                            point(box_.high));
+            if (!jacobian)
+                jacobian = central_jacobian(f_, corrected.at, limits_.corrector.difference_step);
+            if (!jacobian || jacobian->squaredNorm() == 0)
+                failure = "no gradient at " + point(corrected.at);
+        }
+
+        // failed step, retried shorter from the last point
+        if (!failure.empty()) {
+            if (length_ <= limits_.min_step)
+                return stop("corrector failed at the minimum step from " + point(current_) + ": " + failure);
+            length_ = std::max(length_ / 2, limits_.min_step);
+            continue;
+        }
+
+        // sharp turn, retried shorter unless already at the minimum
+        const Eigen::Vector2d heading = orient(tangent(*jacobian), heading_);
+        if (turn_degrees(heading_, heading) > limits_.max_turn && length_ > limits_.min_step) {
+            length_ = std::max(length_ / 2, limits_.min_step);
+            continue;
+        }
+
+        accept(corrected.at, corrected.value, heading);
+        if (corrected.iterations <= limits_.quick_iterations)
+            length_ = std::min(length_ * limits_.growth, limits_.max_step);
+    }
+}
+
+}  // namespace
+
+std::optional<Gradient> central_jacobian(const Criterion& criterion, Offsets at, double step) {
+    Gradient jacobian;
+    for (int axis = 0; axis < 2; ++axis) {
+        const Eigen::Vector2d delta = axis == 0 ? Eigen::Vector2d(step, 0) : Eigen::Vector2d(0, step);
+        const std::optional<double> ahead = criterion(shifted(at, delta));
+        if (!ahead)
+            return std::nullopt;
+        const std::optional<double> behind = criterion(shifted(at, -delta));
+        if (!behind)
+            return std::nullopt;
+        jacobian(axis) = (*ahead - *behind) / (2 * step);
+    }
+    return jacobian;
+}
+
+Eigen::Vector2d newton_step(const Gradient& jacobian, double value) {
+    const double norm = (jacobian * jacobian.transpose())(0, 0);
+    if (!(norm > 0))
+        throw Error("Newton step with a zero gradient");
+    return -jacobian.transpose() * value / norm;
+}
+
+Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLimits& limits) {
+    check(limits);
+    Correction result;
+    const Criterion f = counted(criterion, result.evaluations);
+    const auto failed = [&](const std::string& why) {
+        result.converged = false;
+        result.jacobian.reset();
+        result.reason = why;
+        return result;
+    };
+
+    result.at = guess;
+    if (!finite(guess))
+        return failed("guess is not a number");
+    const std::optional<double> first = f(guess);
+    if (!first)
+        return failed("no value at the guess " + point(guess));
+    result.value = *first;
+
+    std::optional<Gradient> jacobian;
+    while (true) {
+        if (std::abs(result.value) < limits.tolerance) {
+            result.converged = true;
+            result.jacobian = jacobian;
+            return result;
+        }
+        if (result.iterations == limits.iterations)
+            return failed("|f| = " + number(std::abs(result.value)) + " after " +
+                          std::to_string(limits.iterations) + " iterations, at " + point(result.at));
+
+        if (!jacobian)
+            jacobian = central_jacobian(f, result.at, limits.difference_step);
+        if (!jacobian)
+            return failed("no value within " + number(limits.difference_step) + " ps of " + point(result.at));
+        if (jacobian->squaredNorm() == 0)
+            return failed("zero gradient at " + point(result.at));
+
+        // Newton step, halved while the target gives no value
+        Eigen::Vector2d step = newton_step(*jacobian, result.value);
+        Offsets target = shifted(result.at, step);
+        std::optional<double> value = f(target);
+        for (int halving = 0; !value && halving < limits.step_halvings; ++halving) {
+            step /= 2;
+            target = shifted(result.at, step);
+            value = f(target);
+        }
+        if (!value)
+            return failed("no value after " + std::to_string(limits.step_halvings) +
+                          " halvings of the Newton step from " + point(result.at));
+        ++result.iterations;
+
+        // keep J only when this step at least halved |f|
+        if (!(std::abs(*value) <= 0.5 * std::abs(result.value)))
+            jacobian.reset();
+        result.at = target;
+        result.value = *value;
+    }
+}
+
+Eigen::Vector2d tangent(const Gradient& jacobian) {
+    const double norm = jacobian.norm();
+    if (!(norm > 0) || !std::isfinite(norm))
+        throw Error("tangent of a zero or non-finite gradient");
+    return Eigen::Vector2d(-jacobian(1), jacobian(0)) / norm;
+}
+
+Eigen::Vector2d orient(const Eigen::Vector2d& tangent, const Eigen::Vector2d& previous) {
+    return tangent.dot(previous) < 0 ? Eigen::Vector2d(-tangent) : tangent;
+}
+
+double turn_degrees(const Eigen::Vector2d& from, const Eigen::Vector2d& to) {
+    const double cosine = std::clamp(from.dot(to), -1.0, 1.0);
+    return std::acos(cosine) * 180.0 / 3.14159265358979323846;
+}
+
+bool Box::contains(Offsets at) const {
+    return at.setup >= low.setup && at.setup <= high.setup && at.hold >= low.hold && at.hold <= high.hold;
+}
+
+Box trace_box(const Endpoints& endpoints, double margin) {
+    return {{endpoints.setup - margin, endpoints.hold - margin}, {endpoints.held_setup, endpoints.held_hold}};
+}
+
+Contour trace(const Criterion& criterion, const Endpoints& endpoints, const TraceLimits& limits) {
+    check(limits);
+    check(endpoints, limits);
+    return Trace(criterion, endpoints, limits).run();
+}
+
+}  // namespace zoset::solver

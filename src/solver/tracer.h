@@ -1,0 +1,85 @@
+#pragma once
+
+// Euler-Newton trace of one criterion's zero contour
+
+#include <optional>
+#include <string>
+
+#include <Eigen/Core>
+
+#include "solver/bisect.h"
+#include "solver/types.h"
+
+namespace zoset::solver {
+
+// (df/dsetup, df/dhold)
+using Gradient = Eigen::RowVector2d;
+
+struct CorrectorLimits {
+    double tolerance = 0.2;        // on |f|, in the criterion's unit (0.002 for a disturbance)
+    double difference_step = 2.0;  // ps either side of the point
+    int iterations = 8;
+    int step_halvings = 4;         // per Newton step, for evaluations without a value
+};
+
+struct Correction {
+    bool converged = false;
+    Offsets at;                        // last iterate
+    double value = 0;                  // criterion at `at`
+    std::optional<Gradient> jacobian;  // still valid at `at` under the reuse rule, if any
+    int iterations = 0;                // Newton steps taken
+    int evaluations = 0;
+    std::string reason;                // why it did not converge
+};
+
+// Central differences, four evaluations. Empty when one of them gives no value.
+std::optional<Gradient> central_jacobian(const Criterion& criterion, Offsets at, double step);
+
+// Moore-Penrose step dx = -J^T f / (J J^T)
+Eigen::Vector2d newton_step(const Gradient& jacobian, double value);
+
+// Never throws for a failed correction, only for bad limits or a non-finite reading
+Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLimits& limits = {});
+
+// Unit tangent (-J2, J1) / |J|
+Eigen::Vector2d tangent(const Gradient& jacobian);
+
+// Turn a tangent to point the same way as the previous one. The first tangent of
+// a trace is oriented against first_heading, so it points toward smaller hold.
+Eigen::Vector2d orient(const Eigen::Vector2d& tangent, const Eigen::Vector2d& previous);
+inline const Eigen::Vector2d first_heading{0.0, -1.0};
+
+// Angle between two unit vectors
+double turn_degrees(const Eigen::Vector2d& from, const Eigen::Vector2d& to);
+
+struct Box {
+    Offsets low;
+    Offsets high;
+    bool contains(Offsets at) const;
+};
+
+// From (s0 - margin, t0 - margin) to (S, T)
+Box trace_box(const Endpoints& endpoints, double margin);
+
+struct TraceLimits {
+    double asymptote_gap = 1.0;  // ps, start and end distance from the asymptotes
+    double first_step = 10.0;    // ps
+    double min_step = 0.5;
+    double max_step = 50.0;
+    double growth = 1.5;
+    int quick_iterations = 2;    // a corrector this quick grows the step
+    double max_turn = 15.0;      // degrees between neighbouring tangents
+    double box_margin = 50.0;    // ps below and left of the endpoints
+    int max_points = 200;
+    int max_evaluations = 2000;  // a trace that spends more ends incomplete
+    CorrectorLimits corrector;
+    BisectLimits line;           // start and end solves, halvings read as iterations
+};
+
+// Trace from 1 ps off the setup asymptote to the first point within 1 ps of the hold asymptote. A trace
+// that leaves the box, reaches max_points or max_evaluations or cannot go on returns incomplete with
+// a reason and the points so far. Bad endpoints or limits, a non-finite reading
+// and simulator errors from the criterion are thrown.
+Contour trace(const Criterion& criterion, const Endpoints& endpoints, const TraceLimits& limits = {});
+
+}  // namespace zoset::solver

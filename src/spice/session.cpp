@@ -1,0 +1,263 @@
+#include "spice/session.h"
+
+#include <ngspice/sharedspice.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <regex>
+#include <sstream>
+
+namespace zoset::spice {
+
+namespace {
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+// Strips v(...) and case so that "V(q)" and "q" name the same node
+std::string node_key(const std::string& vector_name)
+{
+    std::string key = lower(vector_name);
+    if (key.size() > 3 && key.compare(0, 2, "v(") == 0 && key.back() == ')')
+        key = key.substr(2, key.size() - 3);
+    return key;
+}
+
+// Callbacks
+int send_char(char* text, int, void* user)
+{
+    static_cast<Session*>(user)->on_text(text ? text : "");
+    return 0;
+}
+
+int send_stat(char*, int, void*) { return 0; }
+
+int controlled_exit(int status, NG_BOOL, NG_BOOL, int, void* user)
+{
+    static_cast<Session*>(user)->on_exit(status);
+    return 0;
+}
+
+int send_data(pvecvaluesall all, int count, int, void* user)
+{
+    std::vector<double> values(static_cast<size_t>(count));
+    for (int i = 0; i < count; ++i)
+        values[static_cast<size_t>(i)] = all->vecsa[i]->creal;
+    static_cast<Session*>(user)->on_data(values);
+    return 0;
+}
+
+int send_init_data(pvecinfoall info, int, void* user)
+{
+    std::vector<std::string> names;
+    for (int i = 0; i < info->veccount; ++i)
+        names.emplace_back(info->vecs[i]->vecname ? info->vecs[i]->vecname : "");
+    static_cast<Session*>(user)->on_init_data(names);
+    return 0;
+}
+
+int background_running(NG_BOOL, int, void*) { return 0; }
+
+// ngspice may end a hair before the stop time it was given
+constexpr double stop_tolerance = 1e-16;
+
+std::string format_number(double value)
+{
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.12g", value);
+    return buffer;
+}
+
+}  // namespace
+
+const std::vector<double>& Waveform::node(const std::string& name) const
+{
+    auto found = nodes.find(lower(name));
+    if (found == nodes.end())
+        throw SimulatorError("no saved node '" + name + "' in the transient");
+    return found->second;
+}
+
+bool is_model_notice(const std::string& line)
+{
+    // BSIM4 re-checks its cards at every temperature update. The kit's ss fet cards give a
+    // negative Eta0 at 125 C, which the model clamps; it is a card notice, not a run event.
+    static const std::regex eta0(R"(\s*Warning: Eta0 = -[0-9.]+(e[-+]?[0-9]+)? is negative\.\s*)");
+    return std::regex_match(line, eta0);
+}
+
+bool is_problem_line(const std::string& line)
+{
+    if (is_model_notice(line))
+        return false;
+    std::string text = lower(line);
+    for (const char* word : {"error", "warning", "aborted", "too small", "singular", "failed"})
+        if (text.find(word) != std::string::npos)
+            return true;
+    return false;
+}
+
+Session& Session::instance()
+{
+    static Session session;
+    return session;
+}
+
+Session::Session()
+{
+    int status = ngSpice_Init(send_char, send_stat, controlled_exit, send_data, send_init_data,
+                              background_running, this);
+    if (status != 0 || exited_)
+        throw SimulatorError("libngspice did not initialise\n" + output_);
+
+    // ngspice's device loop runs OpenMP threads by default; a worker is one thread
+    command("set num_threads=1");
+}
+
+void Session::on_text(const std::string& text)
+{
+    std::string line = text;
+    for (const char* prefix : {"stdout ", "stderr "})
+        if (line.compare(0, 7, prefix) == 0)
+            line = line.substr(7);
+    output_ += line;
+    output_ += '\n';
+    if (is_problem_line(line))
+        problems_.push_back(line);
+}
+
+void Session::on_exit(int status)
+{
+    exited_ = true;
+    problems_.push_back("ngspice asked for a controlled exit, status " + std::to_string(status));
+}
+
+void Session::on_init_data(const std::vector<std::string>& names)
+{
+    columns_.assign(wanted_.size(), -2);
+    time_column_ = -1;
+    for (size_t i = 0; i < names.size(); ++i) {
+        std::string key = node_key(names[i]);
+        if (key == "time")
+            time_column_ = static_cast<int>(i);
+        for (size_t w = 0; w < wanted_.size(); ++w)
+            if (key == wanted_[w])
+                columns_[w] = static_cast<int>(i);
+    }
+}
+
+void Session::on_data(const std::vector<double>& values)
+{
+    if (time_column_ < 0 || static_cast<size_t>(time_column_) >= values.size())
+        return;
+    current_.time.push_back(values[static_cast<size_t>(time_column_)]);
+    for (size_t w = 0; w < wanted_.size(); ++w) {
+        int column = columns_[w];
+        if (column >= 0 && static_cast<size_t>(column) < values.size())
+            current_.nodes[wanted_[w]].push_back(values[static_cast<size_t>(column)]);
+    }
+}
+
+void Session::run_command(const std::string& line)
+{
+    if (exited_)
+        throw SimulatorError("ngspice has exited; no further command is possible");
+    std::vector<char> buffer(line.begin(), line.end());
+    buffer.push_back('\0');
+    int status = ngSpice_Command(buffer.data());
+    if (status != 0)
+        problems_.push_back("command '" + line + "' returned " + std::to_string(status));
+}
+
+void Session::check_clean(const std::string& what) const
+{
+    if (problems_.empty() && !exited_)
+        return;
+    std::ostringstream message;
+    message << what << " failed in ngspice:";
+    for (const auto& problem : problems_)
+        message << "\n  " << problem;
+    throw SimulatorError(message.str());
+}
+
+void Session::load(const std::string& deck_path)
+{
+    problems_.clear();
+    output_.clear();
+    run_command("source " + deck_path);
+    check_clean("loading " + deck_path);
+    loaded_ = true;
+}
+
+void Session::command(const std::string& line)
+{
+    problems_.clear();
+    run_command(line);
+    check_clean("'" + line + "'");
+}
+
+void Session::alter_pwl(const std::string& source, const std::vector<double>& points)
+{
+    std::string line = "alter @" + source + "[pwl] = [";
+    for (double value : points)
+        line += " " + format_number(value);
+    line += " ]";
+    command(line);
+}
+
+void Session::alter(const std::string& device, double value)
+{
+    command("alter " + device + " = " + format_number(value));
+}
+
+Waveform Session::transient(const TransientSettings& settings, const std::vector<std::string>& nodes)
+{
+    if (!loaded_)
+        throw SimulatorError("no deck is loaded");
+    problems_.clear();
+    output_.clear();
+    wanted_.clear();
+    for (const auto& node : nodes)
+        wanted_.push_back(lower(node));
+    columns_.clear();
+    time_column_ = -1;
+    current_ = Waveform{};
+
+    run_command("tran " + format_number(settings.step) + " " + format_number(settings.stop) + " 0 " +
+                format_number(settings.max_step));
+    Waveform result = std::move(current_);
+    current_ = Waveform{};
+
+    // Free the plot so that a long job does not grow
+    run_command("destroy all");
+
+    check_clean("transient");
+    if (time_column_ < 0)
+        throw SimulatorError("transient sent no time vector");
+    for (size_t w = 0; w < wanted_.size(); ++w)
+        if (columns_[w] < 0)
+            throw SimulatorError("transient did not save node '" + wanted_[w] + "'");
+
+    // Only a run that reached its stop time counts
+    double reached = result.time.empty() ? 0 : result.time.back();
+    if (result.time.size() < 2 || reached < settings.stop - stop_tolerance)
+        throw SimulatorError("transient stopped at " + format_number(reached) + " s of " +
+                             format_number(settings.stop) + " s (" +
+                             format_number(settings.stop - reached) + " s short)");
+    return result;
+}
+
+std::string Session::take_output()
+{
+    std::string text;
+    text.swap(output_);
+    return text;
+}
+
+}  // namespace zoset::spice

@@ -1,0 +1,197 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+
+#include "error.h"
+#include "job/assemble.h"
+#include "job/playback.h"
+#include "liberty/writer.h"
+
+namespace {
+
+using zoset::job::Check;
+
+Check reading(double tq, double target, bool crossed = true, bool final_ok = true, double disturbance = 0)
+{
+    Check check;
+    check.where = "test point";
+    check.tq = tq;
+    check.target = target;
+    check.crossed = crossed;
+    check.final_ok = final_ok;
+    check.disturbance = disturbance;
+    return check;
+}
+
+zoset::job::LibrarySpec sample_spec()
+{
+    zoset::job::LibrarySpec spec;
+    spec.library = "sky130_fd_sc_hdll";
+    spec.corner = "tt_025C_1v60";
+    spec.cells = {"dfrtp_2"};
+    spec.rule = "min-window";
+    spec.results = std::string(ZOSET_TEST_CASES) + "/job_results";
+    spec.root = ZOSET_SOURCE_DIR;
+    spec.run = "unit test";
+    return spec;
+}
+
+}  // namespace
+
+// Bound
+TEST(PlaybackJudge, BoundIsFivePercentOrTwoPicoseconds)
+{
+    EXPECT_DOUBLE_EQ(zoset::job::playback_bound(100), 5.0);
+    EXPECT_DOUBLE_EQ(zoset::job::playback_bound(30), 2.0);
+    EXPECT_DOUBLE_EQ(zoset::job::playback_bound(40), 2.0);
+    EXPECT_DOUBLE_EQ(zoset::job::playback_bound(41), 2.05);
+    EXPECT_THROW(zoset::job::playback_bound(0), zoset::Error);
+    EXPECT_THROW(zoset::job::playback_bound(NAN), zoset::Error);
+}
+
+TEST(PlaybackJudge, JustInsideAndJustPastTheBound)
+{
+    for (double sign : {1.0, -1.0}) {
+        auto inside = reading(100 + sign * 4.999, 100);
+        zoset::job::judge(inside, 0.1);
+        EXPECT_TRUE(inside.passed);
+        auto outside = reading(100 + sign * 5.001, 100);
+        zoset::job::judge(outside, 0.1);
+        EXPECT_FALSE(outside.passed);
+        EXPECT_NEAR(outside.error, 5.001, 1e-9);
+    }
+    auto small = reading(32.001, 30);
+    zoset::job::judge(small, 0.1);
+    EXPECT_FALSE(small.passed);
+}
+
+TEST(PlaybackJudge, MissingCrossingWrongFinalValueOrGlitchFails)
+{
+    auto none = reading(0, 100, false);
+    zoset::job::judge(none, 0.1);
+    EXPECT_FALSE(none.passed);
+    EXPECT_TRUE(std::isinf(none.error));
+
+    auto wrong_end = reading(100, 100, true, false);
+    zoset::job::judge(wrong_end, 0.1);
+    EXPECT_FALSE(wrong_end.passed);
+
+    auto glitch = reading(100, 100, true, true, 0.1);
+    zoset::job::judge(glitch, 0.1);
+    EXPECT_FALSE(glitch.passed);
+    auto quiet = reading(100, 100, true, true, 0.0999);
+    zoset::job::judge(quiet, 0.1);
+    EXPECT_TRUE(quiet.passed);
+
+    auto garbled = reading(NAN, 100);
+    EXPECT_THROW(zoset::job::judge(garbled, 0.1), zoset::Error);
+}
+
+TEST(PlaybackJudge, WorstShareInBothOrders)
+{
+    auto small = reading(101, 100);
+    auto large = reading(104, 100);
+    zoset::job::judge(small, 0.1);
+    zoset::job::judge(large, 0.1);
+    for (bool large_first : {true, false}) {
+        zoset::job::PlaybackResult result;
+        zoset::job::add(result, large_first ? large : small);
+        zoset::job::add(result, large_first ? small : large);
+        EXPECT_NEAR(result.worst_share, 4.0 / 5.0, 1e-12);
+        EXPECT_EQ(result.failures, 0);
+    }
+}
+
+// Assembly: a contour's setup constrains its arriving edge, its hold the returning edge
+TEST(Assemble, SetupAndHoldLandOnTheirEdges)
+{
+    auto assembled = zoset::job::assemble(sample_spec());
+    ASSERT_TRUE(assembled.omitted.empty());
+    ASSERT_EQ(assembled.library.cells.size(), 1u);
+    const auto& cell = assembled.library.cells[0];
+    EXPECT_EQ(cell.name, "sky130_fd_sc_hdll__dfrtp_2");
+    EXPECT_NEAR(cell.area, 27.5264, 1e-9);
+    const zoset::model::Pin* data = nullptr;
+    for (const auto& pin : cell.pins)
+        if (pin.name == "D")
+            data = &pin;
+    ASSERT_NE(data, nullptr);
+    ASSERT_EQ(data->constraints.size(), 2u);
+    const auto& setup = data->constraints[0];
+    const auto& hold = data->constraints[1];
+    EXPECT_EQ(setup.timing_type, "setup_rising");
+    EXPECT_EQ(hold.timing_type, "hold_rising");
+    EXPECT_EQ(setup.related_pin, "CLK");
+
+    // index_1 clock slew, index_2 data slew; rise pulse picks 11, 21, 31, 41 and -7 .. -13 ps
+    EXPECT_NEAR(setup.rise_constraint.values[0][1], 0.021, 1e-12);
+    EXPECT_NEAR(setup.rise_constraint.values[1][0], 0.031, 1e-12);
+    EXPECT_NEAR(hold.fall_constraint.values[0][1], -0.009, 1e-12);
+    EXPECT_NEAR(hold.fall_constraint.values[1][0], -0.011, 1e-12);
+    EXPECT_NEAR(setup.fall_constraint.values[1][1], 0.083, 1e-12);
+    EXPECT_NEAR(hold.rise_constraint.values[1][1], -0.025, 1e-12);
+
+    // Contour rows: endpoints, traced points and the pick of each of the eight table points
+    EXPECT_EQ(assembled.contours.size(), 8u * 6u);
+}
+
+TEST(Assemble, WrittenTablesReadBackThroughPlayback)
+{
+    auto assembled = zoset::job::assemble(sample_spec());
+    auto path = std::filesystem::temp_directory_path() / "zoset_job_test.lib";
+    zoset::liberty::write_file(path.string(), assembled.library);
+    auto written = zoset::job::read_written(path.string(), "sky130_fd_sc_hdll__dfrtp_2", "D", "CLK");
+    EXPECT_NEAR(written.setup_rise.values[0][0], 0.011, 1e-9);
+    EXPECT_NEAR(written.hold_fall.values[0][0], -0.007, 1e-9);
+    EXPECT_NEAR(written.setup_fall.values[0][0], 0.053, 1e-9);
+    EXPECT_NEAR(written.hold_rise.values[0][0], -0.019, 1e-9);
+    EXPECT_THROW(zoset::job::read_written(path.string(), "sky130_fd_sc_hdll__dfrtp_2", "D", "RESET_B"), zoset::Error);
+    EXPECT_THROW(zoset::job::read_written(path.string(), "sky130_fd_sc_hdll__nokit", "D", "CLK"), zoset::Error);
+    std::filesystem::remove(path);
+}
+
+TEST(Assemble, MissingPairLeavesTheCellOut)
+{
+    auto spec = sample_spec();
+    auto folder = std::filesystem::temp_directory_path() / "zoset_job_missing";
+    std::filesystem::create_directories(folder);
+    for (const char* name : {"dfrtp_2.constraints-rise.json", "dfrtp_2.constraints-fall.json", "dfrtp_2.delays.json"})
+        std::filesystem::copy_file(spec.results + "/" + name, folder / name,
+                                   std::filesystem::copy_options::overwrite_existing);
+
+    // Drop the pick of one point
+    auto path = folder / "dfrtp_2.constraints-fall.json";
+    std::string text;
+    {
+        std::ifstream in(path);
+        text.assign(std::istreambuf_iterator<char>(in), {});
+    }
+    auto at = text.find("\"picked\"");
+    ASSERT_NE(at, std::string::npos);
+    text.replace(at, 8, "\"unpicked\"");
+    {
+        std::ofstream out(path);
+        out << text;
+    }
+    spec.results = folder.string();
+    auto assembled = zoset::job::assemble(spec);
+    EXPECT_TRUE(assembled.library.cells.empty());
+    ASSERT_EQ(assembled.omitted.size(), 1u);
+    EXPECT_NE(assembled.omitted[0].reason.find("no pair"), std::string::npos);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(Assemble, MissingOrGarbledResultsFail)
+{
+    auto spec = sample_spec();
+    spec.results = std::string(ZOSET_TEST_CASES) + "/no_such_folder";
+    EXPECT_THROW(zoset::job::assemble(spec), zoset::Error);
+    spec = sample_spec();
+    spec.corner = "ss_125C_1v60";
+    EXPECT_THROW(zoset::job::assemble(spec), zoset::Error);
+    spec = sample_spec();
+    spec.rule = "independent";
+    EXPECT_THROW(zoset::job::assemble(spec), zoset::Error);
+}

@@ -1,0 +1,444 @@
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "cell/description.h"
+#include "deck/template.h"
+#include "error.h"
+#include "kit/header.h"
+#include "measure/bench.h"
+#include "measure/core.h"
+#include "measure/waveform.h"
+#include "netlist/cdl.h"
+#include "spice/session.h"
+#include "stimulus/pulse.h"
+
+namespace {
+
+using namespace zoset;
+using measure::Direction;
+
+constexpr double ns = 1e-9;
+constexpr double ps = 1e-12;
+
+std::string case_path(const std::string& name) { return std::string(ZOSET_TEST_CASES) + "/" + name; }
+
+// Output lines
+
+TEST(SessionLines, EveryTriggerWordIsAProblem) {
+    for (const char* line : {
+             "Error: unknown subckt: xdut clk d reset_b vgnd vnb vpb vpwr q sky130_fd_sc_hdll__dfrtp_2",
+             "ERROR: no circuit loaded",
+             "Warning: non-increasing PWL time points",
+             "warning, singular matrix:  check node q",
+             "tran simulation(s) aborted",
+             "Timestep too small; time = 2.99375e-09, timestep = 1.25e-24: trouble with node \"q\"",
+             "Gmin stepping failed",
+         }) {
+        SCOPED_TRACE(line);
+        EXPECT_TRUE(spice::is_problem_line(line));
+        EXPECT_FALSE(spice::is_model_notice(line));
+    }
+}
+
+TEST(SessionLines, OrdinaryOutputIsClean) {
+    for (const char* line : {"", "Circuit: * zoset constraint deck: sky130_fd_sc_hdll__dfrtp_2 at tt_025C_1v80",
+                             "Doing analysis at TEMP = 25.000000 and TNOM = 25.000000",
+                             "Using SPARSE 1.3 as Direct Linear Solver", "No. of Data Rows : 1034"}) {
+        SCOPED_TRACE(line);
+        EXPECT_FALSE(spice::is_problem_line(line));
+    }
+}
+
+TEST(SessionLines, Eta0NoticeAccepted) {
+    for (const char* line : {"  Warning: Eta0 = -0.0286127 is negative.", "Warning: Eta0 = -0.0286127 is negative.",
+                             "Warning: Eta0 = -2.86127e-05 is negative."}) {
+        SCOPED_TRACE(line);
+        EXPECT_TRUE(spice::is_model_notice(line));
+        EXPECT_FALSE(spice::is_problem_line(line));
+    }
+}
+
+TEST(SessionLines, Eta0NearMissesAreProblems) {
+    for (const char* line : {
+             "  Warning: Eta0 = 0.0286127 is negative.",
+             "  Warning: Eta = -0.0286127 is negative.",
+             "  Warning: Dvt0 = -0.0286127 is negative.",
+             "  Warning: Eta0 = -0.0286127 is negative. tran simulation(s) aborted",
+             "  Warning: Eta0 = -0.0286127 is negative. Timestep too small",
+             "  Warning: Eta0 = -0.0286127 is negative",
+             "  Warning: Eta0 = -0.0286127 is too small.",
+         }) {
+        SCOPED_TRACE(line);
+        EXPECT_FALSE(spice::is_model_notice(line));
+        EXPECT_TRUE(spice::is_problem_line(line));
+    }
+}
+
+// Templates
+
+TEST(DeckFill, Normal) {
+    std::map<std::string, std::string> values = {
+        {"title", "fill test"}, {"netlist", "/tmp/cell.spice"}, {"vdd", "1.8"}, {"output", "Q"}, {"load", "5e-16"}};
+    auto text = deck::fill(deck::read_file(case_path("deck_basic.sp")), values, "deck_basic.sp");
+    EXPECT_EQ(text,
+              "* fill test\n"
+              ".include \"/tmp/cell.spice\"\n"
+              "VDD vdd 0 1.8\n"
+              "CLOAD Q 0 5e-16\n"
+              ".save v(Q)\n"
+              ".end\n");
+}
+
+TEST(DeckFill, UnknownPlaceholderThrows) {
+    std::map<std::string, std::string> values = {{"title", "fill test"}, {"netlist", "/tmp/cell.spice"},
+                                                 {"vdd", "1.8"}, {"load", "5e-16"}};
+    try {
+        deck::fill(deck::read_file(case_path("deck_basic.sp")), values, "deck_basic.sp");
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("deck_basic.sp"), std::string::npos) << message;
+        EXPECT_NE(message.find("{output}"), std::string::npos) << message;
+    }
+}
+
+TEST(DeckFill, UnusedValueThrows) {
+    std::map<std::string, std::string> values = {{"title", "fill test"}, {"netlist", "/tmp/cell.spice"},
+                                                 {"vdd", "1.8"}, {"output", "Q"}, {"load", "5e-16"},
+                                                 {"temperature", "25"}};
+    try {
+        deck::fill(deck::read_file(case_path("deck_basic.sp")), values, "deck_basic.sp");
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("deck_basic.sp"), std::string::npos) << message;
+        EXPECT_NE(message.find("temperature"), std::string::npos) << message;
+    }
+}
+
+TEST(DeckFill, UnterminatedPlaceholderThrows) {
+    EXPECT_THROW(deck::fill("VDD vdd 0 {vdd\n", {{"vdd", "1.8"}}, "text"), Error);
+}
+
+TEST(DeckFill, MissingTemplateThrows) {
+    EXPECT_THROW(deck::read_file(case_path("deck_absent.sp")), Error);
+}
+
+// Bench setup shared by the deck tests
+
+measure::BenchConfig dfrtp_config(const std::filesystem::path& folder, const std::string& models) {
+    measure::BenchConfig config;
+    config.cell = cell::load(std::string(ZOSET_SOURCE_DIR) + "/cells/dfrtp_2.cell");
+    config.subcircuit = "sky130_fd_sc_hdll__dfrtp_2";
+    config.netlist = (folder / "dfrtp_2.spice").string();
+    config.models = models;
+    config.deck = std::string(ZOSET_SOURCE_DIR) + "/decks/constraint.sp";
+    config.corner = measure::parse_corner("tt_025C_1v80");
+    config.levels.input = 0.5;
+    config.levels.output_rise = 0.5;
+    config.levels.output_fall = 0.5;
+    config.levels.slew_lower = 0.2;
+    config.levels.slew_upper = 0.8;
+    config.levels.derate = 0.75;
+    config.run_folder = folder.string();
+    config.load_pf = 0.0005;
+    return config;
+}
+
+std::string kit_models() { return kit::pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice"; }
+
+void write_netlist(const std::filesystem::path& folder) {
+    std::string cdl = kit::pdk_root() + "/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl";
+    deck::write_file((folder / "dfrtp_2.spice").string(), netlist::convert_cdl(cdl, "sky130_fd_sc_hdll__dfrtp_2"));
+}
+
+std::filesystem::path fresh_folder(const std::string& name) {
+    auto folder = std::filesystem::temp_directory_path() / (name + "-" + std::to_string(::getpid()));
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    return folder;
+}
+
+TEST(DeckFill, ConstraintDeckForDfrtp2) {
+    auto config = dfrtp_config("/tmp/zoset-fill", "/tmp/models.lib");
+    auto text = measure::fill_deck(config);
+    for (const char* line : {
+             "* zoset constraint deck: sky130_fd_sc_hdll__dfrtp_2 at tt_025C_1v80\n",
+             "\n.lib \"/tmp/models.lib\" tt\n",
+             "\n.include \"/tmp/zoset-fill/dfrtp_2.spice\"\n",
+             "\n.temp 25\n",
+             "\nVVPWR VPWR 0 1.8\nVVPB VPB 0 1.8\nVVGND VGND 0 0\nVVNB VNB 0 0\n",
+             "\nVRESET_B RESET_B 0 PWL(0 1.8 1 1.8)\n",
+             "\nVCLOCK CLK 0 PWL(0 0 1 0)\n",
+             "\nVDATA D 0 PWL(0 0 1 0)\n",
+             "\nXDUT CLK D RESET_B VGND VNB VPB VPWR Q sky130_fd_sc_hdll__dfrtp_2\n",
+             "\nCLOAD Q 0 5e-16\n",
+             "\n.save v(Q) v(CLK) v(D)\n",
+         }) {
+        EXPECT_NE(text.find(line), std::string::npos) << "missing: " << line << "\nin:\n" << text;
+    }
+    EXPECT_EQ(text.find('{'), std::string::npos) << text;
+
+    // the delay deck needs its side currents
+    config.deck = std::string(ZOSET_SOURCE_DIR) + "/decks/delay.sp";
+    EXPECT_THROW(measure::fill_deck(config), Error);
+    config.extra["side_currents"] = "i(VRESET_B)";
+    EXPECT_NE(measure::fill_deck(config).find("i(VCLOCK) i(VDATA) i(VRESET_B)"), std::string::npos);
+}
+
+// ngspice runs on one loaded deck. libngspice holds one circuit per process and a deck
+// load takes about 11 s, so the suite builds one bench and every case shares it.
+
+class ConstraintDeck : public ::testing::Test {
+protected:
+    static void SetUpTestSuite() {
+        try {
+            folder_ = fresh_folder("zoset-spice-test");
+            write_netlist(folder_);
+            bench_ = std::make_unique<measure::ConstraintBench>(dfrtp_config(folder_, kit_models()), nullptr);
+        } catch (const std::exception& error) {
+            problem_ = error.what();
+        }
+    }
+
+    static void TearDownTestSuite() {
+        bench_.reset();
+        std::filesystem::remove_all(folder_);
+    }
+
+    // A suite that could not load fails every case, never skips it
+    void SetUp() override {
+        ASSERT_TRUE(problem_.empty()) << problem_;
+        ASSERT_NE(bench_, nullptr);
+    }
+
+    static std::filesystem::path folder_;
+    static std::unique_ptr<measure::ConstraintBench> bench_;
+    static std::string problem_;
+};
+
+std::filesystem::path ConstraintDeck::folder_;
+std::unique_ptr<measure::ConstraintBench> ConstraintDeck::bench_;
+std::string ConstraintDeck::problem_;
+
+// Every crossing of a level in one direction
+std::vector<double> crossings(const spice::Waveform& wave, const std::string& node, double level, Direction direction) {
+    std::vector<double> result;
+    double after = 0;
+    while (auto at = measure::crossing(wave.time, wave.node(node), level, direction, after)) {
+        result.push_back(*at);
+        after = *at + 1e-18;
+    }
+    return result;
+}
+
+// Initialising clock pulse and a 12.5 ps reference edge at 3 ns
+stimulus::ClockTiming quiet_clock() {
+    stimulus::ClockTiming timing;
+    timing.first_edge = 0.2 * ns;
+    timing.second_edge = 1.9 * ns;
+    timing.fast_ramp = 20 * ps;
+    timing.reference = 3 * ns;
+    timing.ramp = 12.5 * ps;
+    return timing;
+}
+
+TEST_F(ConstraintDeck, OverlappingRampsKeepTheirMiddles) {
+    // Case of "Overlapping data ramps are simulated silently wrong" in the design review:
+    // data falling with a 1.875 ns ramp and s + t = 0.13 ns
+    bench_->set_edge({false, 0.01, 1.5});
+    const int reruns = bench_->reruns;
+    ASSERT_NO_THROW(bench_->read(0.07 * ns, 0.06 * ns));
+    EXPECT_EQ(bench_->reruns, reruns) << "the first transient failed in ngspice";
+
+    // Our own transient on the sources as the bench left them
+    spice::TransientSettings settings;
+    settings.stop = 6 * ns;
+    settings.max_step = bench_->max_step;
+    auto wave = spice::Session::instance().transient(settings, {"D", "CLK", "Q"});
+
+    // the reference is the last rising clock edge, after the initialising pulse
+    const double middle = 0.9;
+    auto clock = crossings(wave, "CLK", middle, Direction::rise);
+    ASSERT_EQ(clock.size(), 2u);
+    const double reference = clock.back();
+
+    auto falls = crossings(wave, "D", middle, Direction::fall);
+    auto rises = crossings(wave, "D", middle, Direction::rise);
+    ASSERT_EQ(falls.size(), 1u);
+    ASSERT_EQ(rises.size(), 1u);
+    EXPECT_NEAR(falls[0], reference - 0.07 * ns, 0.01 * ps);
+    EXPECT_NEAR(rises[0], reference + 0.06 * ns, 0.01 * ps);
+
+    // the triangle's apex, 0.9624 V below the 1.8 V rail
+    const auto& data = wave.node("D");
+    EXPECT_NEAR(*std::min_element(data.begin(), data.end()), 1.8 - 0.9624, 1e-6);
+}
+
+TEST_F(ConstraintDeck, OverlappingRisingRampsRunClean) {
+    bench_->set_edge({true, 0.01, 1.5});
+    const int reruns = bench_->reruns;
+    ASSERT_NO_THROW(bench_->read(0.07 * ns, 0.06 * ns));
+    EXPECT_EQ(bench_->reruns, reruns) << "the first transient failed in ngspice";
+}
+
+// Stimulus of "ngspice can abort a transient without an error word" in the design review:
+// 0.5 fF, D rising 1 ns before a 12.5 ps clock ramp
+void expect_valid_or_simulator_error(measure::ConstraintBench& bench) {
+    bench.set_edge({true, 0.01, 0.01});
+    EXPECT_DOUBLE_EQ(bench.clock_ramp(), 12.5 * ps);
+    try {
+        auto reading = bench.read(1 * ns, 1 * ns);
+        EXPECT_TRUE(reading.carried);
+        EXPECT_TRUE(reading.crossed);
+        EXPECT_TRUE(reading.final_ok);
+        EXPECT_GT(reading.tq, 0);
+    } catch (const spice::SimulatorError& error) {
+        std::cout << "simulator error, accepted: " << error.what() << "\n";
+    }
+}
+
+TEST_F(ConstraintDeck, AbortStimulusGivesReadingOrSimulatorError) {
+    expect_valid_or_simulator_error(*bench_);
+}
+
+TEST_F(ConstraintDeck, AbortStimulusAtReferenceStep) {
+    const double step = bench_->max_step;
+    bench_->max_step = 1 * ps;
+    expect_valid_or_simulator_error(*bench_);
+    bench_->max_step = step;
+}
+
+TEST_F(ConstraintDeck, AbortStimulusRawTimeline) {
+    // Timeline of the design review's probe: clock ramp from 2.99375 ns and tran 1p 4.2n,
+    // with ngspice's default largest step of a fiftieth of the run
+    auto& session = spice::Session::instance();
+    const double stop = 4.2 * ns;
+    session.alter_pwl("vclock", stimulus::clock_wave(0, 1.8, quiet_clock(), stop));
+    session.alter_pwl("vdata", stimulus::single_edge(0, 1.8, 12.5 * ps, 2 * ns, stop));
+    spice::TransientSettings settings;
+    settings.step = 1 * ps;
+    settings.stop = stop;
+    settings.max_step = stop / 50;
+    try {
+        auto wave = session.transient(settings, {"Q", "CLK", "D"});
+        auto q = measure::crossing(wave.time, wave.node("Q"), 0.9, Direction::rise, 2.99375 * ns);
+        ASSERT_TRUE(q.has_value()) << "Q never rose: a failing point from a clean transient";
+        EXPECT_NEAR(wave.node("Q").back(), 1.8, 0.18);
+    } catch (const spice::SimulatorError& error) {
+        std::cout << "simulator error, accepted: " << error.what() << "\n";
+    }
+}
+
+TEST_F(ConstraintDeck, OutOfOrderSourceFails) {
+    // ngspice warns when the alter is given, so the alter fails before any transient
+    auto& session = spice::Session::instance();
+    const double stop = 4 * ns;
+    session.alter_pwl("vclock", stimulus::clock_wave(0, 1.8, quiet_clock(), stop));
+    try {
+        session.alter_pwl("vdata", {0, 0, 2.5 * ns, 0, 2.4 * ns, 1.8, stop, 1.8});
+        spice::TransientSettings settings;
+        settings.stop = stop;
+        session.transient(settings, {"Q", "CLK", "D"});
+        ADD_FAILURE() << "an out-of-order PWL ran without a simulator error";
+    } catch (const spice::SimulatorError& error) {
+        EXPECT_NE(std::string(error.what()).find("non-increasing PWL"), std::string::npos) << error.what();
+    }
+}
+
+TEST_F(ConstraintDeck, OverdrivenSourceAbortsTransient) {
+    // A 1 kV step on D in 1 fs: ngspice gives up with "Timestep too small" and "aborted"
+    // and still returns, like the abort of the design review case
+    auto& session = spice::Session::instance();
+    const double stop = 4 * ns;
+    session.alter_pwl("vclock", stimulus::clock_wave(0, 1.8, quiet_clock(), stop));
+    session.alter_pwl("vdata", {0, 0, 3 * ns, 0, 3 * ns + 1e-15, 1000, stop, 1000});
+    spice::TransientSettings settings;
+    settings.stop = stop;
+    try {
+        session.transient(settings, {"Q", "CLK", "D"});
+        ADD_FAILURE() << "the overdriven transient ran without a simulator error";
+    } catch (const spice::SimulatorError& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("too small"), std::string::npos) << message;
+        EXPECT_NE(message.find("aborted"), std::string::npos) << message;
+    }
+}
+
+// Runs after the failed transients above, so it also shows the session recovers
+TEST_F(ConstraintDeck, ReadingRepeats) {
+    bench_->set_edge({true, 0.01, 0.01});
+    const int simulations = bench_->simulations;
+    auto first = bench_->read(0.2 * ns, 0.2 * ns);
+    auto second = bench_->read(0.2 * ns, 0.2 * ns);
+    EXPECT_EQ(bench_->simulations, simulations + 2);
+    ASSERT_TRUE(first.crossed);
+    ASSERT_TRUE(second.crossed);
+    EXPECT_EQ(first.tq, second.tq);
+    EXPECT_EQ(first.disturbance, second.disturbance);
+}
+
+// Reading noise at both ends of one traced contour (D falling, clock slew 0.5 ns, data slew
+// 0.01 ns). Near the setup asymptote readings repeat to a few thousandths of a ps. The end
+// point near the hold asymptote comes from a trace of this corner; there the spread was
+// 0.46 ps when traced, over the 0.05 ps the solver assumes.
+TEST_F(ConstraintDeck, NoiseNearBothAsymptotes) {
+    measure::Core core(*bench_, {});
+    const measure::Edge edge{false, 0.5, 0.01};
+    bench_->set_edge(edge);
+    auto held = measure::find_held_large(*bench_);
+    bench_->settle(held.offset, 1.1 * held.tq);
+    EXPECT_LE(core.spread(edge, {50.9219, 123.181}), 0.05);
+    EXPECT_LE(core.spread(edge, {486.241, -7.88515}), 0.05);
+}
+
+// A missing model file. ngspice asks for a controlled exit when a .lib file is missing and
+// cannot run again in this process, so these cases are defined after the shared bench's
+// suite and no ngspice case may follow them.
+
+// Temporary folder removed however the case ends
+struct ScratchFolder {
+    std::filesystem::path path = fresh_folder("zoset-spice-missing");
+    ~ScratchFolder() { std::filesystem::remove_all(path); }
+};
+
+TEST(ConstraintDeckMissingModels, BenchThrows) {
+    ScratchFolder scratch;
+    const auto& folder = scratch.path;
+    write_netlist(folder);
+    const std::string models = (folder / "absent" / "sky130.lib.spice").string();
+    try {
+        measure::ConstraintBench bench(dfrtp_config(folder, models), nullptr);
+        ADD_FAILURE() << "bench loaded without its models";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find(models), std::string::npos) << error.what();
+    }
+}
+
+TEST(ConstraintDeckMissingModels, SessionLoadThrows) {
+    // the bench reads its models before ngspice does, so load the deck directly
+    ScratchFolder scratch;
+    const auto& folder = scratch.path;
+    write_netlist(folder);
+    auto config = dfrtp_config(folder, (folder / "absent" / "sky130.lib.spice").string());
+    const std::string deck = (folder / "constraint.sp").string();
+    deck::write_file(deck, measure::fill_deck(config));
+    try {
+        spice::Session::instance().load(deck);
+        ADD_FAILURE() << "deck loaded without its models";
+    } catch (const spice::SimulatorError& error) {
+        EXPECT_NE(std::string(error.what()).find("absent/sky130.lib.spice"), std::string::npos) << error.what();
+    }
+}
+
+}  // namespace
