@@ -37,6 +37,20 @@ std::string spice_number(double value)
     return buffer;
 }
 
+// Clock that initialises the cell and then makes the reference edge
+void apply_clock(const cell::Description& cell, double vdd, double reference, double ramp, double stop)
+{
+    stimulus::ClockTiming timing;
+    timing.first_edge = first_edge;
+    timing.second_edge = second_edge;
+    timing.fast_ramp = fast_ramp;
+    timing.reference = reference;
+    timing.ramp = ramp;
+    double inactive = cell.clock_rise ? 0 : vdd;
+    double active = cell.clock_rise ? vdd : 0;
+    spice::Session::instance().alter_pwl("vclock", stimulus::clock_wave(inactive, active, timing, stop));
+}
+
 }  // namespace
 
 Corner parse_corner(const std::string& name)
@@ -244,16 +258,7 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
     const bool rise = edge_.data_rise;
     double data_from = rise ? 0 : vdd;
     double data_to = rise ? vdd : 0;
-    stimulus::ClockTiming timing;
-    timing.first_edge = first_edge;
-    timing.second_edge = second_edge;
-    timing.fast_ramp = fast_ramp;
-    timing.reference = reference;
-    timing.ramp = clock_ramp_s;
-    double inactive = config_.cell.clock_rise ? 0 : vdd;
-    double active = config_.cell.clock_rise ? vdd : 0;
-
-    session.alter_pwl("vclock", stimulus::clock_wave(inactive, active, timing, stop));
+    apply_clock(config_.cell, vdd, reference, clock_ramp_s, stop);
     session.alter_pwl("vdata", stimulus::data_pulse(data_from, data_to, data_ramp_s, reference - setup,
                                                     reference + hold, stop));
 
@@ -356,15 +361,7 @@ spice::Waveform DelayBench::run(bool data_rise, double clock_ramp, double data_r
     ++simulations;
     auto& session = spice::Session::instance();
     const double vdd = config_.corner.vdd;
-    stimulus::ClockTiming timing;
-    timing.first_edge = first_edge;
-    timing.second_edge = second_edge;
-    timing.fast_ramp = fast_ramp;
-    timing.reference = reference;
-    timing.ramp = clock_ramp;
-    double inactive = config_.cell.clock_rise ? 0 : vdd;
-    double active = config_.cell.clock_rise ? vdd : 0;
-    session.alter_pwl("vclock", stimulus::clock_wave(inactive, active, timing, stop));
+    apply_clock(config_.cell, vdd, reference, clock_ramp, stop);
     session.alter_pwl("vdata", stimulus::single_edge(data_rise ? 0 : vdd, data_rise ? vdd : 0, data_ramp,
                                                      data_middle, stop));
 

@@ -9,21 +9,11 @@ namespace zoset::solver {
 
 namespace {
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.4g", value);
-    return text;
-}
-
-std::string point(Offsets at) {
-    return "(setup " + number(at.setup) + " ps, hold " + number(at.hold) + " ps)";
-}
-
 void check(const BisectLimits& limits) {
     if (!(limits.first_step > 0) || !std::isfinite(limits.first_step))
-        throw Error("bisection: first step must be a positive number of ps, got " + number(limits.first_step));
+        throw Error("bisection: first step must be a positive number of ps, got " + text(limits.first_step));
     if (!(limits.resolution > 0) || !std::isfinite(limits.resolution))
-        throw Error("bisection: resolution must be a positive number of ps, got " + number(limits.resolution));
+        throw Error("bisection: resolution must be a positive number of ps, got " + text(limits.resolution));
     if (limits.bracket_steps < 1 || limits.halvings < 0)
         throw Error("bisection: step and halving counts must be positive");
 }
@@ -56,7 +46,7 @@ Boundary bisect(const Predicate& passes, Offsets start, Axis axis, int direction
     if (direction != -1 && direction != 1)
         throw Error("bisection: direction must be -1 or +1, got " + std::to_string(direction));
     if (!std::isfinite(start.setup) || !std::isfinite(start.hold))
-        throw Error("bisection: start " + point(start) + " is not a number");
+        throw Error("bisection: start " + text(start) + " is not a number");
     if (!passes)
         throw Error("bisection: no predicate");
 
@@ -67,7 +57,7 @@ Boundary bisect(const Predicate& passes, Offsets start, Axis axis, int direction
     };
 
     if (!evaluate(start))
-        throw Error("bisection along " + to_string(axis) + ": start " + point(start) + " does not pass");
+        throw Error("bisection along " + to_string(axis) + ": start " + text(start) + " does not pass");
 
     // bracket
     double pass = along(start, axis);
@@ -86,7 +76,7 @@ Boundary bisect(const Predicate& passes, Offsets start, Axis axis, int direction
     }
     if (!bracketed)
         throw Error("bisection along " + to_string(axis) + ": still passing at " +
-                    point(moved_to(start, axis, pass)) + " after " +
+                    text(moved_to(start, axis, pass)) + " after " +
                     std::to_string(limits.bracket_steps) + " outward steps");
 
     // halve
@@ -94,7 +84,7 @@ Boundary bisect(const Predicate& passes, Offsets start, Axis axis, int direction
     while (std::abs(fail - pass) >= limits.resolution) {
         if (halvings == limits.halvings)
             throw Error("bisection along " + to_string(axis) + ": bracket still " +
-                        number(std::abs(fail - pass)) + " ps wide after " +
+                        text(std::abs(fail - pass)) + " ps wide after " +
                         std::to_string(limits.halvings) + " halvings");
         const double middle = 0.5 * (pass + fail);
         if (evaluate(moved_to(start, axis, middle)))

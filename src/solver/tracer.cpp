@@ -10,16 +10,6 @@ namespace zoset::solver {
 
 namespace {
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.4g", value);
-    return text;
-}
-
-std::string point(Offsets at) {
-    return "(setup " + number(at.setup) + " ps, hold " + number(at.hold) + " ps)";
-}
-
 Offsets shifted(Offsets at, const Eigen::Vector2d& step) {
     return {at.setup + step.x(), at.hold + step.y()};
 }
@@ -36,16 +26,16 @@ Criterion counted(const Criterion& criterion, int& evaluations) {
         ++evaluations;
         const std::optional<double> value = criterion(at);
         if (value && !std::isfinite(*value))
-            throw Error("curve solver: criterion is not a number at " + point(at));
+            throw Error("curve solver: criterion is not a number at " + text(at));
         return value;
     };
 }
 
 void check(const CorrectorLimits& limits) {
     if (!(limits.tolerance > 0) || !std::isfinite(limits.tolerance))
-        throw Error("corrector: tolerance must be positive, got " + number(limits.tolerance));
+        throw Error("corrector: tolerance must be positive, got " + text(limits.tolerance));
     if (!(limits.difference_step > 0) || !std::isfinite(limits.difference_step))
-        throw Error("corrector: difference step must be positive, got " + number(limits.difference_step));
+        throw Error("corrector: difference step must be positive, got " + text(limits.difference_step));
     if (limits.iterations < 1 || limits.step_halvings < 0)
         throw Error("corrector: iteration and halving counts must be positive");
 }
@@ -58,7 +48,7 @@ void check(const TraceLimits& limits) {
     if (!steps_ok)
         throw Error("tracer: steps need 0 < min_step <= max_step and a positive first step");
     if (!(limits.growth >= 1) || !std::isfinite(limits.growth))
-        throw Error("tracer: growth must be at least 1, got " + number(limits.growth));
+        throw Error("tracer: growth must be at least 1, got " + text(limits.growth));
     if (!(limits.asymptote_gap > 0) || !(limits.box_margin >= 0) || !(limits.max_turn > 0) ||
         !std::isfinite(limits.asymptote_gap) || !std::isfinite(limits.box_margin))
         throw Error("tracer: asymptote gap, box margin and turn limit must be positive numbers");
@@ -77,8 +67,8 @@ void check(const Endpoints& endpoints, const TraceLimits& limits) {
     if (!finite(low) || !finite(high))
         throw Error("tracer: endpoints are not numbers");
     if (!(high.setup > low.setup + limits.asymptote_gap) || !(high.hold > low.hold + limits.asymptote_gap))
-        throw Error("tracer: held-large offsets " + point(high) + " must exceed the endpoints " +
-                    point(low) + " by more than " + number(limits.asymptote_gap) + " ps");
+        throw Error("tracer: held-large offsets " + text(high) + " must exceed the endpoints " +
+                    text(low) + " by more than " + text(limits.asymptote_gap) + " ps");
 }
 
 // One-dimensional solve on f along an axis, for the first and the last point
@@ -93,7 +83,7 @@ LineSolve solve_on_axis(const Criterion& f, Offsets from, Axis axis, int directi
                         double bound, double tolerance, const BisectLimits& limits) {
     LineSolve result;
     const auto fail = [&](const std::string& why) {
-        result.reason = "solve along " + to_string(axis) + " from " + point(from) + ": " + why;
+        result.reason = "solve along " + to_string(axis) + " from " + text(from) + ": " + why;
         return result;
     };
     const auto found = [&](double position, double value) {
@@ -107,7 +97,7 @@ LineSolve solve_on_axis(const Criterion& f, Offsets from, Axis axis, int directi
     if (start && std::abs(*start) < tolerance)
         return found(along(from, axis), *start);
     if (!start || *start > 0)
-        return fail(start ? "start fails, f = " + number(*start) : "start gives no value");
+        return fail(start ? "start fails, f = " + text(*start) : "start gives no value");
 
     // bracket, not past the box edge
     double pass = along(from, axis);
@@ -142,9 +132,9 @@ LineSolve solve_on_axis(const Criterion& f, Offsets from, Axis axis, int directi
     int kept = 0;  // +1 after the failing side moved, -1 after the passing side moved
     for (int k = 0; k < limits.halvings; ++k) {
         if (std::abs(failing - pass) < limits.resolution)
-            return fail("f jumps from " + number(pass_value) + " to " +
-                        (failing_value ? number(*failing_value) : std::string("no value")) + " within " +
-                        number(limits.resolution) + " ps");
+            return fail("f jumps from " + text(pass_value) + " to " +
+                        (failing_value ? text(*failing_value) : std::string("no value")) + " within " +
+                        text(limits.resolution) + " ps");
         const double next = failing_value
                                 ? pass - pass_value * (failing - pass) / (*failing_value - pass_value)
                                 : 0.5 * (pass + failing);
@@ -165,7 +155,7 @@ LineSolve solve_on_axis(const Criterion& f, Offsets from, Axis axis, int directi
             kept = -1;
         }
     }
-    return fail("|f| not below " + number(tolerance) + " after " + std::to_string(limits.halvings) +
+    return fail("|f| not below " + text(tolerance) + " after " + std::to_string(limits.halvings) +
                 " iterations");
 }
 
@@ -219,7 +209,7 @@ void Trace::accept(Offsets at, double value, const Eigen::Vector2d& heading) {
 // hardly moves along setup and a line solve would chase reading noise.
 Contour Trace::finish(Offsets at, double value) {
     if (!box_.contains(at))
-        return stop("end point " + point(at) + " is outside the box");
+        return stop("end point " + text(at) + " is outside the box");
     contour_.points.push_back({at, value, Kind::traced});
     contour_.status = Status::complete;
     return contour_;
@@ -237,14 +227,14 @@ Contour Trace::run() {
 
     const std::optional<Gradient> first = central_jacobian(f_, start.at, limits_.corrector.difference_step);
     if (!first || first->squaredNorm() == 0)
-        return stop("start point " + point(start.at) + ": no gradient");
+        return stop("start point " + text(start.at) + ": no gradient");
     accept(start.at, start.value, orient(tangent(*first), first_heading));
 
     while (true) {
         if (static_cast<int>(contour_.points.size()) >= limits_.max_points)
-            return stop("reached " + std::to_string(limits_.max_points) + " points at " + point(current_));
+            return stop("reached " + std::to_string(limits_.max_points) + " points at " + text(current_));
         if (contour_.evaluations >= limits_.max_evaluations)
-            return stop("spent " + std::to_string(contour_.evaluations) + " evaluations by " + point(current_));
+            return stop("spent " + std::to_string(contour_.evaluations) + " evaluations by " + text(current_));
 
         // predictor
         const Eigen::Vector2d step = length_ * heading_;
@@ -259,18 +249,18 @@ Contour Trace::run() {
             if (corrected.at.hold <= end_hold_)
                 return finish(corrected.at, corrected.value);
             if (!box_.contains(corrected.at))
-                return stop("left the box at " + point(corrected.at) + ", box " + point(box_.low) + " to " +
-                            point(box_.high));
+                return stop("left the box at " + text(corrected.at) + ", box " + text(box_.low) + " to " +
+                            text(box_.high));
             if (!jacobian)
                 jacobian = central_jacobian(f_, corrected.at, limits_.corrector.difference_step);
             if (!jacobian || jacobian->squaredNorm() == 0)
-                failure = "no gradient at " + point(corrected.at);
+                failure = "no gradient at " + text(corrected.at);
         }
 
         // failed step, retried shorter from the last point
         if (!failure.empty()) {
             if (length_ <= limits_.min_step)
-                return stop("corrector failed at the minimum step from " + point(current_) + ": " + failure);
+                return stop("corrector failed at the minimum step from " + text(current_) + ": " + failure);
             length_ = std::max(length_ / 2, limits_.min_step);
             continue;
         }
@@ -328,7 +318,7 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
         return failed("guess is not a number");
     const std::optional<double> first = f(guess);
     if (!first)
-        return failed("no value at the guess " + point(guess));
+        return failed("no value at the guess " + text(guess));
     result.value = *first;
 
     std::optional<Gradient> jacobian;
@@ -339,15 +329,15 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
             return result;
         }
         if (result.iterations == limits.iterations)
-            return failed("|f| = " + number(std::abs(result.value)) + " after " +
-                          std::to_string(limits.iterations) + " iterations, at " + point(result.at));
+            return failed("|f| = " + text(std::abs(result.value)) + " after " +
+                          std::to_string(limits.iterations) + " iterations, at " + text(result.at));
 
         if (!jacobian)
             jacobian = central_jacobian(f, result.at, limits.difference_step);
         if (!jacobian)
-            return failed("no value within " + number(limits.difference_step) + " ps of " + point(result.at));
+            return failed("no value within " + text(limits.difference_step) + " ps of " + text(result.at));
         if (jacobian->squaredNorm() == 0)
-            return failed("zero gradient at " + point(result.at));
+            return failed("zero gradient at " + text(result.at));
 
         // Newton step, halved while the target gives no value
         Eigen::Vector2d step = newton_step(*jacobian, result.value);
@@ -360,7 +350,7 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
         }
         if (!value)
             return failed("no value after " + std::to_string(limits.step_halvings) +
-                          " halvings of the Newton step from " + point(result.at));
+                          " halvings of the Newton step from " + text(result.at));
         ++result.iterations;
 
         // keep J only when this step at least halved |f|

@@ -1,5 +1,7 @@
 #include "solver/types.h"
 
+#include <cstdio>
+
 #include "error.h"
 
 namespace zoset::solver {
@@ -20,6 +22,16 @@ std::string to_string(Status status) {
         case Status::incomplete: return "incomplete";
     }
     throw Error("unknown contour status " + std::to_string(static_cast<int>(status)));
+}
+
+std::string text(double value) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.4g", value);
+    return buffer;
+}
+
+std::string text(Offsets at) {
+    return "(setup " + text(at.setup) + " ps, hold " + text(at.hold) + " ps)";
 }
 
 }  // namespace zoset::solver

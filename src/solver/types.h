@@ -48,4 +48,8 @@ struct Contour {
 std::string to_string(Kind kind);
 std::string to_string(Status status);
 
+// Short text of a number or a point, for messages
+std::string text(double value);
+std::string text(Offsets at);
+
 }  // namespace zoset::solver
