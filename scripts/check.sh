@@ -10,6 +10,9 @@ fi
 jobs=$(nproc)
 rm -rf build/ci build/signoff
 mkdir -p build/ci
+commit=$(git rev-parse --short HEAD 2> /dev/null || echo "no commit")
+[ -z "$(git status --porcelain 2> /dev/null)" ] || commit="$commit with uncommitted changes"
+echo "$commit" > build/ci/commit.txt
 failed=()
 
 step() {

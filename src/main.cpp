@@ -218,8 +218,8 @@ int playback(Options options)
     return result.failures == 0 ? 0 : 1;
 }
 
-// Seconds per evaluation at table points, from the endpoint searches of each: CPU time of this
-// process over the evaluations it made, without the cache
+// Seconds per evaluation at table points, from the endpoint searches of each, and seconds per
+// traced contour: CPU time of this process, without the cache
 int bench(Options options)
 {
     zoset::job::Spec spec;
@@ -254,6 +254,15 @@ int bench(Options options)
             std::cout << "evaluation_seconds " << (rise ? "rise" : "fall") << " " << slew << " " << seconds / count
                       << " over " << count << "\n";
         }
+    }
+    for (double slew : slews) {
+        int before = constraint.evaluations;
+        double start = cpu_seconds();
+        auto result = core.contour({true, slew, slew}, zoset::solver::PairRule::min_window);
+        double seconds = cpu_seconds() - start;
+        std::cout << "contour_seconds rise " << slew << " " << seconds << " over " << constraint.evaluations - before
+                  << " evaluations, " << result.contour.points.size() << " points, "
+                  << zoset::solver::to_string(result.contour.status) << "\n";
     }
     std::cout << "peak_memory_mb " << peak_memory_mb() << "\n";
     return 0;
