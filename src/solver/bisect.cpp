@@ -1,7 +1,6 @@
 #include "solver/bisect.h"
 
 #include <cmath>
-#include <cstdio>
 
 #include "error.h"
 
