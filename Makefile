@@ -17,7 +17,10 @@ LIBS := $(BUILD)/lib/$(SET)
 CONTOURS := $(BUILD)/contours/$(SET)
 PLAYBACK := $(BUILD)/playback/$(SET)
 
-.PHONY: all sample check zoset unit playback benchmark clean
+INVENTORY := $(BUILD)/inventory/inventory.json
+LOCKED := signoff/hd.limits.toml signoff/hdll.limits.toml signoff/hd-kit.limits.toml signoff/hdll-kit.limits.toml
+
+.PHONY: all sample check zoset unit playback benchmark inventory clean
 all: sample
 
 zoset:
@@ -25,6 +28,17 @@ zoset:
 	cmake --build $(BUILD)/cmake -j $$(nproc)
 
 $(ZOSET) $(TESTS): zoset
+
+# Kit inventory: headers, corners and grids that every job and library takes
+$(INVENTORY): cells/plan.txt $(LOCKED) | zoset
+	$(ZOSET) inventory --plan cells/plan.txt --out $@ --doc $(BUILD)/inventory/inventory.rst \
+		--delivered signoff/hd.limits.toml,signoff/hdll.limits.toml \
+		--comparison signoff/hd-kit.limits.toml,signoff/hdll-kit.limits.toml
+
+# The committed document must be what this kit gives
+inventory: $(INVENTORY)
+	cmp $(BUILD)/inventory/inventory.rst doc/inventory.rst || \
+		{ echo "doc/inventory.rst differs from the kit's inventory; copy $(BUILD)/inventory/inventory.rst over it"; exit 1; }
 
 # Netlists
 $(BUILD)/netlists/sky130_fd_sc_hdll/sky130_fd_sc_hdll__%.spice: | zoset
@@ -34,7 +48,7 @@ $(BUILD)/netlists/sky130_fd_sc_hdll/sky130_fd_sc_hdll__%.spice: | zoset
 job_file = $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).json
 define worker
 $(call job_file,$(1),$(2)): $(BUILD)/netlists/$(call field,$(1),1)/$(call field,$(1),1)__$(call field,$(1),3).spice \
-		cells/$(call field,$(1),3).cell decks/$(if $(filter delays,$(2)),delay,constraint).sp | zoset
+		cells/$(call field,$(1),3).cell decks/$(if $(filter delays,$(2)),delay,constraint).sp $(INVENTORY) | zoset
 	@mkdir -p $$(@D)
 	$(ZOSET) characterise --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
 		--rule $(call field,$(1),4) --part $(2) $(if $(filter delays,$(2)),,--cache $(CACHE)) --out $$@ \
@@ -52,7 +66,7 @@ cells_of = $(subst $(eval) ,$(comma),$(strip $(foreach line,$(JOB_LINES),$(if $(
 comma := ,
 
 define library
-$(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib: $(filter $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/%,$(RESULT_FILES))
+$(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib: $(filter $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/%,$(RESULT_FILES)) $(INVENTORY)
 	$(ZOSET) library --library $(call field,$(1),1) --corner $(call field,$(1),2) \
 		--cells $(call cells_of,$(call field,$(1),1),$(call field,$(1),2)) --rule $(call field,$(1),3) \
 		--results $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2) --run "make $(SET)" --out $$@ \
@@ -63,7 +77,7 @@ $(foreach key,$(LIBRARY_KEYS),$(eval $(call library,$(key))))
 
 # Playback of every job against its written library, each in a fresh process
 define playback_job
-$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).txt: $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib
+$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).txt: $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib $(INVENTORY)
 	$(ZOSET) playback --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
 		--rule $(call field,$(1),4) --liberty $$< --out $$@ \
 		$(if $(filter min-window,$(call field,$(1),4)),--contours $(CONTOURS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).csv)

@@ -11,6 +11,26 @@ One pair from the contour goes into Liberty and the whole contour goes into a CS
 This first slice covers hdll dfrtp_2, its D pin against CLK rising, at the delivered corners
 tt_025C_1v60 and ss_125C_1v60 and at the kit-comparison corner tt_025C_1v80.
 
+Kit inventory
+-------------
+
+``zoset inventory`` (``make inventory``) reads the header and the timing index grids of every
+Liberty file of sky130_fd_sc_hd and sky130_fd_sc_hdll, and no table values. Units,
+thresholds, slew derate and driver model must be the same in every file of a library, and
+each file's operating conditions and nominal values must spell the corner of its name. The
+locked corners are read from the specification's limits files. A delivered corner must lie
+inside -40 to 125 C and be shipped by neither kit, and a comparison corner must be shipped by
+its own kit. Every cell of ``cells/plan.txt`` must be present in every file of each library
+it is built in. The result goes to ``build/inventory/inventory.json``, which every job and
+library reads, and to ``doc/inventory.rst``, which ``make inventory`` compares with the kit
+on every check.
+
+A library's header values and grids are those of its file at the comparison corner
+tt_025C_1v80. The kits' ss files at 1.60 V and below use other grids (slews to 5 ns and a
+larger load range), and every corner has its own load grid. The delivered libraries keep the
+tt_025C_1v80 grids, so a timer extrapolates past 1.5 ns at ss_125C_1v60. A job or library at
+a corner that the inventory did not confirm is refused.
+
 The equation
 ------------
 
@@ -106,8 +126,7 @@ interpolation misses its centre by more than half the arc bound (2.5% or 1 ps) g
 centre's slew and load as grid lines. Pin capacitance is charge over swing at the kit's middle
 slew.
 
-Header values and grids come from the kit's tt_025C_1v80 Liberty of the same library, and the
-area from the kit LEF. Libraries are ``zoset_sky130_fd_sc_hdll__CORNER.lib``, and contours of
+Header values and grids come from the kit inventory, and the area from the kit LEF. Libraries are ``zoset_sky130_fd_sc_hdll__CORNER.lib``, and contours of
 the delivered corners go into a CSV of the same name.
 
 Checks
@@ -119,6 +138,27 @@ every contour point and the midpoint of every segment, and in the kit library ``
 It is an accuracy gate and fails ``make check``. ``signoff run`` does the rest: reading by
 OpenSTA and Yosys, function, delays and slews against fresh runs on and between grid points,
 rough constraint and capacitance checks, and the comparison with the kit's tables.
+
+Rules for parts not built yet
+-----------------------------
+
+These rules hold for parts that are not built yet, and each part stands on
+``signoff/pending`` until it is.
+
+* The off-grid check runs the method at the centre of every grid cell of each constraint
+  table, four per 3 by 3 table, including the cells with one fast and one slow slew. It is
+  not enough to check the last interval, because most designs use slews in the first one.
+  A centre whose interpolated value misses the direct one by more than max(5%, 2 ps) gains
+  its slews as grid lines, and the check repeats until every centre passes.
+* Where the disturbance binds (latch holds and the clock gate's disabling edge), ``tq``
+  stays near ``tq_nom`` or does not exist, so playback cannot judge those points by the
+  pushout target. It finds the hold where the disturbance crosses 0.10 by bisection in the
+  fresh run and bounds its distance from the written point on both sides. The CI sample
+  gains one latch and one clock-gate table point.
+* The SCE envelope of sdfxtp_1 takes, at each setup, the larger hold of the two side states.
+  Below a contour's setup asymptote its hold counts as infinite, and past its traced end it
+  is the end's hold, so a setup covered by one contour only is never picked. The written pair
+  is played back in both side states.
 
 Runs
 ----

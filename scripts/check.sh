@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The project's test command: build, unit tests, the CI sample, playback and both signoff
+# The project's test command: build, kit inventory, unit tests, the CI sample, playback and both signoff
 # configurations, each run whole. Prints signoff/pending and the core-minutes of each step.
 set -u
 cd "$(dirname "$0")/.."
@@ -25,6 +25,7 @@ step() {
 }
 
 step build make zoset
+step inventory make inventory
 step unit scripts/unit.sh
 step sample make -j "$jobs" sample
 step playback make -j "$jobs" playback

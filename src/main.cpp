@@ -14,6 +14,7 @@
 #include "job/assemble.h"
 #include "job/job.h"
 #include "job/playback.h"
+#include "inventory/inventory.h"
 #include "kit/header.h"
 #include "liberty/writer.h"
 #include "netlist/cdl.h"
@@ -25,11 +26,16 @@ const char* usage = R"(usage: zoset COMMAND [--option value ...]
   netlist       --library L --cell C [--out FILE]
   characterise  --library L --corner K --cell C --rule min-window|independent
                 --part constraints|constraints-rise|constraints-fall|delays
-                [--out FILE] [--cache DIR] [--pushout 0.10] [--glitch 0.10]
+                [--out FILE] [--cache DIR] [--pushout 0.10] [--glitch 0.10] [--inventory FILE]
+                [--points CLOCK:DATA,...]   slews in ns instead of the kit's constraint grid
   library       --library L --corner K --cells C1,C2 --rule R --results DIR --out FILE
-                [--contours FILE] [--run NAME]
+                [--contours FILE] [--run NAME] [--inventory FILE]
   playback      --library L --corner K --cell C --rule R --liberty FILE [--contours FILE] --out FILE
-  bench         --library L --corner K --cell C [--slews 0.01,1.5]
+                [--inventory FILE]
+  bench         --library L --corner K --cell C [--slews 0.01,1.5] [--inventory FILE]
+  inventory     [--out build/inventory/inventory.json] [--doc FILE] [--plan cells/plan.txt]
+                [--delivered signoff/hd.limits.toml,signoff/hdll.limits.toml]
+                [--comparison signoff/hd-kit.limits.toml,signoff/hdll-kit.limits.toml]
 )";
 
 using Options = std::map<std::string, std::string>;
@@ -90,6 +96,14 @@ std::vector<std::string> split(const std::string& text)
     return items;
 }
 
+std::string join(const std::vector<std::string>& items)
+{
+    std::string out;
+    for (const auto& item : items)
+        out += (out.empty() ? "" : ", ") + item;
+    return out;
+}
+
 double cpu_seconds()
 {
     rusage usage{};
@@ -121,6 +135,7 @@ zoset::job::Spec job_spec(Options& options)
     spec.cache_folder = absolute(take(options, "cache", ""));
     spec.pushout = number(take(options, "pushout", "0.10"), "pushout");
     spec.glitch = number(take(options, "glitch", "0.10"), "glitch");
+    spec.inventory = absolute(take(options, "inventory", "build/inventory/inventory.json"));
     return spec;
 }
 
@@ -141,6 +156,12 @@ int characterise(Options options)
 {
     auto spec = job_spec(options);
     std::string part = take(options, "part");
+    for (const auto& item : split(take(options, "points", ""))) {
+        size_t colon = item.find(':');
+        if (colon == std::string::npos)
+            throw zoset::Error("--points takes CLOCK:DATA slews in ns, got '" + item + "'");
+        spec.points.push_back({number(item.substr(0, colon), "points"), number(item.substr(colon + 1), "points")});
+    }
     std::string out = absolute(take(options, "out", "build/results/" + spec.library + "/" + spec.corner + "/" +
                                                         spec.cell + "." + part + ".json"));
     finish(options);
@@ -166,6 +187,7 @@ int library(Options options)
     spec.rule = take(options, "rule");
     spec.results = take(options, "results");
     spec.run = take(options, "run", "local");
+    spec.inventory = absolute(take(options, "inventory", "build/inventory/inventory.json"));
     std::string out = take(options, "out");
     std::string contours = take(options, "contours", "");
     finish(options);
@@ -228,6 +250,7 @@ int bench(Options options)
     spec.corner = take(options, "corner");
     spec.cell = take(options, "cell");
     spec.rule = "independent";
+    spec.inventory = absolute(take(options, "inventory", "build/inventory/inventory.json"));
     std::vector<double> slews;
     for (const auto& item : split(take(options, "slews", "0.01,1.5")))
         slews.push_back(number(item, "slews"));
@@ -268,6 +291,50 @@ int bench(Options options)
     return 0;
 }
 
+// Headers, corners and grids of both kit libraries, checked against the locked corners
+int inventory(Options options)
+{
+    namespace inventory = zoset::inventory;
+    inventory::Input input;
+    input.kit_root = zoset::kit::pdk_root();
+    input.folders = inventory::kit_folders(input.kit_root);
+    input.plan = inventory::read_plan(take(options, "plan", "cells/plan.txt"));
+    for (const char* role : {"delivered", "comparison"}) {
+        std::string fallback = std::string(role) == "delivered"
+                                   ? "signoff/hd.limits.toml,signoff/hdll.limits.toml"
+                                   : "signoff/hd-kit.limits.toml,signoff/hdll-kit.limits.toml";
+        for (const auto& path : split(take(options, role, fallback)))
+            for (const auto& corner : inventory::read_locked_corners(path, role))
+                input.locked.push_back(corner);
+    }
+    std::string out = take(options, "out", "build/inventory/inventory.json");
+    std::string doc = take(options, "doc", "");
+    finish(options);
+
+    auto result = inventory::take(input);
+    inventory::write_json(result, out);
+    if (!doc.empty())
+        zoset::deck::write_file(doc, inventory::document(result, "make inventory"));
+
+    // Summary
+    for (const auto& library : result.libraries) {
+        const auto& header = library.reference().header;
+        std::cout << library.library << ": " << library.files.size() << " files, " << library.corners().size()
+                  << " corners, derate " << header.header.slew_derate_from_library << ", thresholds "
+                  << header.header.input_threshold_pct_rise << "/" << header.header.slew_lower_threshold_pct_rise
+                  << "/" << header.header.slew_upper_threshold_pct_rise << ", reference "
+                  << library.reference_corner << "\n";
+        for (const auto& cell : library.cells)
+            std::cout << "  " << cell.cell << (cell.present ? " present" : " absent")
+                      << (cell.planned ? ", built" : ", not built") << "\n";
+    }
+    for (const auto& entry : result.locked)
+        std::cout << "locked " << entry.corner.role << " " << entry.corner.library << " " << entry.corner.name
+                  << ": shipped by "
+                  << (entry.shipped_by.empty() ? std::string("neither kit") : join(entry.shipped_by)) << "\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -289,6 +356,8 @@ int main(int argc, char** argv)
             return playback(options);
         if (command == "bench")
             return bench(options);
+        if (command == "inventory")
+            return inventory(options);
         std::cerr << usage;
         return 2;
     } catch (const std::exception& error) {

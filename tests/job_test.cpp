@@ -8,6 +8,7 @@
 #include "job/assemble.h"
 #include "job/playback.h"
 #include "liberty/writer.h"
+#include "real_inventory.h"
 
 namespace {
 
@@ -35,6 +36,7 @@ zoset::job::LibrarySpec sample_spec()
     spec.results = std::string(ZOSET_TEST_CASES) + "/job_results";
     spec.root = ZOSET_SOURCE_DIR;
     spec.run = "unit test";
+    spec.inventory = zoset::inventory::real_inventory_path();
     return spec;
 }
 
@@ -193,5 +195,22 @@ TEST(Assemble, MissingOrGarbledResultsFail)
     EXPECT_THROW(zoset::job::assemble(spec), zoset::Error);
     spec = sample_spec();
     spec.rule = "independent";
+    EXPECT_THROW(zoset::job::assemble(spec), zoset::Error);
+}
+
+TEST(Assemble, CornerOrInventoryMissingFails)
+{
+    auto spec = sample_spec();
+    spec.corner = "ss_126C_1v60";
+    std::string message;
+    try {
+        zoset::job::assemble(spec);
+    } catch (const zoset::Error& error) {
+        message = error.what();
+    }
+    EXPECT_NE(message.find("ss_126C_1v60 is not a locked corner of sky130_fd_sc_hdll"), std::string::npos) << message;
+
+    spec = sample_spec();
+    spec.inventory = std::string(ZOSET_TEST_CASES) + "/no_such_inventory.json";
     EXPECT_THROW(zoset::job::assemble(spec), zoset::Error);
 }

@@ -10,6 +10,7 @@
 #include "cell/description.h"
 #include "deck/template.h"
 #include "error.h"
+#include "inventory/inventory.h"
 #include "job/job.h"
 #include "kit/header.h"
 #include "kit/lef.h"
@@ -72,7 +73,10 @@ Assembled assemble(const LibrarySpec& spec)
 {
     Assembled out;
     auto corner = measure::parse_corner(spec.corner);
-    auto kit = kit::read_header(kit::kit_liberty_path(spec.library, kit_header_corner));
+    auto inventory = inventory::load(inventory_path(spec.root, spec.inventory));
+    inventory.corner(spec.library, spec.corner);
+    const auto& kit_library = inventory.library(spec.library);
+    auto kit = kit_library.reference().header;
     std::string lef = kit::kit_lef_path(spec.library);
     bool delivered = spec.rule == "min-window";
     if (!delivered && spec.rule != "independent")
@@ -92,8 +96,8 @@ Assembled assemble(const LibrarySpec& spec)
         "Command: zoset library --library " + spec.library + " --corner " + spec.corner + " --rule " + spec.rule +
             " --results " + spec.results,
         "Run: " + spec.run,
-        "Units, thresholds and slew derate come from the kit header of " + spec.library + " " +
-            kit_header_corner + "; every table value is from this project's own ngspice runs.",
+        "Units, thresholds, slew derate and index grids come from zoset inventory, which read them from " +
+            kit.path + "; every table value is from this project's own ngspice runs.",
         std::string("Setup and hold pairs: ") +
             (delivered ? "min-window rule (least setup plus hold on the traced contour)."
                        : "independent rule (bisection endpoints, the other offset held large)."),

@@ -16,6 +16,7 @@ struct LibrarySpec {
     std::string results;          // folder of CELL.constraints.json and CELL.delays.json
     std::string root = ".";
     std::string run;              // names the run in generated files
+    std::string inventory;        // default build/inventory/inventory.json
 };
 
 // A cell left out of the library, with the reason

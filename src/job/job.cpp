@@ -9,6 +9,7 @@
 #include "deck/template.h"
 #include "delay/tables.h"
 #include "error.h"
+#include "inventory/inventory.h"
 #include "solver/pick.h"
 
 namespace zoset::job {
@@ -50,6 +51,11 @@ void log(const std::string& line)
 
 }  // namespace
 
+std::string inventory_path(const std::string& root, const std::string& path)
+{
+    return path.empty() ? root + "/build/inventory/inventory.json" : path;
+}
+
 std::string models_path()
 {
     return kit::pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice";
@@ -65,10 +71,14 @@ Setup prepare(const Spec& spec)
     if (spec.rule != "min-window" && spec.rule != "independent")
         throw Error("pair rule '" + spec.rule + "' is neither min-window nor independent");
 
-    std::string kit_path = kit::kit_liberty_path(spec.library, kit_header_corner);
-    setup.kit = kit::read_header(kit_path);
+    // Header and grids as the inventory read them
+    auto kit = inventory::load(inventory_path(spec.root, spec.inventory));
+    kit.corner(spec.library, spec.corner);
+    if (!kit.library(spec.library).cell(spec.cell).planned)
+        throw Error(spec.cell + " is not built in " + spec.library + " by the inventory's plan");
+    setup.kit = kit.header(spec.library);
     std::string full_name = kit::kit_cell_name(spec.library, spec.cell);
-    setup.grid = kit::read_cell_grid(kit_path, full_name);
+    setup.grid = kit.grid(spec.library, spec.cell);
 
     // Thresholds
     const auto& header = setup.kit.header;
@@ -141,8 +151,19 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
     bool trace = spec.rule == "min-window";
     auto rule = solver::pair_rule(spec.rule);
 
-    // Time step and reading noise, at the first table point
-    measure::Edge first{rising_edges.front(), setup.clock_slews.front(), setup.data_slews.front()};
+    // Table points, or the points asked for
+    std::vector<std::pair<double, double>> slews = spec.points;
+    if (slews.empty())
+        for (double clock_slew : setup.clock_slews)
+            for (double data_slew : setup.data_slews)
+                slews.push_back({clock_slew, data_slew});
+    for (const auto& [clock_slew, data_slew] : slews)
+        if (!(clock_slew > 0) || !(data_slew > 0))
+            throw Error("slews must be positive, got clock " + std::to_string(clock_slew) + " and data " +
+                        std::to_string(data_slew) + " ns");
+
+    // Time step and reading noise, at the first point
+    measure::Edge first{rising_edges.front(), slews.front().first, slews.front().second};
     double step = core.choose_step(first);
     log("time step " + std::to_string(step * 1e12) + " ps");
 
@@ -151,57 +172,55 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
     double hold_end_noise = -1;
     for (const auto& arc : setup.cell.constraints) {
         for (bool rise : rising_edges) {
-            for (double clock_slew : setup.clock_slews) {
-                for (double data_slew : setup.data_slews) {
-                    measure::Edge edge{rise, clock_slew, data_slew};
-                    auto result = trace ? core.contour(edge, rule) : core.endpoints(edge);
-                    if (noise < 0) {
-                        solver::Offsets near{result.endpoints.setup + 2, result.endpoints.held_hold};
-                        noise = core.measure_noise(edge, near);
-                        log("reading noise " + std::to_string(noise) + " ps");
+            for (const auto& [clock_slew, data_slew] : slews) {
+                measure::Edge edge{rise, clock_slew, data_slew};
+                auto result = trace ? core.contour(edge, rule) : core.endpoints(edge);
+                if (noise < 0) {
+                    solver::Offsets near{result.endpoints.setup + 2, result.endpoints.held_hold};
+                    noise = core.measure_noise(edge, near);
+                    log("reading noise " + std::to_string(noise) + " ps");
 
-                        // Near the hold asymptote readings can jump between simulator step
-                        // sequences; the spread there is recorded, not gated
-                        if (result.traced && !result.contour.points.empty()) {
-                            auto end = result.contour.points.back().at;
-                            hold_end_noise = core.spread(edge, end);
-                            log("reading spread near the hold asymptote " + std::to_string(hold_end_noise) + " ps");
-                        }
+                    // Near the hold asymptote readings can jump between simulator step
+                    // sequences; the spread there is recorded, not gated
+                    if (result.traced && !result.contour.points.empty()) {
+                        auto end = result.contour.points.back().at;
+                        hold_end_noise = core.spread(edge, end);
+                        log("reading spread near the hold asymptote " + std::to_string(hold_end_noise) + " ps");
                     }
-                    json point = {
-                        {"pin", arc.pin},
-                        {"edge", rise ? "rise" : "fall"},
-                        {"clock_slew_ns", clock_slew},
-                        {"data_slew_ns", data_slew},
-                        {"held_ps", result.held},
-                        {"tq_nominal_ps", result.tq_nominal},
-                        {"target_ps", result.target},
-                        {"setup_ps", result.endpoints.setup},
-                        {"hold_ps", result.endpoints.hold},
-                        {"setup_value_ps", result.setup_value},
-                        {"hold_value_ps", result.hold_value},
-                        {"traced", result.traced},
-                        {"evaluations", result.evaluations},
-                    };
-                    if (result.traced) {
-                        point["status"] = solver::to_string(result.contour.status);
-                        point["reason"] = result.contour.reason;
-                        point["contour"] = contour_json(result.contour);
-                        point["worst_disturbance"] = result.worst_disturbance;
-                    }
-                    if (result.picked)
-                        point["picked"] = {result.picked->setup, result.picked->hold};
-                    else if (!trace)
-                        point["picked"] = {result.endpoints.setup, result.endpoints.hold};
-                    points.push_back(point);
-                    log(arc.pin + " " + (rise ? "rise" : "fall") + " clock " + std::to_string(clock_slew) +
-                        " data " + std::to_string(data_slew) + ": setup " + std::to_string(result.endpoints.setup) +
-                        " hold " + std::to_string(result.endpoints.hold) + " ps, " +
-                        std::to_string(result.evaluations) + " evaluations" +
-                        (result.traced ? ", " + solver::to_string(result.contour.status) + " contour of " +
-                                             std::to_string(result.contour.points.size()) + " points"
-                                       : ""));
                 }
+                json point = {
+                    {"pin", arc.pin},
+                    {"edge", rise ? "rise" : "fall"},
+                    {"clock_slew_ns", clock_slew},
+                    {"data_slew_ns", data_slew},
+                    {"held_ps", result.held},
+                    {"tq_nominal_ps", result.tq_nominal},
+                    {"target_ps", result.target},
+                    {"setup_ps", result.endpoints.setup},
+                    {"hold_ps", result.endpoints.hold},
+                    {"setup_value_ps", result.setup_value},
+                    {"hold_value_ps", result.hold_value},
+                    {"traced", result.traced},
+                    {"evaluations", result.evaluations},
+                };
+                if (result.traced) {
+                    point["status"] = solver::to_string(result.contour.status);
+                    point["reason"] = result.contour.reason;
+                    point["contour"] = contour_json(result.contour);
+                    point["worst_disturbance"] = result.worst_disturbance;
+                }
+                if (result.picked)
+                    point["picked"] = {result.picked->setup, result.picked->hold};
+                else if (!trace)
+                    point["picked"] = {result.endpoints.setup, result.endpoints.hold};
+                points.push_back(point);
+                log(arc.pin + " " + (rise ? "rise" : "fall") + " clock " + std::to_string(clock_slew) +
+                    " data " + std::to_string(data_slew) + ": setup " + std::to_string(result.endpoints.setup) +
+                    " hold " + std::to_string(result.endpoints.hold) + " ps, " +
+                    std::to_string(result.evaluations) + " evaluations" +
+                    (result.traced ? ", " + solver::to_string(result.contour.status) + " contour of " +
+                                         std::to_string(result.contour.points.size()) + " points"
+                                   : ""));
             }
         }
     }

@@ -9,9 +9,6 @@
 
 namespace zoset::job {
 
-// Kit library whose header and grids every corner of a library takes
-inline const std::string kit_header_corner = "tt_025C_1v80";
-
 struct Spec {
     std::string library;  // sky130_fd_sc_hdll
     std::string corner;   // tt_025C_1v60
@@ -20,6 +17,8 @@ struct Spec {
     std::string root = ".";       // project root: cells/, decks/, build/
     std::string netlist;          // default build/netlists/LIBRARY/LIBRARY__CELL.spice
     std::string run_folder;       // default build/runs/LIBRARY/CORNER/CELL
+    std::string inventory;        // default build/inventory/inventory.json
+    std::vector<std::pair<double, double>> points;  // (clock, data) slews in ns; empty: the kit's grid
     std::string cache_folder;     // empty: no cache
     double pushout = 0.10;
     double glitch = 0.10;
@@ -50,5 +49,8 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
 void run_delays(const Spec& spec, const std::string& out_path);
 
 std::string models_path();
+
+// The inventory's output, build/inventory/inventory.json under root unless a path is given
+std::string inventory_path(const std::string& root, const std::string& path);
 
 }  // namespace zoset::job

@@ -211,6 +211,10 @@ std::string kit_liberty_path(const std::string& library, const std::string& corn
     return path;
 }
 
+std::string kit_liberty_folder(const std::string& library) {
+    return find_library(library).liberty_folder;
+}
+
 std::string kit_cell_name(const std::string& library, const std::string& cell) {
     return std::string(find_library(library).name) + "__" + cell;
 }
@@ -220,7 +224,10 @@ KitHeader read_header(const std::string& path) {
     options.keep = [](int depth, std::string_view type, const std::vector<std::string_view>&) {
         return depth != 1 || type == "operating_conditions";
     };
-    Group root = read_liberty(path, options);
+    return read_header(read_liberty(path, options), path);
+}
+
+KitHeader read_header(const Group& root, const std::string& path) {
     Reader reader(path);
     check_library(reader, root);
 
@@ -264,6 +271,7 @@ KitHeader read_header(const std::string& path) {
     if (!(header.slew_derate_from_library > 0))
         fail_at(path, reader.find(root, "slew_derate_from_library")->line, "slew_derate_from_library must be positive");
 
+    kit.driver_model = reader.optional_text(root, "driver_model");
     kit.nom_process = number("nom_process");
     kit.nom_voltage = number("nom_voltage");
     kit.nom_temperature = number("nom_temperature");
@@ -319,6 +327,12 @@ CellGrid read_cell_grid(const std::string& path, const std::string& cell) {
         return type == "cell" && names.size() == 1 && names[0] == cell;
     };
     Group root = read_liberty(path, options);
+    std::optional<CellGrid> grid = find_cell_grid(root, path, cell);
+    if (!grid) fail_at(path, root.line, "library " + root.names[0] + " has no cell '" + cell + "'");
+    return *grid;
+}
+
+std::optional<CellGrid> find_cell_grid(const Group& root, const std::string& path, const std::string& cell) {
     Reader reader(path);
     check_library(reader, root);
 
@@ -326,8 +340,10 @@ CellGrid read_cell_grid(const std::string& path, const std::string& cell) {
     for (const Group* group : root.children("lu_table_template"))
         if (group->names.size() == 1) templates[group->names[0]] = group;
 
-    std::vector<const Group*> cells = root.children("cell");
-    if (cells.empty()) fail_at(path, root.line, "library " + root.names[0] + " has no cell '" + cell + "'");
+    std::vector<const Group*> cells;
+    for (const Group* group : root.children("cell"))
+        if (group->names.size() == 1 && group->names[0] == cell) cells.push_back(group);
+    if (cells.empty()) return std::nullopt;
     if (cells.size() > 1)
         fail_at(path, cells[1]->line,
                 "cell '" + cell + "' appears twice (first at line " + std::to_string(cells[0]->line) + ")");

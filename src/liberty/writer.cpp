@@ -147,17 +147,8 @@ private:
         out << "    capacitive_load_unit (1, pf);\n";
 
         // thresholds
-        const std::pair<const char*, double> thresholds[] = {
-            {"input_threshold_pct_rise", header.input_threshold_pct_rise},
-            {"input_threshold_pct_fall", header.input_threshold_pct_fall},
-            {"output_threshold_pct_rise", header.output_threshold_pct_rise},
-            {"output_threshold_pct_fall", header.output_threshold_pct_fall},
-            {"slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise},
-            {"slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall},
-            {"slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise},
-            {"slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall},
-        };
-        for (const auto& [label, value] : thresholds) {
+        for (const auto& [label, field] : model::thresholds) {
+            double value = header.*field;
             if (!std::isfinite(value) || value <= 0 || value >= 100)
                 fail(where, std::string(label) + " must lie between 0 and 100, got " + number(value));
             out << "    " << label << " : " << number(value) << ";\n";

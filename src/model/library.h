@@ -77,32 +77,49 @@ struct Cell {
 
 struct OperatingConditions {
     std::string name;
-    double process = 1;
+    double process = 0;
     double voltage = 0;
     double temperature = 0;
 };
 
-// Header values taken from the kit library of the same cell library
+// Header values taken from the kit library of the same cell library. Nothing has a default, so a value
+// the inventory did not supply fails the writer's checks.
 struct Header {
     std::string name;
-    std::string time_unit = "1ns";
-    std::string voltage_unit = "1V";
-    std::string current_unit = "1mA";
-    std::string pulling_resistance_unit = "1kohm";
-    std::string leakage_power_unit = "1nW";
-    double capacitive_load_unit = 1;  // of pf
-    double input_threshold_pct_rise = 50;
-    double input_threshold_pct_fall = 50;
-    double output_threshold_pct_rise = 50;
-    double output_threshold_pct_fall = 50;
-    double slew_lower_threshold_pct_rise = 20;
-    double slew_lower_threshold_pct_fall = 20;
-    double slew_upper_threshold_pct_rise = 80;
-    double slew_upper_threshold_pct_fall = 80;
-    double slew_derate_from_library = 1;
-    double default_max_transition = 1.5;
+    std::string time_unit;
+    std::string voltage_unit;
+    std::string current_unit;
+    std::string pulling_resistance_unit;
+    std::string leakage_power_unit;
+    double capacitive_load_unit = 0;  // of pf
+    double input_threshold_pct_rise = 0;
+    double input_threshold_pct_fall = 0;
+    double output_threshold_pct_rise = 0;
+    double output_threshold_pct_fall = 0;
+    double slew_lower_threshold_pct_rise = 0;
+    double slew_lower_threshold_pct_fall = 0;
+    double slew_upper_threshold_pct_rise = 0;
+    double slew_upper_threshold_pct_fall = 0;
+    double slew_derate_from_library = 0;
+    double default_max_transition = 0;
     OperatingConditions conditions;
     std::map<std::string, double> voltage_map;  // VPWR 1.6, VGND 0, ...
+};
+
+// The eight threshold attributes of a header, by their Liberty names
+struct Threshold {
+    const char* name;
+    double Header::*field;
+};
+inline constexpr Threshold thresholds[] = {
+    {"input_threshold_pct_rise", &Header::input_threshold_pct_rise},
+    {"input_threshold_pct_fall", &Header::input_threshold_pct_fall},
+    {"output_threshold_pct_rise", &Header::output_threshold_pct_rise},
+    {"output_threshold_pct_fall", &Header::output_threshold_pct_fall},
+    {"slew_lower_threshold_pct_rise", &Header::slew_lower_threshold_pct_rise},
+    {"slew_lower_threshold_pct_fall", &Header::slew_lower_threshold_pct_fall},
+    {"slew_upper_threshold_pct_rise", &Header::slew_upper_threshold_pct_rise},
+    {"slew_upper_threshold_pct_fall", &Header::slew_upper_threshold_pct_fall},
 };
 
 struct Library {

@@ -1,0 +1,9 @@
+# A delivered corner that the small kit ships
+kind = "models"
+kit = "sky130hdll"
+
+[[corner]]
+name = "ss_n40C_1v44"
+process = "ss"
+vdd = 1.44
+temp = -40
