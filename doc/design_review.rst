@@ -111,3 +111,50 @@ on ``signoff/pending`` until it is.
      - ``ConstraintDeck.AbortStimulusGivesReadingOrSimulatorError`` replays the stimulus,
        ``ConstraintDeck.OverdrivenSourceAbortsTransient`` forces an abort, and
        ``SessionLines`` covers the trigger words and the Eta0 notice with its near misses.
+
+Cases from the second review of the plan
+----------------------------------------
+
+A second review read the plan and the specification without simulating. Each of its three
+cases held for the plan as written, and the parts they concern are not built yet, so each
+rule is in ``doc/design.rst`` (Rules for parts not built yet) and each part stands on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - The off-grid check looked only at the centre of the last interval, (1.0, 1.0) ns, while
+       most designs use slews in the first interval. Endpoints of hdll dfrtp_2 at
+       tt_025C_1v80, run at four centres with ``zoset characterise --points
+       0.255:0.255,1:1,0.255:1,1:0.255`` and compared with bilinear interpolation of the
+       committed kit-comparison library, passed at (1.0, 1.0) but missed max(5%, 2 ps) at
+       (0.255, 0.255) by 12.5 ps on a 156 ps D-fall setup and 4.7 ps on a 76 ps D-rise setup,
+       and at the mixed centres by up to 9.7 ps.
+     - high
+     - The check runs at the centre of every grid cell, mixed ones included, and adds grid
+       lines until every centre passes. Not built yet.
+     - Not built: ``zoset:check:off-grid``, which gives the figures.
+   * - SR-2
+     - Where the disturbance binds (dlxtn_1 hold, the clock gate's disabling edge), ``tq``
+       stays near ``tq_nom`` or does not exist, so a pushout target of 1.1 ``tq_nom`` fails
+       correct points, and "g below 0.10" alone passes a hold 100 ps too large.
+     - high
+     - Playback finds the hold of the 0.10 crossing by bisection in the fresh run and bounds
+       its distance from the point on both sides. The CI sample gains a latch and a
+       clock-gate table point. Not built yet, because no latch or clock gate is built.
+     - Not built: ``zoset:check:playback-disturbance``.
+   * - SR-3
+     - The SCE envelope took the larger hold where both contours have a point, so at a setup
+       below one contour's asymptote it took the other's hold alone, a pair that fails when
+       storing the other level.
+     - high
+     - Hold counts as infinite below a contour's setup asymptote and as its end value past
+       its traced end, and the pair is played back in both side states. Not built yet.
+     - Not built: ``zoset:cell:sky130_fd_sc_hdll/sdfxtp_1``.
