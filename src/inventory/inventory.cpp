@@ -724,11 +724,11 @@ std::string document(const Inventory& inventory, const std::string& command)
             const auto& kit = file.header;
             rows.push_back({file.file, file.corner, file.variant, shown(kit.header.conditions.process),
                             shown(kit.header.conditions.voltage), shown(kit.header.conditions.temperature),
-                            shown(kit.nom_voltage), shown(kit.nom_temperature),
+                            shown(kit.nom_process), shown(kit.nom_voltage), shown(kit.nom_temperature),
                             shown(kit.header.default_max_transition)});
         }
-        out << rst_table({"File", "Corner", "Variant", "Process", "Voltage (V)", "Temperature (C)", "nom_voltage",
-                          "nom_temperature", "default_max_transition (ns)"},
+        out << rst_table({"File", "Corner", "Variant", "Process", "Voltage (V)", "Temperature (C)", "nom_process",
+                          "nom_voltage", "nom_temperature", "default_max_transition (ns)"},
                          rows)
             << "\n";
     }
