@@ -4,8 +4,11 @@
 #include <filesystem>
 #include <fstream>
 
+#include <unistd.h>
+
 #include "error.h"
 #include "job/assemble.h"
+#include "job/job.h"
 #include "job/playback.h"
 #include "liberty/writer.h"
 #include "real_inventory.h"
@@ -213,4 +216,53 @@ TEST(Assemble, CornerOrInventoryMissingFails)
     spec = sample_spec();
     spec.inventory = std::string(ZOSET_TEST_CASES) + "/no_such_inventory.json";
     EXPECT_THROW(zoset::job::assemble(spec), zoset::Error);
+}
+
+namespace {
+
+zoset::job::Spec constraint_spec(const std::filesystem::path& folder)
+{
+    zoset::job::Spec spec;
+    spec.library = "sky130_fd_sc_hdll";
+    spec.corner = "tt_025C_1v80";
+    spec.cell = "dfrtp_2";
+    spec.rule = "independent";
+    spec.root = ZOSET_SOURCE_DIR;
+    spec.inventory = zoset::inventory::real_inventory_path();
+    spec.run_folder = folder.string();
+    return spec;
+}
+
+std::string constraint_error(const zoset::job::Spec& spec)
+{
+    try {
+        zoset::job::run_constraints(spec, {true}, spec.run_folder + "/out.json");
+    } catch (const zoset::Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+TEST(Constraints, PointWithoutAPositiveSlewFails)
+{
+    auto folder = std::filesystem::temp_directory_path() / ("zoset-points-" + std::to_string(getpid()));
+    for (auto point : {std::pair<double, double>{0.0, 0.5}, {0.5, -0.01}}) {
+        auto spec = constraint_spec(folder);
+        spec.points = {{0.255, 0.255}, point};
+        EXPECT_NE(constraint_error(spec).find("slews must be positive"), std::string::npos);
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(Constraints, CornerTheInventoryLacksIsRefused)
+{
+    auto folder = std::filesystem::temp_directory_path() / ("zoset-corner-" + std::to_string(getpid()));
+    auto spec = constraint_spec(folder);
+    spec.corner = "ss_126C_1v60";
+    EXPECT_NE(constraint_error(spec).find("ss_126C_1v60 is not a locked corner"), std::string::npos);
+    spec.corner = "ss_n40C_1v44";
+    EXPECT_NE(constraint_error(spec).find("ss_n40C_1v44 is not a locked corner"), std::string::npos);
+    std::filesystem::remove_all(folder);
 }

@@ -135,6 +135,18 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
     if (rising_edges.empty())
         throw Error("no data edge to characterise");
     Setup setup = prepare(spec);
+
+    // Table points, or the points asked for
+    std::vector<std::pair<double, double>> slews = spec.points;
+    if (slews.empty())
+        for (double clock_slew : setup.clock_slews)
+            for (double data_slew : setup.data_slews)
+                slews.push_back({clock_slew, data_slew});
+    for (const auto& [clock_slew, data_slew] : slews)
+        if (!(clock_slew > 0) || !(data_slew > 0))
+            throw Error("slews must be positive, got clock " + std::to_string(clock_slew) + " and data " +
+                        std::to_string(data_slew) + " ns");
+
     auto config = setup.bench;
     config.deck = spec.root + "/decks/constraint.sp";
     config.run_folder += rising_edges.size() == 1 ? (rising_edges.front() ? "/rise" : "/fall") : "/both";
@@ -150,17 +162,6 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
     measure::Core core(bench, settings);
     bool trace = spec.rule == "min-window";
     auto rule = solver::pair_rule(spec.rule);
-
-    // Table points, or the points asked for
-    std::vector<std::pair<double, double>> slews = spec.points;
-    if (slews.empty())
-        for (double clock_slew : setup.clock_slews)
-            for (double data_slew : setup.data_slews)
-                slews.push_back({clock_slew, data_slew});
-    for (const auto& [clock_slew, data_slew] : slews)
-        if (!(clock_slew > 0) || !(data_slew > 0))
-            throw Error("slews must be positive, got clock " + std::to_string(clock_slew) + " and data " +
-                        std::to_string(data_slew) + " ns");
 
     // Time step and reading noise, at the first point
     measure::Edge first{rising_edges.front(), slews.front().first, slews.front().second};
