@@ -36,6 +36,8 @@ const char* usage = R"(usage: zoset COMMAND [--option value ...]
   inventory     [--out build/inventory/inventory.json] [--doc FILE] [--plan cells/plan.txt]
                 [--delivered signoff/hd.limits.toml,signoff/hdll.limits.toml]
                 [--comparison signoff/hd-kit.limits.toml,signoff/hdll-kit.limits.toml]
+
+--inventory defaults to build/inventory/inventory.json under the project root.
 )";
 
 using Options = std::map<std::string, std::string>;
@@ -135,7 +137,7 @@ zoset::job::Spec job_spec(Options& options)
     spec.cache_folder = absolute(take(options, "cache", ""));
     spec.pushout = number(take(options, "pushout", "0.10"), "pushout");
     spec.glitch = number(take(options, "glitch", "0.10"), "glitch");
-    spec.inventory = absolute(take(options, "inventory", "build/inventory/inventory.json"));
+    spec.inventory = absolute(take(options, "inventory", ""));
     return spec;
 }
 
@@ -187,7 +189,7 @@ int library(Options options)
     spec.rule = take(options, "rule");
     spec.results = take(options, "results");
     spec.run = take(options, "run", "local");
-    spec.inventory = absolute(take(options, "inventory", "build/inventory/inventory.json"));
+    spec.inventory = absolute(take(options, "inventory", ""));
     std::string out = take(options, "out");
     std::string contours = take(options, "contours", "");
     finish(options);
@@ -250,7 +252,7 @@ int bench(Options options)
     spec.corner = take(options, "corner");
     spec.cell = take(options, "cell");
     spec.rule = "independent";
-    spec.inventory = absolute(take(options, "inventory", "build/inventory/inventory.json"));
+    spec.inventory = absolute(take(options, "inventory", ""));
     std::vector<double> slews;
     for (const auto& item : split(take(options, "slews", "0.01,1.5")))
         slews.push_back(number(item, "slews"));

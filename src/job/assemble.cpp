@@ -75,8 +75,7 @@ Assembled assemble(const LibrarySpec& spec)
     auto corner = measure::parse_corner(spec.corner);
     auto inventory = inventory::load(inventory_path(spec.root, spec.inventory));
     inventory.corner(spec.library, spec.corner);
-    const auto& kit_library = inventory.library(spec.library);
-    auto kit = kit_library.reference().header;
+    auto kit = inventory.header(spec.library);
     std::string lef = kit::kit_lef_path(spec.library);
     bool delivered = spec.rule == "min-window";
     if (!delivered && spec.rule != "independent")
