@@ -18,10 +18,14 @@ CONTOURS := $(BUILD)/contours/$(SET)
 PLAYBACK := $(BUILD)/playback/$(SET)
 
 INVENTORY := $(BUILD)/inventory/inventory.json
+POINTS_FILE := $(BUILD)/jobs/$(SET).mk
 LOCKED := signoff/hd.limits.toml signoff/hdll.limits.toml signoff/hd-kit.limits.toml signoff/hdll-kit.limits.toml
 
 .PHONY: all sample check zoset unit playback benchmark inventory clean
 all: sample
+
+# A step that fails leaves no target, so the next run repeats it
+.DELETE_ON_ERROR:
 
 zoset:
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
@@ -29,8 +33,14 @@ zoset:
 
 $(ZOSET) $(TESTS): zoset
 
+# Digest of the binary. Its time changes only when the binary's content does, so every
+# result made by an older binary is made again.
+STAMP := $(BUILD)/zoset.sha256
+$(STAMP): zoset
+	@sha256sum $(ZOSET) | cmp -s - $@ || sha256sum $(ZOSET) > $@
+
 # Kit inventory: headers, corners and grids that every job and library takes
-$(INVENTORY): cells/plan.txt $(LOCKED) | zoset
+$(INVENTORY): cells/plan.txt $(LOCKED) $(STAMP)
 	$(ZOSET) inventory --plan cells/plan.txt --out $@ --doc $(BUILD)/inventory/inventory.rst \
 		--delivered signoff/hd.limits.toml,signoff/hdll.limits.toml \
 		--comparison signoff/hd-kit.limits.toml,signoff/hdll-kit.limits.toml
@@ -40,23 +50,34 @@ inventory: $(INVENTORY)
 	cmp $(BUILD)/inventory/inventory.rst doc/inventory.rst || \
 		{ echo "doc/inventory.rst differs from the kit's inventory; copy $(BUILD)/inventory/inventory.rst over it"; exit 1; }
 
+# Constraint grid points of every job
+$(POINTS_FILE): $(JOBS) $(wildcard cells/*.cell) $(INVENTORY) $(STAMP)
+	@mkdir -p $(@D)
+	$(ZOSET) points --jobs $(JOBS) --out $@
+
+ifeq ($(filter clean zoset unit inventory check,$(MAKECMDGOALS)),)
+include $(POINTS_FILE)
+endif
+
 # Netlists
-$(BUILD)/netlists/sky130_fd_sc_hdll/sky130_fd_sc_hdll__%.spice: | zoset
+$(BUILD)/netlists/sky130_fd_sc_hdll/sky130_fd_sc_hdll__%.spice: $(STAMP)
 	$(ZOSET) netlist --library sky130_fd_sc_hdll --cell $* --out $@
 
-# One job: workers for the rising and the falling data edge, and one for the delays
-job_file = $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).json
+# One job: a worker for each constraint grid point and data edge, and one for the delays
+job_name = $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3)
+job_points = $(POINTS.$(call field,$(1),1).$(call field,$(1),2).$(call field,$(1),3))
 define worker
-$(call job_file,$(1),$(2)): $(BUILD)/netlists/$(call field,$(1),1)/$(call field,$(1),1)__$(call field,$(1),3).spice \
-		cells/$(call field,$(1),3).cell decks/$(if $(filter delays,$(2)),delay,constraint).sp $(INVENTORY) | zoset
+$(call job_name,$(1)).$(2)$(if $(3),.$(3)).json: $(BUILD)/netlists/$(call field,$(1),1)/$(call field,$(1),1)__$(call field,$(1),3).spice \
+		cells/$(call field,$(1),3).cell decks/$(if $(filter delays,$(2)),delay,constraint).sp $(INVENTORY) $(STAMP)
 	@mkdir -p $$(@D)
 	$(ZOSET) characterise --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
-		--rule $(call field,$(1),4) --part $(2) $(if $(filter delays,$(2)),,--cache $(CACHE)) --out $$@ \
-		2> $$(@:.json=.txt) || { tail -20 $$(@:.json=.txt); exit 1; }
-RESULT_FILES += $(call job_file,$(1),$(2))
+		--rule $(call field,$(1),4) --part $(2) $(if $(3),--point $(3)) $(if $(filter delays,$(2)),,--cache $(CACHE)) \
+		--out $$@ 2> $$(@:.json=.txt) || { tail -20 $$(@:.json=.txt); exit 1; }
+RESULT_FILES += $(call job_name,$(1)).$(2)$(if $(3),.$(3)).json
 endef
 define job
-$(foreach part,constraints-rise constraints-fall delays,$(eval $(call worker,$(1),$(part))))
+$(foreach edge,constraints-rise constraints-fall,$(foreach point,$(call job_points,$(1)),$(eval $(call worker,$(1),$(edge),$(point)))))
+$(eval $(call worker,$(1),delays,))
 endef
 $(foreach line,$(JOB_LINES),$(eval $(call job,$(line))))
 
@@ -66,7 +87,7 @@ cells_of = $(subst $(eval) ,$(comma),$(strip $(foreach line,$(JOB_LINES),$(if $(
 comma := ,
 
 define library
-$(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib: $(filter $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/%,$(RESULT_FILES)) $(INVENTORY)
+$(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib: $(filter $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/%,$(RESULT_FILES)) $(INVENTORY) $(STAMP)
 	$(ZOSET) library --library $(call field,$(1),1) --corner $(call field,$(1),2) \
 		--cells $(call cells_of,$(call field,$(1),1),$(call field,$(1),2)) --rule $(call field,$(1),3) \
 		--results $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2) --run "make $(SET)" --out $$@ \
@@ -77,7 +98,7 @@ $(foreach key,$(LIBRARY_KEYS),$(eval $(call library,$(key))))
 
 # Playback of every job against its written library, each in a fresh process
 define playback_job
-$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).txt: $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib $(INVENTORY)
+$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).txt: $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib $(INVENTORY) $(STAMP)
 	$(ZOSET) playback --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
 		--rule $(call field,$(1),4) --liberty $$< --out $$@ \
 		$(if $(filter min-window,$(call field,$(1),4)),--contours $(CONTOURS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).csv)

@@ -28,11 +28,13 @@ const char* usage = R"(usage: zoset COMMAND [--option value ...]
                 --part constraints|constraints-rise|constraints-fall|delays
                 [--out FILE] [--cache DIR] [--pushout 0.10] [--glitch 0.10] [--inventory FILE]
                 [--points CLOCK:DATA,...]   slews in ns instead of the kit's constraint grid
+                [--point I-J]               one point of the kit's constraint grid, by index
   library       --library L --corner K --cells C1,C2 --rule R --results DIR --out FILE
                 [--contours FILE] [--run NAME] [--inventory FILE]
   playback      --library L --corner K --cell C --rule R --liberty FILE [--contours FILE] --out FILE
                 [--inventory FILE]
   bench         --library L --corner K --cell C [--slews 0.01,1.5] [--inventory FILE]
+  points        --jobs FILE --out FILE [--inventory FILE]   make variables of every grid point
   inventory     [--out build/inventory/inventory.json] [--doc FILE] [--plan cells/plan.txt]
                 [--delivered signoff/hd.limits.toml,signoff/hdll.limits.toml]
                 [--comparison signoff/hd-kit.limits.toml,signoff/hdll-kit.limits.toml]
@@ -164,6 +166,9 @@ int characterise(Options options)
             throw zoset::Error("--points takes CLOCK:DATA slews in ns, got '" + item + "'");
         spec.points.push_back({number(item.substr(0, colon), "points"), number(item.substr(colon + 1), "points")});
     }
+    std::string point = take(options, "point", "");
+    if (!point.empty())
+        spec.grid_point = zoset::job::parse_grid_point(point);
     std::string out = absolute(take(options, "out", "build/results/" + spec.library + "/" + spec.corner + "/" +
                                                         spec.cell + "." + part + ".json"));
     finish(options);
@@ -293,6 +298,16 @@ int bench(Options options)
     return 0;
 }
 
+int points(Options options)
+{
+    std::string jobs = take(options, "jobs");
+    std::string out = take(options, "out");
+    std::string inventory = absolute(take(options, "inventory", ""));
+    finish(options);
+    zoset::deck::write_file(out, zoset::job::points_fragment(absolute("."), jobs, inventory));
+    return 0;
+}
+
 // Headers, corners and grids of both kit libraries, checked against the locked corners
 int inventory(Options options)
 {
@@ -360,6 +375,8 @@ int main(int argc, char** argv)
             return bench(options);
         if (command == "inventory")
             return inventory(options);
+        if (command == "points")
+            return points(options);
         std::cerr << usage;
         return 2;
     } catch (const std::exception& error) {

@@ -40,6 +40,7 @@ zoset::job::LibrarySpec sample_spec()
     spec.root = ZOSET_SOURCE_DIR;
     spec.run = "unit test";
     spec.inventory = zoset::inventory::real_inventory_path();
+    spec.reading_code = "made up for tests";
     return spec;
 }
 
@@ -138,8 +139,8 @@ TEST(Assemble, SetupAndHoldLandOnTheirEdges)
     EXPECT_NEAR(setup.fall_constraint.values[1][1], 0.083, 1e-12);
     EXPECT_NEAR(hold.rise_constraint.values[1][1], -0.025, 1e-12);
 
-    // Contour rows: endpoints, traced points and the pick of each of the eight table points
-    EXPECT_EQ(assembled.contours.size(), 8u * 6u);
+    // Contour rows: endpoints, traced points and the pick of each of the eighteen table points
+    EXPECT_EQ(assembled.contours.size(), 18u * 6u);
 }
 
 TEST(Assemble, WrittenTablesReadBackThroughPlayback)
@@ -157,35 +158,82 @@ TEST(Assemble, WrittenTablesReadBackThroughPlayback)
     std::filesystem::remove(path);
 }
 
-TEST(Assemble, MissingPairLeavesTheCellOut)
-{
-    auto spec = sample_spec();
-    auto folder = std::filesystem::temp_directory_path() / "zoset_job_missing";
-    std::filesystem::create_directories(folder);
-    for (const char* name : {"dfrtp_2.constraints-rise.json", "dfrtp_2.constraints-fall.json", "dfrtp_2.delays.json"})
-        std::filesystem::copy_file(spec.results + "/" + name, folder / name,
-                                   std::filesystem::copy_options::overwrite_existing);
+namespace {
 
-    // Drop the pick of one point
-    auto path = folder / "dfrtp_2.constraints-fall.json";
+// Copy of the made-up results whose one file is rewritten
+std::filesystem::path results_copy(const std::string& name, const std::string& file, const std::string& from,
+                                   const std::string& to)
+{
+    auto folder = std::filesystem::temp_directory_path() / name;
+    std::filesystem::remove_all(folder);
+    std::filesystem::copy(std::string(ZOSET_TEST_CASES) + "/job_results", folder);
+    auto path = folder / file;
     std::string text;
     {
         std::ifstream in(path);
         text.assign(std::istreambuf_iterator<char>(in), {});
     }
-    auto at = text.find("\"picked\"");
-    ASSERT_NE(at, std::string::npos);
-    text.replace(at, 8, "\"unpicked\"");
-    {
-        std::ofstream out(path);
-        out << text;
-    }
+    auto at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    if (at != std::string::npos)
+        text.replace(at, from.size(), to);
+    std::ofstream out(path);
+    out << text;
+    return folder;
+}
+
+}  // namespace
+
+TEST(Assemble, MissingPairLeavesTheCellOut)
+{
+    auto spec = sample_spec();
+    auto folder = results_copy("zoset_job_missing", "dfrtp_2.constraints-fall.1-1.json", "\"picked\"", "\"unpicked\"");
     spec.results = folder.string();
     auto assembled = zoset::job::assemble(spec);
     EXPECT_TRUE(assembled.library.cells.empty());
     ASSERT_EQ(assembled.omitted.size(), 1u);
     EXPECT_NE(assembled.omitted[0].reason.find("no pair"), std::string::npos);
     std::filesystem::remove_all(folder);
+}
+
+TEST(Assemble, MissingGridPointFails)
+{
+    auto spec = sample_spec();
+    auto folder = results_copy("zoset_job_point", "dfrtp_2.delays.json", "made up", "made up");
+    std::filesystem::remove(folder / "dfrtp_2.constraints-rise.2-2.json");
+    spec.results = folder.string();
+    std::string message;
+    try {
+        zoset::job::assemble(spec);
+    } catch (const zoset::Error& error) {
+        message = error.what();
+    }
+    EXPECT_NE(message.find("dfrtp_2.constraints-rise.2-2.json"), std::string::npos) << message;
+    std::filesystem::remove_all(folder);
+}
+
+TEST(Assemble, PointOffItsGridPlaceFails)
+{
+    // The 1-1 file of the rising edge holds the clock slew of row 2
+    auto spec = sample_spec();
+    auto folder = results_copy("zoset_job_place", "dfrtp_2.constraints-rise.1-1.json", "\"clock_slew_ns\": 0.5",
+                               "\"clock_slew_ns\": 1.5");
+    spec.results = folder.string();
+    EXPECT_THROW(zoset::job::assemble(spec), zoset::Error);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(Assemble, ResultsOfOtherReadingCodeFail)
+{
+    auto spec = sample_spec();
+    spec.reading_code = zoset::measure::reading_code();
+    std::string message;
+    try {
+        zoset::job::assemble(spec);
+    } catch (const zoset::Error& error) {
+        message = error.what();
+    }
+    EXPECT_NE(message.find("reading_code is not " + spec.reading_code), std::string::npos) << message;
 }
 
 TEST(Assemble, MissingOrGarbledResultsFail)

@@ -1,6 +1,7 @@
 #include "cache/cache.h"
 
 #include <openssl/evp.h>
+#include <unistd.h>
 
 #include <filesystem>
 #include <fstream>
@@ -56,8 +57,9 @@ void Store::put(const std::string& key, const std::string& value) const
     std::string target = path(key);
     std::filesystem::create_directories(std::filesystem::path(target).parent_path());
 
-    // Write then rename, so a killed job never leaves half an entry
-    std::string temporary = target + ".part";
+    // Write then rename, so a killed job never leaves half an entry; workers of one run
+    // share the store, so each writes its own temporary file
+    std::string temporary = target + "." + std::to_string(getpid()) + ".part";
     {
         std::ofstream file(temporary);
         file << value;

@@ -104,20 +104,42 @@ Assembled assemble(const LibrarySpec& spec)
 
     for (const auto& name : spec.cells) {
         auto description = cell::load(spec.root + "/cells/" + name + ".cell");
-        // Rising and falling data edges come from two workers
+        // A worker per grid point and data edge; every point of the kit's grid must be there
+        Spec job;
+        job.library = spec.library;
+        job.corner = spec.corner;
+        job.cell = name;
+        job.rule = spec.rule;
+        job.root = spec.root;
+        job.inventory = spec.inventory;
+        job.run_folder = spec.results;
+        auto grid = prepare(job);
         std::string constraints_path = spec.results + "/" + name + ".constraints-*.json";
         std::string delays_path = spec.results + "/" + name + ".delays.json";
         json delays = read_json(delays_path);
         json constraints = {{"points", json::array()}};
         for (const char* edge : {"rise", "fall"}) {
-            std::string path = spec.results + "/" + name + ".constraints-" + edge + ".json";
-            json part = read_json(path);
-            expect(part, "library", spec.library, path);
-            expect(part, "corner", spec.corner, path);
-            expect(part, "cell", name, path);
-            expect(part, "rule", spec.rule, path);
-            for (const auto& point : part.at("points"))
-                constraints["points"].push_back(point);
+            for (size_t i = 0; i < grid.clock_slews.size(); ++i) {
+                for (size_t j = 0; j < grid.data_slews.size(); ++j) {
+                    std::string path = spec.results + "/" + name + ".constraints-" + edge + "." +
+                                       grid_point_name({i, j}) + ".json";
+                    json part = read_json(path);
+                    expect(part, "library", spec.library, path);
+                    expect(part, "corner", spec.corner, path);
+                    expect(part, "cell", name, path);
+                    expect(part, "rule", spec.rule, path);
+                    expect(part, "reading_code", spec.reading_code, path);
+                    if (part.at("points").size() != description.constraints.size())
+                        throw Error(path + ": expected one point per constrained pin");
+                    for (const auto& point : part.at("points")) {
+                        if (point.at("edge") != edge || point.at("clock_slew_ns") != grid.clock_slews[i] ||
+                            point.at("data_slew_ns") != grid.data_slews[j])
+                            throw Error(path + ": a point is not the " + edge + " edge at grid point " +
+                                        grid_point_name({i, j}));
+                        constraints["points"].push_back(point);
+                    }
+                }
+            }
         }
         expect(delays, "library", spec.library, delays_path);
         expect(delays, "corner", spec.corner, delays_path);
@@ -156,16 +178,8 @@ Assembled assemble(const LibrarySpec& spec)
 
         // Constraint tables: a contour's setup constrains its arriving edge and its hold the returning one
         const auto& points = constraints.at("points");
-        std::vector<double> clock_slews, data_slews;
-        for (const auto& point : points) {
-            double clock = point.at("clock_slew_ns"), data = point.at("data_slew_ns");
-            if (std::find(clock_slews.begin(), clock_slews.end(), clock) == clock_slews.end())
-                clock_slews.push_back(clock);
-            if (std::find(data_slews.begin(), data_slews.end(), data) == data_slews.end())
-                data_slews.push_back(data);
-        }
-        std::sort(clock_slews.begin(), clock_slews.end());
-        std::sort(data_slews.begin(), data_slews.end());
+        const auto& clock_slews = grid.clock_slews;
+        const auto& data_slews = grid.data_slews;
         std::map<std::string, std::map<std::string, model::Table>> tables;  // pin, setup/hold rise/fall
         for (const auto& arc : description.constraints)
             for (const char* kind : {"setup_rise", "setup_fall", "hold_rise", "hold_fall"})

@@ -3,6 +3,8 @@
 #include <string>
 #include <vector>
 
+#include "measure/bench.h"
+
 #include "contour/csv.h"
 #include "model/library.h"
 
@@ -13,10 +15,11 @@ struct LibrarySpec {
     std::string corner;
     std::vector<std::string> cells;
     std::string rule;             // min-window or independent
-    std::string results;          // folder of CELL.constraints.json and CELL.delays.json
+    std::string results;          // folder of CELL.constraints-EDGE.I-J.json and CELL.delays.json
     std::string root = ".";
     std::string run;              // names the run in generated files
     std::string inventory;        // default build/inventory/inventory.json
+    std::string reading_code = measure::reading_code();  // results made by other code are refused
 };
 
 // A cell left out of the library, with the reason

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -19,6 +20,7 @@ struct Spec {
     std::string run_folder;       // default build/runs/LIBRARY/CORNER/CELL
     std::string inventory;        // default build/inventory/inventory.json
     std::vector<std::pair<double, double>> points;  // (clock, data) slews in ns; empty: the kit's grid
+    std::optional<std::pair<size_t, size_t>> grid_point;  // (clock, data) index of one kit grid point
     std::string cache_folder;     // empty: no cache
     double pushout = 0.10;
     double glitch = 0.10;
@@ -43,6 +45,17 @@ Setup prepare(const Spec& spec);
 void enter(const std::string& folder);
 
 // Runs every constraint table point of the given data edges and writes PATH as JSON
+// Index of one constraint grid point as CLOCK-DATA, for example 2-0
+std::pair<size_t, size_t> parse_grid_point(const std::string& text);
+std::string grid_point_name(std::pair<size_t, size_t> point);
+
+// Make variables naming every constraint grid point of each job of a job list, one
+// POINTS.LIBRARY.CORNER.CELL line per job, so that make runs a worker per point
+std::string points_fragment(const std::string& root, const std::string& jobs_path, const std::string& inventory);
+
+// Table points of a constraint job: one grid point, the slews asked for, or the whole grid
+std::vector<std::pair<double, double>> constraint_points(const Spec& spec, const Setup& setup);
+
 void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, const std::string& out_path);
 
 // Runs the delay tables and pin capacitances and writes PATH as JSON

@@ -66,6 +66,13 @@ struct Reading {
     bool final_ok = false;    // output ends the window at the captured value
 };
 
+// Digest of the sources that turn a waveform into a reading, made at build time
+std::string reading_code();
+
+// Cache identity of a loaded bench. Two builds whose reading code differs never share an entry.
+std::string bench_identity(const std::string& reading_code, const std::string& deck, const std::string& netlist,
+                           const std::string& models, const std::string& process);
+
 std::string encode(const Reading& reading);
 Reading decode(const std::string& text);
 
@@ -108,7 +115,7 @@ private:
 
     BenchConfig config_;
     std::shared_ptr<cache::Store> cache_;
-    std::string identity_;  // hash of deck, netlist and models
+    std::string identity_;  // bench_identity of this bench
     Edge edge_;
     double window_ = 4e-9;
     double span_setup_ = 0;

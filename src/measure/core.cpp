@@ -44,20 +44,85 @@ bool Core::passes(const Reading& reading) const
            reading.disturbance <= settings_.glitch;
 }
 
-double Core::choose_step(const Edge& edge)
+double StepCheck::worst_first() const
 {
+    double worst = 0;
+    for (const auto& probe : probes)
+        worst = std::max(worst, probe.first_error);
+    return worst;
+}
+
+double StepCheck::worst() const
+{
+    double worst = 0;
+    for (const auto& probe : probes)
+        worst = std::max(worst, probe.error);
+    return worst;
+}
+
+StepCheck Core::choose_step(const Edge& edge)
+{
+    StepCheck check;
     bench_.set_edge(edge);
     double candidate = bench_.max_step;
+    int tries = 0;
+    auto error = [&](solver::Offsets at, double reference) {
+        auto reading = bench_.read(at.setup * ps, at.hold * ps);
+        return reading.crossed ? std::abs(reading.tq - reference) / ps : INFINITY;
+    };
+    auto give_up = [&](double last, const std::string& where) {
+        return Error("no time step down to " + text(last / ps) + " ps reads tq " + where + " within " +
+                     text(settings_.accuracy_limit) + " ps of a " + text(settings_.reference_step / ps) +
+                     " ps run");
+    };
+
+    // Held large
     bench_.max_step = settings_.reference_step;
     HeldLarge reference = find_held_large(bench_);
-    for (int halving = 0; halving <= settings_.step_halvings; ++halving, candidate /= 2) {
+    for (;; candidate /= 2) {
+        if (tries++ > settings_.step_halvings)
+            throw give_up(candidate * 2, "at held-large offsets");
         bench_.max_step = candidate;
-        auto reading = bench_.read(reference.offset, reference.offset);
-        if (reading.crossed && std::abs(reading.tq - reference.tq) / ps <= settings_.accuracy_limit)
-            return candidate;
+        check.held_error = error({reference.offset / ps, reference.offset / ps}, reference.tq);
+        if (check.held_error <= settings_.accuracy_limit)
+            break;
     }
-    throw Error("no time step down to " + text(candidate * 2 / ps) + " ps reads tq within " +
-                text(settings_.accuracy_limit) + " ps of a " + text(settings_.reference_step / ps) + " ps run");
+
+    // Contour points, found at the step that passed so far
+    PointResult point;
+    prepare(edge, point);
+    auto diagonal = solver::bisect(
+        [this](solver::Offsets at) { return passes(read({at.setup, at.setup})); },
+        {point.held, point.held}, solver::Axis::setup, -1);
+    check.probes = {
+        {"setup endpoint", {point.endpoints.setup, point.held}},
+        {"diagonal", {diagonal.passing.setup, diagonal.passing.setup}},
+        {"hold endpoint", {point.held, point.endpoints.hold}},
+    };
+    std::vector<double> references;
+    bench_.max_step = settings_.reference_step;
+    for (const auto& probe : check.probes) {
+        auto reading = bench_.read(probe.at.setup * ps, probe.at.hold * ps);
+        if (!reading.crossed)
+            throw Error(probe.name + " at setup " + text(probe.at.setup) + " ps, hold " + text(probe.at.hold) +
+                        " ps has no output crossing at the reference step");
+        references.push_back(reading.tq);
+    }
+    for (bool first = true;; candidate /= 2, first = false) {
+        bench_.max_step = candidate;
+        for (size_t k = 0; k < check.probes.size(); ++k) {
+            auto& probe = check.probes[k];
+            probe.error = error(probe.at, references[k]);
+            if (first)
+                probe.first_error = probe.error;
+        }
+        if (check.worst() <= settings_.accuracy_limit)
+            break;
+        if (tries++ > settings_.step_halvings)
+            throw give_up(candidate, "on the contour");
+    }
+    check.step = candidate;
+    return check;
 }
 
 double Core::measure_noise(const Edge& edge, solver::Offsets near)

@@ -4,6 +4,7 @@
 #include <optional>
 #include <string>
 #include <utility>
+#include <vector>
 
 #include "measure/bench.h"
 #include "solver/pick.h"
@@ -18,8 +19,25 @@ struct CoreSettings {
     double noise_limit = 0.05;    // ps
     double accuracy_limit = 0.2;  // ps, reading at the chosen step against a 1 ps step
     double reference_step = 1e-12;
-    int step_halvings = 4;
+    int step_halvings = 5;
     solver::TraceLimits trace;
+};
+
+// Where the step check reads, each a point of the contour with tq at its target
+struct StepProbe {
+    std::string name;  // setup endpoint, diagonal or hold endpoint
+    solver::Offsets at;
+    double first_error = 0;  // ps, against the reference step, at the step the held-large check chose
+    double error = 0;        // ps, at the step finally chosen
+};
+
+// Time step of one table point, checked at held-large offsets and on the contour
+struct StepCheck {
+    double step = 0;        // s, the largest step that passed every check
+    double held_error = 0;  // ps, held-large reading against the reference step
+    std::vector<StepProbe> probes;
+    double worst_first() const;
+    double worst() const;
 };
 
 // One constraint table point of one data edge
@@ -43,9 +61,11 @@ class Core {
 public:
     Core(ConstraintBench& bench, CoreSettings settings);
 
-    // Largest max_step whose held-large reading lies within accuracy_limit of a run at
-    // the reference step, starting from the bench's step and halving
-    double choose_step(const Edge& edge);
+    // Largest max_step, from the bench's own and halving, whose readings lie within
+    // accuracy_limit of runs at the reference step, first at held-large offsets and then at
+    // three points of the contour: both endpoints and the point where setup equals hold.
+    // Leaves the bench at that step.
+    StepCheck choose_step(const Edge& edge);
 
     // Reading noise: the spread of tq about a straight line over six points 0.01 ps apart
     // along setup. measure_noise stops the job above the limit, spread only reports it.
