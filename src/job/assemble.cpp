@@ -53,6 +53,20 @@ model::Table empty_table(const std::vector<double>& index_1, const std::vector<d
     return table;
 }
 
+// Worst centre share of a delay table, in half the arc bound, that the library still takes.
+// Past 2 the interpolation misses a direct run by more than the whole bound.
+constexpr double centre_share_limit = 2;
+
+double centre_share(const json& entry, const std::string& where)
+{
+    if (!entry.contains("worst_centre_share") || !entry.at("worst_centre_share").is_number())
+        throw Error(where + ": worst_centre_share is missing or not a number");
+    double share = entry.at("worst_centre_share");
+    if (!(share >= 0))
+        throw Error(where + ": worst_centre_share " + std::to_string(share) + " is negative");
+    return share;
+}
+
 bool complete(const model::Table& table)
 {
     for (const auto& row : table.values)
@@ -225,17 +239,20 @@ Assembled assemble(const LibrarySpec& spec)
 
         // Delay tables and their bound between points
         std::vector<std::pair<std::string, model::DelayGroup>> delay_groups;
+        double worst = 0;
+        std::string worst_table;
         for (const auto& arc : delays.at("arcs")) {
             model::DelayGroup group;
             group.related_pin = arc.at("from");
             group.timing_type = arc.at("timing_type");
             for (const char* edge : {"rise", "fall"}) {
                 const auto& entry = arc.at("tables").at(edge);
-                double worst = entry.at("worst_centre_share");
-                if (worst > 2)
-                    omitted = std::string(arc.at("from")) + " to " + std::string(arc.at("to")) + " " + edge +
-                              ": interpolation between points misses a direct run by " + std::to_string(worst / 2) +
-                              " of the arc bound";
+                std::string table = std::string(arc.at("from")) + " to " + std::string(arc.at("to")) + " " + edge;
+                double share = centre_share(entry, delays_path + ": " + table);
+                if (share > worst) {
+                    worst = share;
+                    worst_table = table;
+                }
                 model::Table delay{entry.at("index_1").get<std::vector<double>>(),
                                    entry.at("index_2").get<std::vector<double>>(),
                                    entry.at("delay").get<std::vector<std::vector<double>>>()};
@@ -251,6 +268,9 @@ Assembled assemble(const LibrarySpec& spec)
             }
             delay_groups.emplace_back(arc.at("to"), group);
         }
+        if (worst > centre_share_limit)
+            omitted = worst_table + ": interpolation between points misses a direct run by " +
+                      std::to_string(worst / 2) + " of the arc bound";
 
         // Pins in port order
         const auto& capacitance = delays.at("capacitance");

@@ -71,7 +71,7 @@ struct TraceLimits {
     double max_turn = 15.0;      // degrees between neighbouring tangents
     double box_margin = 50.0;    // ps below and left of the endpoints
     int max_points = 200;
-    int max_evaluations = 2000;  // a trace that spends more ends incomplete
+    int max_evaluations = 2000;  // no step starts after this many
     CorrectorLimits corrector;
     BisectLimits line;           // start and end solves, halvings read as iterations
 };

@@ -1,0 +1,143 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <string>
+
+#include "error.h"
+#include "job/playback.h"
+
+namespace zoset::job {
+namespace {
+
+Check judged(double target, double error)
+{
+    Check check;
+    check.what = "pair";
+    check.where = "D rise clock 0.010 data 0.010";
+    check.crossed = true;
+    check.final_ok = true;
+    check.target = target;
+    check.tq = target + error;
+    judge(check, 0.1);
+    return check;
+}
+
+Spec report_spec()
+{
+    Spec spec;
+    spec.library = "sky130_fd_sc_hdll";
+    spec.corner = "tt_025C_1v60";
+    spec.cell = "dfrtp_2";
+    spec.rule = "min-window";
+    return spec;
+}
+
+}  // namespace
+
+// bound max(5%, 2 ps)
+
+TEST(PlaybackBound, FivePercentAboveFortyPicoseconds)
+{
+    EXPECT_DOUBLE_EQ(playback_bound(100), 5.0);
+    for (double sign : {1.0, -1.0}) {
+        const Check inside = judged(100, sign * 4.999);
+        EXPECT_TRUE(inside.passed);
+        EXPECT_NEAR(inside.error, 4.999, 1e-9);
+
+        const Check past = judged(100, sign * 5.001);
+        EXPECT_FALSE(past.passed);
+        EXPECT_NEAR(past.error, 5.001, 1e-9);
+    }
+}
+
+TEST(PlaybackBound, TwoPicosecondsBelowFortyPicoseconds)
+{
+    EXPECT_DOUBLE_EQ(playback_bound(30), 2.0);
+    for (double sign : {1.0, -1.0}) {
+        const Check inside = judged(30, sign * 1.999);
+        EXPECT_TRUE(inside.passed);
+        EXPECT_DOUBLE_EQ(inside.bound, 2.0);
+
+        const Check past = judged(30, sign * 2.001);
+        EXPECT_FALSE(past.passed);
+    }
+}
+
+TEST(PlaybackBound, BothSidesOfFortyPicoseconds)
+{
+    EXPECT_DOUBLE_EQ(playback_bound(39.9), 2.0);
+    EXPECT_DOUBLE_EQ(playback_bound(40), 2.0);
+    EXPECT_DOUBLE_EQ(playback_bound(40.2), 2.01);
+
+    EXPECT_TRUE(judged(40.2, 2.009).passed);
+    EXPECT_FALSE(judged(40.2, 2.011).passed);
+    EXPECT_TRUE(judged(39.9, 1.999).passed);
+    EXPECT_FALSE(judged(39.9, 2.001).passed);
+}
+
+TEST(PlaybackBound, MissingOrGarbledTargetFails)
+{
+    EXPECT_THROW(playback_bound(0), Error);
+    EXPECT_THROW(playback_bound(-30), Error);
+    EXPECT_THROW(playback_bound(NAN), Error);
+    EXPECT_THROW(playback_bound(INFINITY), Error);
+
+    Check check;
+    check.where = "D rise clock 0.010 data 0.010";
+    check.crossed = true;
+    check.final_ok = true;
+    check.tq = 100;
+    EXPECT_THROW(judge(check, 0.1), Error);
+}
+
+// worst share of the bound
+
+TEST(PlaybackWorstShare, GreatestShareInBothOrders)
+{
+    // 4 ps of 5 ps is a smaller share than 1.9 ps of 2 ps
+    const Check larger_error = judged(100, 4);
+    const Check larger_share = judged(30, -1.9);
+    for (bool share_first : {true, false}) {
+        PlaybackResult result;
+        add(result, share_first ? larger_share : larger_error);
+        add(result, share_first ? larger_error : larger_share);
+        EXPECT_NEAR(result.worst_share, 0.95, 1e-9);
+        EXPECT_EQ(result.failures, 0);
+        EXPECT_NE(report(result, report_spec()).find("2 points, 0 failed, worst error 95.0% of its bound"),
+                  std::string::npos)
+            << report(result, report_spec());
+    }
+}
+
+TEST(PlaybackWorstShare, FailureSetsTheWorstInBothOrders)
+{
+    const Check passing = judged(30, 1.9);
+    const Check failing = judged(100, 5.5);
+    for (bool failing_first : {true, false}) {
+        PlaybackResult result;
+        add(result, failing_first ? failing : passing);
+        add(result, failing_first ? passing : failing);
+        EXPECT_NEAR(result.worst_share, 1.1, 1e-9);
+        EXPECT_EQ(result.failures, 1);
+        const std::string text = report(result, report_spec());
+        EXPECT_NE(text.find("2 points, 1 failed, worst error 110.0% of its bound"), std::string::npos) << text;
+        EXPECT_NE(text.find(", 5.50, 5.00, 0.0000, FAIL\n"), std::string::npos) << text;
+    }
+}
+
+TEST(PlaybackWorstShare, MissingCrossingIsTheWorst)
+{
+    Check none = judged(100, 0);
+    none.crossed = false;
+    judge(none, 0.1);
+    for (bool none_first : {true, false}) {
+        PlaybackResult result;
+        add(result, none_first ? none : judged(30, 1.9));
+        add(result, none_first ? judged(30, 1.9) : none);
+        EXPECT_TRUE(std::isinf(result.worst_share));
+        EXPECT_EQ(result.failures, 1);
+        EXPECT_NE(report(result, report_spec()).find("none, 100.00, none, 5.00"), std::string::npos);
+    }
+}
+
+}  // namespace zoset::job

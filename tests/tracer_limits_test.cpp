@@ -1,0 +1,149 @@
+#include <cmath>
+
+#include <gtest/gtest.h>
+
+#include "solver/tracer.h"
+
+namespace zoset::solver {
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+double radians(double degrees) { return degrees * pi / 180; }
+
+// f = -(s + t), zero on the line t = -s. With a step of sqrt(2) ps every point lands on
+// (k + 1, -k - 1), the corrector converges on its first reading and the tangent never turns.
+// Each step then costs 1 reading plus 4 for the next Jacobian, and the last one costs 1.
+struct Line {
+    int* calls = nullptr;
+
+    std::optional<double> operator()(Offsets x) const {
+        ++*calls;
+        return -(x.setup + x.hold);
+    }
+};
+
+// 399 steps after the start at (1, -1), the 399th within 1 ps of t0 = -400.5. Above the
+// line, the start solve from (1, T) needs 3 bracket probes for T = 50 and 4 for T = 100,
+// and one regula falsi step lands on the line. The whole trace then takes 2000 or 2001
+// readings.
+Endpoints line_ends(double held_hold) { return {0, -400.5, 1000, held_hold}; }
+
+TraceLimits line_limits() {
+    TraceLimits limits;
+    limits.first_step = std::sqrt(2.0);
+    limits.max_step = std::sqrt(2.0);
+    limits.max_points = 1000;
+    return limits;
+}
+
+// f = R - |x|, positive inside a circle of radius R about the origin. The corrector moves
+// a predicted point back along its radius, so a step of L ps along the tangent turns the
+// next tangent by atan(L / R).
+struct Circle {
+    double radius = 100;
+
+    std::optional<double> operator()(Offsets x) const { return radius - std::hypot(x.setup, x.hold); }
+    double angle_at(Offsets x) const { return std::atan2(x.hold, x.setup) * 180 / pi; }
+};
+
+// The start lies near 135 degrees on the circle and the trace runs toward 180 degrees.
+// Two points stop it after the first step. T is 200 ps so that the fourth bracket probe
+// of the start solve, 150 ps lower, lands inside the circle and not beyond it.
+const Endpoints circle_ends{-100 * std::sqrt(0.5) - 1, -500, 500, 200};
+
+TraceLimits first_step_limits(double turn_degrees, const Circle& circle) {
+    TraceLimits limits;
+    limits.first_step = circle.radius * std::tan(radians(turn_degrees));
+    limits.max_points = 2;
+    return limits;
+}
+
+}  // namespace
+
+// evaluation limit
+
+TEST(TracerLimits, LineCostsKnownReadings) {
+    for (auto [held_hold, expected] : {std::pair{50.0, 2000}, std::pair{100.0, 2001}}) {
+        int calls = 0;
+        TraceLimits limits = line_limits();
+        limits.max_evaluations = 100000;
+        const Contour contour = trace(Line{&calls}, line_ends(held_hold), limits);
+        ASSERT_EQ(contour.status, Status::complete) << contour.reason;
+        EXPECT_EQ(contour.points.size(), 400u);
+        EXPECT_EQ(contour.evaluations, expected);
+        EXPECT_EQ(calls, expected);
+        EXPECT_NEAR(contour.points.back().at.setup, 400, 1e-9);
+        EXPECT_NEAR(contour.points.back().at.hold, -400, 1e-9);
+    }
+}
+
+TEST(TracerLimits, TraceOf2000ReadingsCompletes) {
+    int calls = 0;
+    const TraceLimits limits = line_limits();
+    ASSERT_EQ(limits.max_evaluations, 2000);
+
+    const Contour contour = trace(Line{&calls}, line_ends(50), limits);
+    EXPECT_EQ(contour.status, Status::complete) << contour.reason;
+    EXPECT_EQ(contour.evaluations, 2000);
+    EXPECT_EQ(contour.points.size(), 400u);
+}
+
+// The limit is read before each step, so the last step is not taken after 2000 readings
+TEST(TracerLimits, TraceOf2001ReadingsIsIncomplete) {
+    int calls = 0;
+    const Contour contour = trace(Line{&calls}, line_ends(100), line_limits());
+    EXPECT_EQ(contour.status, Status::incomplete);
+    EXPECT_EQ(contour.evaluations, 2000);
+    EXPECT_EQ(contour.points.size(), 399u);
+    EXPECT_NE(contour.reason.find("spent 2000 evaluations"), std::string::npos) << contour.reason;
+}
+
+// turn limit
+
+TEST(TracerLimits, CircleTurnsByStepOverRadius) {
+    const Circle circle;
+    for (double turn : {5.0, 10.0, 14.9}) {
+        const Contour contour = trace(std::cref(circle), circle_ends, first_step_limits(turn, circle));
+        ASSERT_EQ(contour.points.size(), 2u) << contour.reason;
+        EXPECT_NEAR(circle.angle_at(contour.points[0].at), 135, 0.5);
+        const double moved = circle.angle_at(contour.points[1].at) - circle.angle_at(contour.points[0].at);
+        EXPECT_NEAR(moved, turn, 0.01);
+    }
+}
+
+TEST(TracerLimits, TurnJustInsideKeepsTheStep) {
+    const Circle circle;
+    const TraceLimits limits = first_step_limits(14.9, circle);
+    ASSERT_EQ(limits.max_turn, 15.0);
+
+    const Contour contour = trace(std::cref(circle), circle_ends, limits);
+    ASSERT_EQ(contour.points.size(), 2u) << contour.reason;
+    const double moved = circle.angle_at(contour.points[1].at) - circle.angle_at(contour.points[0].at);
+    EXPECT_NEAR(moved, 14.9, 0.01);
+    EXPECT_NE(contour.reason.find("2 points"), std::string::npos) << contour.reason;
+}
+
+TEST(TracerLimits, TurnJustPastHalvesTheStep) {
+    const Circle circle;
+    const TraceLimits limits = first_step_limits(15.1, circle);
+
+    const Contour contour = trace(std::cref(circle), circle_ends, limits);
+    ASSERT_EQ(contour.points.size(), 2u) << contour.reason;
+    const double moved = circle.angle_at(contour.points[1].at) - circle.angle_at(contour.points[0].at);
+    EXPECT_NEAR(moved, std::atan(std::tan(radians(15.1)) / 2) * 180 / pi, 0.01);
+}
+
+// At the minimum step a sharp turn is taken, since no shorter step is allowed
+TEST(TracerLimits, TurnPastTheLimitAtMinimumStepIsTaken) {
+    const Circle circle;
+    TraceLimits limits = first_step_limits(15.1, circle);
+    limits.min_step = limits.first_step;
+
+    const Contour contour = trace(std::cref(circle), circle_ends, limits);
+    ASSERT_EQ(contour.points.size(), 2u) << contour.reason;
+    const double moved = circle.angle_at(contour.points[1].at) - circle.angle_at(contour.points[0].at);
+    EXPECT_NEAR(moved, 15.1, 0.01);
+}
+
+}  // namespace zoset::solver
