@@ -8,12 +8,12 @@
 #include <string>
 #include <vector>
 
+#include "check/playback.h"
 #include "contour/csv.h"
 #include "deck/template.h"
 #include "error.h"
 #include "job/assemble.h"
 #include "job/job.h"
-#include "job/playback.h"
 #include "inventory/inventory.h"
 #include "kit/header.h"
 #include "liberty/writer.h"
@@ -233,8 +233,8 @@ int playback(Options options)
     finish(options);
     if (spec.rule == "min-window" && contours.empty())
         throw zoset::Error("playback of a delivered library needs --contours");
-    auto result = zoset::job::playback(spec, liberty, contours);
-    std::string text = zoset::job::report(result, spec);
+    auto result = zoset::check::playback(spec, liberty, contours);
+    std::string text = zoset::check::report(result, spec);
     zoset::deck::write_file(out, text);
     std::cout << spec.library << " " << spec.corner << " " << spec.cell << ": " << result.checks.size()
               << " points played back, " << result.failures << " failed, worst error "

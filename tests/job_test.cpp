@@ -9,13 +9,13 @@
 #include "error.h"
 #include "job/assemble.h"
 #include "job/job.h"
-#include "job/playback.h"
+#include "check/playback.h"
 #include "liberty/writer.h"
 #include "real_inventory.h"
 
 namespace {
 
-using zoset::job::Check;
+using zoset::check::Check;
 
 Check reading(double tq, double target, bool crossed = true, bool final_ok = true, double disturbance = 0)
 {
@@ -48,62 +48,62 @@ zoset::job::LibrarySpec sample_spec()
 // Bound
 TEST(PlaybackJudge, BoundIsFivePercentOrTwoPicoseconds)
 {
-    EXPECT_DOUBLE_EQ(zoset::job::playback_bound(100), 5.0);
-    EXPECT_DOUBLE_EQ(zoset::job::playback_bound(30), 2.0);
-    EXPECT_DOUBLE_EQ(zoset::job::playback_bound(40), 2.0);
-    EXPECT_DOUBLE_EQ(zoset::job::playback_bound(41), 2.05);
-    EXPECT_THROW(zoset::job::playback_bound(0), zoset::Error);
-    EXPECT_THROW(zoset::job::playback_bound(NAN), zoset::Error);
+    EXPECT_DOUBLE_EQ(zoset::check::playback_bound(100), 5.0);
+    EXPECT_DOUBLE_EQ(zoset::check::playback_bound(30), 2.0);
+    EXPECT_DOUBLE_EQ(zoset::check::playback_bound(40), 2.0);
+    EXPECT_DOUBLE_EQ(zoset::check::playback_bound(41), 2.05);
+    EXPECT_THROW(zoset::check::playback_bound(0), zoset::Error);
+    EXPECT_THROW(zoset::check::playback_bound(NAN), zoset::Error);
 }
 
 TEST(PlaybackJudge, JustInsideAndJustPastTheBound)
 {
     for (double sign : {1.0, -1.0}) {
         auto inside = reading(100 + sign * 4.999, 100);
-        zoset::job::judge(inside, 0.1);
+        zoset::check::judge(inside, 0.1);
         EXPECT_TRUE(inside.passed);
         auto outside = reading(100 + sign * 5.001, 100);
-        zoset::job::judge(outside, 0.1);
+        zoset::check::judge(outside, 0.1);
         EXPECT_FALSE(outside.passed);
         EXPECT_NEAR(outside.error, 5.001, 1e-9);
     }
     auto small = reading(32.001, 30);
-    zoset::job::judge(small, 0.1);
+    zoset::check::judge(small, 0.1);
     EXPECT_FALSE(small.passed);
 }
 
 TEST(PlaybackJudge, MissingCrossingWrongFinalValueOrGlitchFails)
 {
     auto none = reading(0, 100, false);
-    zoset::job::judge(none, 0.1);
+    zoset::check::judge(none, 0.1);
     EXPECT_FALSE(none.passed);
     EXPECT_TRUE(std::isinf(none.error));
 
     auto wrong_end = reading(100, 100, true, false);
-    zoset::job::judge(wrong_end, 0.1);
+    zoset::check::judge(wrong_end, 0.1);
     EXPECT_FALSE(wrong_end.passed);
 
     auto glitch = reading(100, 100, true, true, 0.1);
-    zoset::job::judge(glitch, 0.1);
+    zoset::check::judge(glitch, 0.1);
     EXPECT_FALSE(glitch.passed);
     auto quiet = reading(100, 100, true, true, 0.0999);
-    zoset::job::judge(quiet, 0.1);
+    zoset::check::judge(quiet, 0.1);
     EXPECT_TRUE(quiet.passed);
 
     auto garbled = reading(NAN, 100);
-    EXPECT_THROW(zoset::job::judge(garbled, 0.1), zoset::Error);
+    EXPECT_THROW(zoset::check::judge(garbled, 0.1), zoset::Error);
 }
 
 TEST(PlaybackJudge, WorstShareInBothOrders)
 {
     auto small = reading(101, 100);
     auto large = reading(104, 100);
-    zoset::job::judge(small, 0.1);
-    zoset::job::judge(large, 0.1);
+    zoset::check::judge(small, 0.1);
+    zoset::check::judge(large, 0.1);
     for (bool large_first : {true, false}) {
-        zoset::job::PlaybackResult result;
-        zoset::job::add(result, large_first ? large : small);
-        zoset::job::add(result, large_first ? small : large);
+        zoset::check::PlaybackResult result;
+        zoset::check::add(result, large_first ? large : small);
+        zoset::check::add(result, large_first ? small : large);
         EXPECT_NEAR(result.worst_share, 4.0 / 5.0, 1e-12);
         EXPECT_EQ(result.failures, 0);
     }
@@ -147,13 +147,13 @@ TEST(Assemble, WrittenTablesReadBackThroughPlayback)
     auto assembled = zoset::job::assemble(sample_spec());
     auto path = std::filesystem::temp_directory_path() / "zoset_job_test.lib";
     zoset::liberty::write_file(path.string(), assembled.library);
-    auto written = zoset::job::read_written(path.string(), "sky130_fd_sc_hdll__dfrtp_2", "D", "CLK");
+    auto written = zoset::check::read_written(path.string(), "sky130_fd_sc_hdll__dfrtp_2", "D", "CLK");
     EXPECT_NEAR(written.setup_rise.values[0][0], 0.011, 1e-9);
     EXPECT_NEAR(written.hold_fall.values[0][0], -0.007, 1e-9);
     EXPECT_NEAR(written.setup_fall.values[0][0], 0.053, 1e-9);
     EXPECT_NEAR(written.hold_rise.values[0][0], -0.019, 1e-9);
-    EXPECT_THROW(zoset::job::read_written(path.string(), "sky130_fd_sc_hdll__dfrtp_2", "D", "RESET_B"), zoset::Error);
-    EXPECT_THROW(zoset::job::read_written(path.string(), "sky130_fd_sc_hdll__nokit", "D", "CLK"), zoset::Error);
+    EXPECT_THROW(zoset::check::read_written(path.string(), "sky130_fd_sc_hdll__dfrtp_2", "D", "RESET_B"), zoset::Error);
+    EXPECT_THROW(zoset::check::read_written(path.string(), "sky130_fd_sc_hdll__nokit", "D", "CLK"), zoset::Error);
     std::filesystem::remove(path);
 }
 

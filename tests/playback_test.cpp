@@ -3,10 +3,10 @@
 #include <cmath>
 #include <string>
 
+#include "check/playback.h"
 #include "error.h"
-#include "job/playback.h"
 
-namespace zoset::job {
+namespace zoset::check {
 namespace {
 
 Check judged(double target, double error)
@@ -22,9 +22,9 @@ Check judged(double target, double error)
     return check;
 }
 
-Spec report_spec()
+job::Spec report_spec()
 {
-    Spec spec;
+    job::Spec spec;
     spec.library = "sky130_fd_sc_hdll";
     spec.corner = "tt_025C_1v60";
     spec.cell = "dfrtp_2";
@@ -140,4 +140,4 @@ TEST(PlaybackWorstShare, MissingCrossingIsTheWorst)
     }
 }
 
-}  // namespace zoset::job
+}  // namespace zoset::check

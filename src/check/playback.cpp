@@ -1,4 +1,4 @@
-#include "job/playback.h"
+#include "check/playback.h"
 
 #include <cmath>
 #include <cstdio>
@@ -8,7 +8,7 @@
 #include "error.h"
 #include "kit/liberty_parser.h"
 
-namespace zoset::job {
+namespace zoset::check {
 
 namespace {
 
@@ -148,13 +148,13 @@ WrittenConstraints read_written(const std::string& liberty_path, const std::stri
     return written;
 }
 
-PlaybackResult playback(const Spec& spec, const std::string& liberty_path, const std::string& contours_path)
+PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, const std::string& contours_path)
 {
-    Setup setup = prepare(spec);
+    job::Setup setup = job::prepare(spec);
     auto config = setup.bench;
     config.deck = spec.root + "/decks/constraint.sp";
     config.run_folder += "/playback";
-    enter(config.run_folder);
+    job::enter(config.run_folder);
     measure::ConstraintBench bench(config, nullptr);
     bool delivered = spec.rule == "min-window";
 
@@ -230,7 +230,7 @@ PlaybackResult playback(const Spec& spec, const std::string& liberty_path, const
     return result;
 }
 
-std::string report(const PlaybackResult& result, const Spec& spec)
+std::string report(const PlaybackResult& result, const job::Spec& spec)
 {
     std::ostringstream text;
     text << "# Playback of " << spec.library << " " << spec.corner << " " << spec.cell << " (" << spec.rule
@@ -246,4 +246,4 @@ std::string report(const PlaybackResult& result, const Spec& spec)
     return text.str();
 }
 
-}  // namespace zoset::job
+}  // namespace zoset::check

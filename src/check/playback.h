@@ -6,7 +6,7 @@
 #include "job/job.h"
 #include "model/library.h"
 
-namespace zoset::job {
+namespace zoset::check {
 
 // One re-simulated point
 struct Check {
@@ -49,11 +49,11 @@ WrittenConstraints read_written(const std::string& liberty_path, const std::stri
 // contour point of the CSV and the midpoint of every segment between neighbours. For the
 // kit-comparison rule it re-simulates (s0, T) and (S, t0). The bound is max(5% of the
 // target, 2 ps) on tq and the glitch limit on the disturbance.
-PlaybackResult playback(const Spec& spec, const std::string& liberty_path, const std::string& contours_path);
+PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, const std::string& contours_path);
 
 // Adds a judged check, keeping the failure count and the worst share of the bound
 void add(PlaybackResult& result, const Check& check);
 
-std::string report(const PlaybackResult& result, const Spec& spec);
+std::string report(const PlaybackResult& result, const job::Spec& spec);
 
-}  // namespace zoset::job
+}  // namespace zoset::check
