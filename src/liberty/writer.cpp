@@ -23,7 +23,7 @@ enum class TableKind { delay, constraint };
     throw Error("liberty: " + where + ": " + what);
 }
 
-// Nine significant digits keep 0.1 ps on a 10 ns value and print 0.1 as 0.1
+// Nine significant digits keep 0.1 ps on a 10 ns value, and 0.1 still prints as 0.1
 std::string number(double value) {
     if (value == 0) return "0";
     char buffer[48];
@@ -129,7 +129,7 @@ private:
         }
         out << " */\n";
 
-        // units; tables in the model are in ns and pF, so the header must say so
+        // units of the model (ns, pF)
         if (header.time_unit != "1ns") fail(where, "time_unit must be 1ns, got " + header.time_unit);
         if (header.voltage_unit != "1V") fail(where, "voltage_unit must be 1V, got " + header.voltage_unit);
         if (header.capacitive_load_unit != 1)
@@ -201,7 +201,7 @@ private:
         }
     }
 
-    // Template indexes are placeholders because every table carries its own index
+    // Template indexes are only placeholders, since every table carries its own index
     static std::string placeholder(size_t count) {
         std::string text;
         for (size_t i = 1; i <= count; ++i) text += (i > 1 ? ", " : "") + std::to_string(i);
@@ -255,7 +255,7 @@ private:
                 fail(where, "a latch group has no clocked_on or next_state");
             attributes = {{"enable", sequential.enable}, {"data_in", sequential.data_in}};
         }
-        // Clear and preset together need clear_preset_var1 and var2, which the model does not carry
+        // Clear and preset together would need clear_preset_var1 and var2, which the model lacks
         if (!sequential.clear.empty() && !sequential.preset.empty())
             fail(where, "clear and preset together are not supported");
         if (!sequential.clear.empty()) attributes.push_back({"clear", sequential.clear});
@@ -293,6 +293,8 @@ private:
             if (!pin.constraints.empty()) fail(where, "constraint groups belong on an input pin");
             line(3) << "function : " << quoted(pin.function, where, "function") << ";\n";
         }
+
+        // limits
         if (!std::isfinite(pin.max_transition) || pin.max_transition < 0)
             fail(where, "max_transition must be zero or above, got " + number(pin.max_transition));
         if (pin.max_transition > 0) line(3) << "max_transition : " << number(pin.max_transition) << ";\n";
@@ -302,6 +304,8 @@ private:
             if (input) fail(where, "max_capacitance belongs on an output pin");
             line(3) << "max_capacitance : " << number(pin.max_capacitance) << ";\n";
         }
+
+        // related supplies
         if (!supplies.count(pin.related_power_pin))
             fail(where, "related_power_pin '" + pin.related_power_pin + "' is not a pg_pin of the cell");
         if (!supplies.count(pin.related_ground_pin))
@@ -339,7 +343,7 @@ private:
     }
 
     void write_delays(const model::Cell& cell, const model::Pin& pin) {
-        // edges each related pin drives, over every group but clear and preset
+        // output edges per related pin
         std::map<std::string, std::set<std::string>> edges;
 
         for (const auto& group : pin.delays) {
@@ -380,7 +384,7 @@ private:
             line(3) << "}\n";
         }
 
-        // Arcs may be split by side state, but together they must cover both output edges
+        // both edges from each related pin
         for (const auto& [related, driven] : edges)
             if (driven.size() != 2)
                 fail("cell " + cell.name + " pin " + pin.name + " from " + related,

@@ -17,7 +17,7 @@ bool finite(Offsets at) {
     return std::isfinite(at.setup) && std::isfinite(at.hold);
 }
 
-// Counts every call and refuses a reading that is not a number
+// evaluation counter
 Criterion counted(const Criterion& criterion, int& evaluations) {
     if (!criterion)
         throw Error("curve solver: no criterion");
@@ -70,7 +70,7 @@ void check(const Endpoints& endpoints, const TraceLimits& limits) {
                     text(low) + " by more than " + text(limits.asymptote_gap) + " ps");
 }
 
-// One-dimensional solve on f along an axis, for the first and the last point
+// line solve for the first point
 struct LineSolve {
     bool found = false;
     Offsets at;
@@ -98,7 +98,7 @@ LineSolve solve_on_axis(const Criterion& f, Offsets from, Axis axis, int directi
     if (!start || *start > 0)
         return fail(start ? "start fails, f = " + text(*start) : "start gives no value");
 
-    // bracket, not past the box edge
+    // bracket up to the box edge
     double pass = along(from, axis);
     double pass_value = *start;
     double failing = pass;
@@ -127,7 +127,7 @@ LineSolve solve_on_axis(const Criterion& f, Offsets from, Axis axis, int directi
     if (!bracketed)
         return fail("still passing after " + std::to_string(limits.bracket_steps) + " outward steps");
 
-    // Illinois regula falsi, halving where the failing side has no value
+    // Illinois regula falsi
     int kept = 0;  // +1 after the failing side moved, -1 after the passing side moved
     for (int k = 0; k < limits.halvings; ++k) {
         if (std::abs(failing - pass) < limits.resolution)
@@ -196,16 +196,16 @@ Contour Trace::stop(const std::string& reason) {
 }
 
 void Trace::accept(Offsets at, double value, const Eigen::Vector2d& heading) {
-    // One criterion only. The corner search between the pushout and disturbance
-    // branches belongs here, after each corrected point, and is not built yet.
+    // We trace one criterion only. The corner search between the pushout and disturbance
+    // branches would go here, after each corrected point, and is not built yet.
     contour_.points.push_back({at, value, Kind::traced});
     current_ = at;
     heading_ = heading;
 }
 
-// The first corrected point within 1 ps of the hold asymptote is the last one. It is not
-// solved again along setup at exactly t0 + 1 ps: the contour runs nearly flat there, so f
-// hardly moves along setup and a line solve would chase reading noise.
+// The first corrected point within 1 ps of the hold asymptote is kept as the last one. We do
+// not solve it again along setup at t0 + 1 ps, because the contour runs nearly flat there and
+// a line solve would chase reading noise.
 Contour Trace::finish(Offsets at, double value) {
     if (!box_.contains(at))
         return stop("end point " + text(at) + " is outside the box");
@@ -215,7 +215,7 @@ Contour Trace::finish(Offsets at, double value) {
 }
 
 Contour Trace::run() {
-    // first point, 1 ps right of the setup asymptote
+    // first point
     const Offsets from{endpoints_.setup + limits_.asymptote_gap, endpoints_.held_hold};
     const LineSolve start = solve_on_axis(f_, from, Axis::hold, -1, limits_.line.first_step, box_.low.hold,
                                           limits_.corrector.tolerance, limits_.line);
@@ -244,7 +244,7 @@ Contour Trace::run() {
         std::optional<Gradient> jacobian = corrected.jacobian;
         std::string failure = corrected.reason;
         if (corrected.converged) {
-            // A point past the end is replaced by the end point, so only that one must lie in the box
+            // last point
             if (corrected.at.hold <= end_hold_)
                 return finish(corrected.at, corrected.value);
             if (!box_.contains(corrected.at))
@@ -256,7 +256,7 @@ Contour Trace::run() {
                 failure = "no gradient at " + text(corrected.at);
         }
 
-        // failed step, retried shorter from the last point
+        // failed step, retry shorter
         if (!failure.empty()) {
             if (length_ <= limits_.min_step)
                 return stop("corrector failed at the minimum step from " + text(current_) + ": " + failure);
@@ -264,7 +264,7 @@ Contour Trace::run() {
             continue;
         }
 
-        // sharp turn, retried shorter unless already at the minimum
+        // sharp turn, retry shorter
         const Eigen::Vector2d heading = orient(tangent(*jacobian), heading_);
         if (turn_degrees(heading_, heading) > limits_.max_turn && length_ > limits_.min_step) {
             length_ = std::max(length_ / 2, limits_.min_step);
@@ -338,7 +338,7 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
         if (jacobian->squaredNorm() == 0)
             return failed("zero gradient at " + text(result.at));
 
-        // Newton step, halved while the target gives no value
+        // Newton step
         Eigen::Vector2d step = newton_step(*jacobian, result.value);
         Offsets target = shifted(result.at, step);
         std::optional<double> value = f(target);
@@ -352,7 +352,7 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
                           " halvings of the Newton step from " + text(result.at));
         ++result.iterations;
 
-        // keep J only when this step at least halved |f|
+        // keep J if |f| halved
         if (!(std::abs(*value) <= 0.5 * std::abs(result.value)))
             jacobian.reset();
         result.at = target;
