@@ -11,9 +11,14 @@
 namespace zoset::contour {
 namespace {
 
+// Each row fills the value column of its criterion and leaves the other empty, because a
+// pushout is a time and a disturbance a share of the swing
 const char* const kHeader =
-    "pin,edge,side_state,clock_slew_ns,data_slew_ns,setup_ns,hold_ns,criterion,value,kind,status";
-constexpr size_t kColumns = 11;
+    "pin,edge,side_state,clock_slew_ns,data_slew_ns,setup_ns,hold_ns,criterion,value_ns,value_swing,kind,status";
+const char* const kValueNote =
+    "value_ns is the pushout criterion's value, the output time minus its target, in ns. "
+    "value_swing is the disturbance criterion's value as a share of the swing.";
+constexpr size_t kColumns = 12;
 constexpr double kPsPerNs = 1000;
 
 [[noreturn]] void fail(const std::string& what) { throw Error("contour file: " + what); }
@@ -145,19 +150,21 @@ std::string write_csv(const std::vector<std::string>& comment, const std::vector
             fail("comment line contains a line break: " + text);
         out << "# " << text << "\n";
     }
+    out << "# " << kValueNote << "\n";
     out << kHeader << "\n";
 
     for (const auto& row : records) {
         if (!std::isfinite(row.clock_slew_ns) || row.clock_slew_ns <= 0 || !std::isfinite(row.data_slew_ns) ||
             row.data_slew_ns <= 0)
             fail("row of " + row.pin + " has a table point slew that is not above zero");
+        const bool pushout = row.criterion == Criterion::pushout;
+        const std::string value = measured(row.value, pushout ? "value_ns" : "value_swing");
         out << field(row.pin, "pin", false) << ',' << to_string(row.edge) << ','
             << field(row.side_state, "side_state", true) << ',' << number(row.clock_slew_ns) << ','
             << number(row.data_slew_ns) << ',' << measured(row.setup_ns, "setup_ns") << ','
             << measured(row.hold_ns, "hold_ns") << ',' << to_string(row.criterion) << ','
-            << measured(row.value, "value") << ',' << solver::to_string(row.kind) << ','
-            << solver::to_string(row.status)
-            << "\n";
+            << (pushout ? value : "") << ',' << (pushout ? "" : value) << ','
+            << solver::to_string(row.kind) << ',' << solver::to_string(row.status) << "\n";
     }
     return out.str();
 }
@@ -216,9 +223,15 @@ File read_csv(std::istream& in, const std::string& source) {
         row.setup_ns = at.real(fields[5], "setup_ns");
         row.hold_ns = at.real(fields[6], "hold_ns");
         row.criterion = at.criterion(fields[7]);
-        row.value = at.real(fields[8], "value");
-        row.kind = at.kind(fields[9]);
-        row.status = at.status(fields[10]);
+        if (row.criterion == Criterion::pushout) {
+            if (!fields[9].empty()) at.fail("value_swing '" + fields[9] + "' is set on a pushout row");
+            row.value = at.real(fields[8], "value_ns");
+        } else {
+            if (!fields[8].empty()) at.fail("value_ns '" + fields[8] + "' is set on a disturbance row");
+            row.value = at.real(fields[9], "value_swing");
+        }
+        row.kind = at.kind(fields[10]);
+        row.status = at.status(fields[11]);
         file.records.push_back(row);
     }
     if (in.bad()) fail(source + ": read error");

@@ -20,7 +20,8 @@ struct TablePoint {
     double data_slew_ns = 0;
 };
 
-// One row of the file. value is in ns for pushout and a share of the swing for disturbance
+// One row of the file. value is in ns for pushout (column value_ns) and a share of the swing
+// for disturbance (column value_swing)
 struct Record {
     std::string pin;
     Edge edge = Edge::rise;
@@ -45,7 +46,8 @@ struct File {
 std::vector<Record> records(const TablePoint& point, const solver::Contour& contour,
                             const std::vector<Criterion>& binding);
 
-// comment holds the generator, command and run lines; each is written after "# "
+// comment holds the generator, command and run lines. Each is written after "# ", and a
+// line that gives the unit of each value column follows them.
 std::string write_csv(const std::vector<std::string>& comment, const std::vector<Record>& records);
 void write_csv_file(const std::string& path, const std::vector<std::string>& comment,
                     const std::vector<Record>& records);
