@@ -20,7 +20,7 @@ std::string lower(std::string text)
     return text;
 }
 
-// Strips v(...) and case so that "V(q)" and "q" name the same node
+// node name without v() and case
 std::string node_key(const std::string& vector_name)
 {
     std::string key = lower(vector_name);
@@ -29,7 +29,7 @@ std::string node_key(const std::string& vector_name)
     return key;
 }
 
-// Callbacks
+// callbacks
 int send_char(char* text, int, void* user)
 {
     static_cast<Session*>(user)->on_text(text ? text : "");
@@ -64,7 +64,8 @@ int send_init_data(pvecinfoall info, int, void* user)
 
 int background_running(NG_BOOL, int, void*) { return 0; }
 
-// ngspice may end a hair before the stop time it was given
+// ngspice can end a hair before the stop time it was given, so a run that falls short by
+// less than this still counts
 constexpr double stop_tolerance = 1e-16;
 
 std::string format_number(double value)
@@ -86,8 +87,10 @@ const std::vector<double>& Waveform::node(const std::string& name) const
 
 bool is_model_notice(const std::string& line)
 {
-    // BSIM4 re-checks its cards at every temperature update. The kit's ss fet cards give a
-    // negative Eta0 at 125 C, which the model clamps; it is a card notice, not a run event.
+    // BSIM4's parameter check prints this for every transistor in some nshort bins of the kit's
+    // ss and ff cards, whose Eta0 is negative at any temperature. The load equations keep the
+    // DIBL coefficient positive, and the line describes the card rather than the run, so we
+    // accept it at every corner.
     static const std::regex eta0(R"(\s*Warning: Eta0 = -[0-9.]+(e[-+]?[0-9]+)? is negative\.\s*)");
     return std::regex_match(line, eta0);
 }
@@ -116,12 +119,14 @@ Session::Session()
     if (status != 0 || exited_)
         throw SimulatorError("libngspice did not initialise\n" + output_);
 
-    // ngspice's device loop runs OpenMP threads by default; a worker is one thread
+    // ngspice's device loop starts OpenMP threads by default. We set one thread, because a
+    // worker is one process on one core.
     command("set num_threads=1");
 }
 
 void Session::on_text(const std::string& text)
 {
+    // strip the stream prefix
     std::string line = text;
     for (const char* prefix : {"stdout ", "stderr "})
         if (line.compare(0, 7, prefix) == 0)
@@ -140,6 +145,7 @@ void Session::on_exit(int status)
 
 void Session::on_init_data(const std::vector<std::string>& names)
 {
+    // columns of time and the wanted nodes
     columns_.assign(wanted_.size(), -2);
     time_column_ = -1;
     for (size_t i = 0; i < names.size(); ++i) {
@@ -168,6 +174,7 @@ void Session::run_command(const std::string& line)
 {
     if (exited_)
         throw SimulatorError("ngspice has exited; no further command is possible");
+    // mutable copy for ngSpice_Command
     std::vector<char> buffer(line.begin(), line.end());
     buffer.push_back('\0');
     int status = ngSpice_Command(buffer.data());
@@ -220,6 +227,8 @@ Waveform Session::transient(const TransientSettings& settings, const std::vector
 {
     if (!loaded_)
         throw SimulatorError("no deck is loaded");
+
+    // fresh state for this run
     problems_.clear();
     output_.clear();
     wanted_.clear();
@@ -229,14 +238,16 @@ Waveform Session::transient(const TransientSettings& settings, const std::vector
     time_column_ = -1;
     current_ = Waveform{};
 
+    // run and keep the waveform
     run_command("tran " + format_number(settings.step) + " " + format_number(settings.stop) + " 0 " +
                 format_number(settings.max_step));
     Waveform result = std::move(current_);
     current_ = Waveform{};
 
-    // Free the plot so that a long job does not grow
+    // free the plot
     run_command("destroy all");
 
+    // clean run with every node saved
     check_clean("transient");
     if (time_column_ < 0)
         throw SimulatorError("transient sent no time vector");
@@ -244,7 +255,7 @@ Waveform Session::transient(const TransientSettings& settings, const std::vector
         if (columns_[w] < 0)
             throw SimulatorError("transient did not save node '" + wanted_[w] + "'");
 
-    // Only a run that reached its stop time counts
+    // stop time reached
     double reached = result.time.empty() ? 0 : result.time.back();
     if (result.time.size() < 2 || reached < settings.stop - stop_tolerance)
         throw SimulatorError("transient stopped at " + format_number(reached) + " s of " +

@@ -76,7 +76,7 @@ private:
 // Lines of ngspice output that void an evaluation
 bool is_problem_line(const std::string& line);
 
-// Model card notices that are known and accepted (BSIM4's Eta0 clamp at 125 C)
+// Model card notices that are known and accepted (BSIM4's negative Eta0 of the ss and ff cards)
 bool is_model_notice(const std::string& line);
 
 }  // namespace zoset::spice
