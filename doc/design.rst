@@ -62,12 +62,12 @@ because ngspice's device loop runs OpenMP threads otherwise). It loads the model
 once, then changes the clock and data sources with ``alter`` before every transient and reads
 Q, CLK and D back through the SendData callback.
 
-=====================  ===================================================================
-Template               Use
-=====================  ===================================================================
+=======================  =================================================================
+Template                 Use
+=======================  =================================================================
 ``decks/constraint.sp``  Data pulse around the clock edge, for ``tq`` and the excursion
 ``decks/delay.sp``       One clock edge into a load, for delay, slew and pin capacitance
-=====================  ===================================================================
+=======================  =================================================================
 
 The clock first pulses once with 20 ps edges to store the old value, then makes the
 reference edge. A Liberty transition ``T`` is applied as a straight full-swing ramp of
@@ -77,18 +77,33 @@ points and both slopes. Every evaluation reads the clock and both data 50% point
 requires them within 0.01 ps of what was asked.
 
 An evaluation counts only when the transient reached its stop time and ngspice printed no
-error, warning, "aborted" or "too small" text and asked for no exit. Otherwise it is rerun
-once at half the maximum step, and a second failure stops the job. It is never read as a
-failing point. The one accepted line is BSIM4's notice that the ss fet cards give a negative
-Eta0 at 125 C, matched exactly, because the model clamps it at every temperature update.
+error, warning, "aborted" or "too small" text and asked for no exit. Otherwise it is rerun once
+at half the maximum step, and a second failure stops the job. It is never read as a failing
+point. The one accepted line is BSIM4's notice that a card gives a negative Eta0, matched as a
+whole line. With dfrtp_2, ngspice prints it for the ss and ff cards at every temperature tried
+and not for the tt cards, so of the delivered corners only ss_125C_1v60 shows it. The notice
+describes the model card and not the run, and BSIM4's load equations keep the DIBL coefficient
+positive, so it is accepted at every corner. The corners come from the dfrtp_2 constraint deck
+run to an operating point with ``ngspice -b`` on 2026-12-20, which printed the notice at ss
+(-40, 25 and 125 C) and ff (-40 and 125 C) and not at tt (25 and 125 C), sf or fs (125 C).
 
 Accuracy settings are ``reltol = 1e-5`` and ``trtol = 1`` with a 50 ps maximum step. Each
-constraint worker checks at its first table point that a held-large reading lies within
-0.2 ps of a run at a 1 ps step (halving the step otherwise), then measures its reading noise
-over six points 0.01 ps apart near the setup boundary and stops above 0.05 ps. With
-``reltol = 1e-4`` the noise was 0.055 ps at tt_025C_1v60 and the delay slews were 2 ps off,
-which is why the tighter value is used. Each delay worker checks that its sharpest point lies
-within a quarter of the arc bound of a 1 ps run.
+constraint worker checks at its first table point that a held-large reading lies within 0.2 ps
+of a run at a 1 ps step (halving the step otherwise), then measures its reading noise over six
+points 0.01 ps apart near the setup boundary and stops above 0.05 ps. Each delay worker checks
+that its sharpest point lies within a quarter of the arc bound of a 1 ps run.
+
+The looser ``reltol = 1e-4`` misses the noise limit. At tt_025C_1v60 and the first table point
+(both slews 0.01 ns) it gave 0.086 ps with D rising and 0.20 ps with D falling, after the step
+check had halved the step to 25 ps. With ``reltol = 1e-5`` the same points give 0.000013 ps and
+0.0017 ps at a 50 ps step. These figures come from the command below and the same with
+``constraints-fall``, run on 2026-12-20 at commit bf7fb23. The 1e-4 pair ran in a copy of the
+tree whose constraint deck sets ``reltol=1e-4`` in its ``.options`` line.
+
+.. code-block:: text
+
+   zoset characterise --library sky130_fd_sc_hdll --corner tt_025C_1v60 --cell dfrtp_2 \
+       --rule independent --part constraints-rise --points 0.01:0.01
 
 Measurement and tracing
 -----------------------
@@ -99,8 +114,11 @@ until ``tq`` moves by less than 0.5 ps, at most four times. The endpoints ``s0``
 bracket steps and 40 halvings.
 
 The tracer starts 1 ps right of the setup asymptote, at ``(s0 + 1 ps, t)`` solved along the
-hold axis, and ends at the first point within 1 ps of the hold asymptote, solved along the
-setup axis. The corrector takes central differences over 2 ps, reuses a Jacobian that halved
+hold axis. It ends at the first corrected point whose hold lies within 1 ps of the hold
+asymptote (``t <= t0 + 1 ps``), which is kept where the corrector left it. That point is not
+solved again along the setup axis, because the contour runs nearly flat there and a solve
+along setup would chase reading noise. A start point that already lies that close is also the
+end. The corrector takes central differences over 2 ps, reuses a Jacobian that halved
 ``|h|``, and stops below 0.2 ps within 8 iterations. The step lies between 0.5 and 50 ps,
 grows by 1.5 after a quick corrector and halves after a failure or a turn over 15 degrees. A
 trace that leaves the box from ``(s0 - 50, t0 - 50)`` to ``(S, T)``, reaches 200 points or
@@ -127,7 +145,9 @@ centre's slew and load as grid lines. Pin capacitance is charge over swing at th
 slew.
 
 Header values and grids come from the kit inventory, and the area from the kit LEF. Libraries are ``zoset_sky130_fd_sc_hdll__CORNER.lib``, and contours of
-the delivered corners go into a CSV of the same name.
+the delivered corners go into a CSV of the same name. Each row of the CSV gives the binding
+criterion's value in the column of its unit, ``value_ns`` for the pushout (the output time
+minus its target, in ns) and ``value_swing`` for a disturbance (a share of the swing).
 
 Checks
 ------
