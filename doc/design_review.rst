@@ -48,11 +48,21 @@ on ``signoff/pending`` until it is.
      - high
      - Each job measures its reading noise first (six points 0.01 ps apart, spread about a
        fitted line) and stops above 0.05 ps. Differences are central over 2 ps, the corrector
-       stops on \|f\| < 0.2 ps, the held-large settle test is 0.5 ps. The time step and reltol
-       were chosen so the noise is met (reltol = 1e-5; 1e-4 gave 0.055 ps at tt_025C_1v60).
-     - ``ConstraintDeck.ReadingRepeats``; ``SolverCorrector.ConvergesWithReadingNoise`` and
-       ``ConstraintDeck.NoiseNearBothAsymptotes``, both listed misses (near the hold asymptote
-       readings spread by 0.40 ps); the noise figures of every job's results.
+       stops on \|f\| < 0.2 ps alone, the held-large settle test is 0.5 ps, and the trace
+       ends 1 ps from the hold asymptote. The time step and reltol were chosen so the noise
+       limit is met, and Design (section Simulation) gives the run that rules out
+       reltol = 1e-4.
+     - * The noise stop above 0.05 ps has no test yet. ``ConstraintDeck.NoiseNearBothAsymptotes``
+         measures the spread on real points (a listed miss near the hold asymptote), and every
+         job's results give its noise.
+       * ``SolverCorrector.StepOnQuadraticSurface`` covers the central differences and
+         ``SolverCorrector.MissingOrGarbledReading`` their 2 ps step.
+       * ``SolverCorrector.StepOnQuadraticSurface``, ``SolverCorrector.IterationLimit`` and
+         ``SolverCorrector.ConvergesFromPredictorStepsWithNoise`` cover the \|f\| stop, and
+         ``SolverCorrector.ConvergesWithReadingNoise`` is a listed miss. No test shows yet that
+         a short step with \|f\| above 0.2 ps does not stop the corrector.
+       * The 0.5 ps settle test has no test yet.
+       * ``SolverTracer.FollowsHyperbola`` covers the end 1 ps from the hold asymptote.
    * - DR-5
      - Flipping the tangent before orientation is undone; after orientation the trace climbs
        to the point limit, which was an error.
@@ -61,7 +71,7 @@ on ``signoff/pending`` until it is.
        (s0 - 50 ps, t0 - 50 ps) to (S, T) or reaches 200 points. An incomplete contour is
        never written into Liberty.
      - ``SolverTracer.LeavingTheBoxIsIncomplete``, ``SolverTracer.PointLimit`` and
-       ``SolverTracer.NegatedTangentLeavesTheBox``. The tangent [[fault]] and the brute-force
+       ``SolverTracer.NegatedTangentLeavesTheBox``. The tangent fault entry and the brute-force
        reference that catches it are not built yet (``zoset:fault:tangent-sign``).
    * - DR-6
      - Linear marching squares on a 25 ps grid puts the dfrtp_2 contour 6 to 12 ps off.
@@ -106,7 +116,8 @@ on ``signoff/pending`` until it is.
      - An evaluation counts only when the transient reached its stop time with no error,
        warning, "aborted" or "too small" text and no controlled exit. It is then rerun once at
        half the maximum step, and a second failure stops the job. The one accepted line is
-       BSIM4's Eta0 card notice at 125 C, matched exactly. The time step is chosen by comparing
+       BSIM4's notice of a negative Eta0 in the ss and ff cards, matched as a whole line at
+       every corner. The time step is chosen by comparing
        a reading with a 1 ps run.
      - ``ConstraintDeck.AbortStimulusGivesReadingOrSimulatorError`` replays the stimulus,
        ``ConstraintDeck.OverdrivenSourceAbortsTransient`` forces an abort, and
