@@ -33,8 +33,8 @@ inventory` writes from the kit's Liberty headers together with `doc/inventory.rs
 | CMake, g++, Eigen 3, GoogleTest, OpenSSL, zlib, nlohmann-json | the build, from Debian's packages |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `make check` prints the last
-line of each configuration, the playback summary, `signoff/pending` (everything of the statement
-of work that is not built or not met yet) and the core-minutes of each step.
+line of each configuration, the playback summary, `signoff/pending` (every item of the
+specification that is not built or not met yet) and the core-minutes of each step.
 
 ## Layout
 
