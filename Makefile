@@ -96,15 +96,16 @@ LIBRARY_FILES += $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib
 endef
 $(foreach key,$(LIBRARY_KEYS),$(eval $(call library,$(key))))
 
-# Playback of every job against its written library, each in a fresh process
-define playback_job
-$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).txt: $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib $(INVENTORY) $(STAMP)
+# Playback of every grid point against its written library, each in a fresh process
+define playback_point
+$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).txt: $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib $(INVENTORY) $(STAMP)
+	@mkdir -p $$(@D)
 	$(ZOSET) playback --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
-		--rule $(call field,$(1),4) --liberty $$< --out $$@ \
+		--rule $(call field,$(1),4) --point $(2) --liberty $$< --out $$@ \
 		$(if $(filter min-window,$(call field,$(1),4)),--contours $(CONTOURS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).csv)
-PLAYBACK_FILES += $(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).txt
+PLAYBACK_FILES += $(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).txt
 endef
-$(foreach line,$(JOB_LINES),$(eval $(call playback_job,$(line))))
+$(foreach line,$(JOB_LINES),$(foreach point,$(call job_points,$(line)),$(eval $(call playback_point,$(line),$(point)))))
 
 sample: $(LIBRARY_FILES)
 

@@ -32,7 +32,7 @@ const char* usage = R"(usage: zoset COMMAND [--option value ...]
   library       --library L --corner K --cells C1,C2 --rule R --results DIR --out FILE
                 [--contours FILE] [--run NAME] [--inventory FILE]
   playback      --library L --corner K --cell C --rule R --liberty FILE [--contours FILE] --out FILE
-                [--inventory FILE]
+                [--inventory FILE] [--point I-J]
   bench         --library L --corner K --cell C [--slews 0.01,1.5] [--inventory FILE]
   points        --jobs FILE --out FILE [--inventory FILE]   make variables of every grid point
   inventory     [--out build/inventory/inventory.json] [--doc FILE] [--plan cells/plan.txt]
@@ -232,6 +232,9 @@ int library(Options options)
 int playback(Options options)
 {
     auto spec = job_spec(options);
+    std::string point = take(options, "point", "");
+    if (!point.empty())
+        spec.grid_point = zoset::job::parse_grid_point(point);
     std::string liberty = absolute(take(options, "liberty"));
     std::string contours = absolute(take(options, "contours", ""));
     std::string out = absolute(take(options, "out"));

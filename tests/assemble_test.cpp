@@ -23,10 +23,8 @@ protected:
     void SetUp() override
     {
         folder_ = std::filesystem::temp_directory_path() / ("zoset-assemble-" + std::to_string(getpid()));
-        std::filesystem::create_directories(folder_);
-        for (const char* name : {"dfrtp_2.constraints-rise.json", "dfrtp_2.constraints-fall.json"})
-            std::filesystem::copy_file(std::string(ZOSET_TEST_CASES) + "/job_results/" + name, folder_ / name,
-                                       std::filesystem::copy_options::overwrite_existing);
+        std::filesystem::remove_all(folder_);
+        std::filesystem::copy(std::string(ZOSET_TEST_CASES) + "/job_results", folder_);
         std::ifstream in(std::string(ZOSET_TEST_CASES) + "/job_results/dfrtp_2.delays.json");
         delays_ = json::parse(in);
     }
@@ -54,6 +52,7 @@ protected:
         spec.root = ZOSET_SOURCE_DIR;
         spec.run = "unit test";
         spec.inventory = zoset::inventory::real_inventory_path();
+        spec.reading_code = "made up for tests";
         return zoset::job::assemble(spec);
     }
 
