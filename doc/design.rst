@@ -142,7 +142,8 @@ delivered, and ``signoff/hdll.toml`` tells signoff so with ``[models] differs``.
 use the kit's 7 by 7 grid. Every cell centre is simulated as well, and a cell whose bilinear
 interpolation misses its centre by more than half the arc bound (2.5% or 1 ps) gains the
 centre's slew and load as grid lines. Pin capacitance is charge over swing at the kit's middle
-slew.
+slew, for both edges of every input. The clock's second edge is the return of the reference
+edge at the same slew, not the fast edge of the initialising pulse.
 
 Header values and grids come from the kit inventory, and the area from the kit LEF. Libraries are ``zoset_sky130_fd_sc_hdll__CORNER.lib``, and contours of
 the delivered corners go into a CSV of the same name. Each row of the CSV gives the binding

@@ -250,8 +250,8 @@ int playback(Options options)
     return result.failures == 0 ? 0 : 1;
 }
 
-// Seconds per evaluation at table points, from the endpoint searches of each, and seconds per
-// traced contour: CPU time of this process, without the cache
+// Seconds per evaluation at table points, from the endpoint searches of each at the step its
+// check chose, and seconds per traced contour: CPU time of this process, without the cache
 int bench(Options options)
 {
     zoset::job::Spec spec;
@@ -279,23 +279,32 @@ int bench(Options options)
     std::cout << "load_seconds " << load << "\n";
     for (double slew : slews) {
         for (bool rise : {true, false}) {
+            zoset::measure::Edge edge{rise, slew, slew};
+            constraint.max_step = 50e-12;
+            double check_start = cpu_seconds();
+            auto step = core.choose_step(edge);
+            double check_seconds = cpu_seconds() - check_start;
             int before = constraint.evaluations;
             double start = cpu_seconds();
-            core.endpoints({rise, slew, slew});
+            core.endpoints(edge);
             double seconds = cpu_seconds() - start;
             int count = constraint.evaluations - before;
             std::cout << "evaluation_seconds " << (rise ? "rise" : "fall") << " " << slew << " " << seconds / count
-                      << " over " << count << "\n";
+                      << " over " << count << " at step " << step.step * 1e12 << " ps, step check " << check_seconds
+                      << " s\n";
         }
     }
     for (double slew : slews) {
+        zoset::measure::Edge edge{true, slew, slew};
+        constraint.max_step = 50e-12;
+        auto step = core.choose_step(edge);
         int before = constraint.evaluations;
         double start = cpu_seconds();
-        auto result = core.contour({true, slew, slew}, zoset::solver::PairRule::min_window);
+        auto result = core.contour(edge, zoset::solver::PairRule::min_window);
         double seconds = cpu_seconds() - start;
         std::cout << "contour_seconds rise " << slew << " " << seconds << " over " << constraint.evaluations - before
                   << " evaluations, " << result.contour.points.size() << " points, "
-                  << zoset::solver::to_string(result.contour.status) << "\n";
+                  << zoset::solver::to_string(result.contour.status) << " at step " << step.step * 1e12 << " ps\n";
     }
     std::cout << "peak_memory_mb " << peak_memory_mb() << "\n";
     return 0;

@@ -193,6 +193,30 @@ TEST(ClockWave, FallingClockMirrors) {
         EXPECT_DOUBLE_EQ(wave.value[i], value[i]) << "point " << i;
 }
 
+TEST(ClockWave, ReleaseReturnsAtTheReferenceRamp) {
+    auto released = timing(3 * ns);
+    released.ramp = 0.5 * ns;
+    released.release = 4 * ns;
+    auto wave = split(stimulus::clock_wave(0, vdd, released, 6 * ns));
+    const std::vector<double> time = {0, 0.19 * ns, 0.21 * ns, 1.89 * ns, 1.91 * ns,
+                                      2.75 * ns, 3.25 * ns, 3.75 * ns, 4.25 * ns, 6 * ns};
+    const std::vector<double> value = {0, 0, vdd, vdd, 0, 0, vdd, vdd, 0, 0};
+    ASSERT_EQ(wave.time.size(), time.size());
+    for (size_t i = 0; i < time.size(); ++i) {
+        EXPECT_NEAR(wave.time[i], time[i], 1e-21) << "point " << i;
+        EXPECT_DOUBLE_EQ(wave.value[i], value[i]) << "point " << i;
+    }
+    auto back = measure::crossing(wave.time, wave.value, vdd / 2, Direction::fall, 3.25 * ns);
+    ASSERT_TRUE(back.has_value());
+    EXPECT_NEAR(*back, 4 * ns, 1e-21);
+
+    // the return may not start inside the reference ramp or after the stop
+    released.release = 3.4 * ns;
+    EXPECT_THROW(stimulus::clock_wave(0, vdd, released, 6 * ns), Error);
+    released.release = 5.9 * ns;
+    EXPECT_THROW(stimulus::clock_wave(0, vdd, released, 6 * ns), Error);
+}
+
 TEST(ClockWave, OutOfOrderTimingThrows) {
     // reference ramp starts before the initialising pulse has returned
     EXPECT_THROW(stimulus::clock_wave(0, vdd, timing(1.9 * ns), 5 * ns), Error);

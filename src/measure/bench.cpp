@@ -20,9 +20,6 @@ constexpr double second_edge = 1.9e-9;
 constexpr double fast_ramp = 20e-12;
 constexpr double quiet = 2.4e-9;
 
-// Read-back tolerance of the stimulus 50% points
-constexpr double stimulus_tolerance = 0.01e-12;
-
 std::string number(double value)
 {
     char buffer[40];
@@ -37,8 +34,9 @@ std::string spice_number(double value)
     return buffer;
 }
 
-// Clock that initialises the cell and then makes the reference edge
-void apply_clock(const cell::Description& cell, double vdd, double reference, double ramp, double stop)
+// Clock that initialises the cell and then makes the reference edge, and returns at release if set
+void apply_clock(const cell::Description& cell, double vdd, double reference, double ramp, double stop,
+                 double release = 0)
 {
     stimulus::ClockTiming timing;
     timing.first_edge = first_edge;
@@ -46,6 +44,7 @@ void apply_clock(const cell::Description& cell, double vdd, double reference, do
     timing.fast_ramp = fast_ramp;
     timing.reference = reference;
     timing.ramp = ramp;
+    timing.release = release;
     double inactive = cell.clock_rise ? 0 : vdd;
     double active = cell.clock_rise ? vdd : 0;
     spice::Session::instance().alter_pwl("vclock", stimulus::clock_wave(inactive, active, timing, stop));
@@ -151,6 +150,16 @@ Reading decode(const std::string& text)
         throw Error("garbled cached reading, text after the last field: " + text);
     return reading;
 }
+
+bool reads_back(std::optional<double> clock, std::optional<double> data_first, std::optional<double> data_second,
+                double reference, double setup, double hold)
+{
+    return clock && std::abs(*clock - reference) <= stimulus_tolerance && data_first &&
+           std::abs(*data_first - (reference - setup)) <= stimulus_tolerance && data_second &&
+           std::abs(*data_second - (reference + hold)) <= stimulus_tolerance;
+}
+
+ConstraintBench::ConstraintBench(BenchConfig config, NoDeck) : config_(std::move(config)) {}
 
 ConstraintBench::ConstraintBench(BenchConfig config, std::shared_ptr<cache::Store> cache)
     : config_(std::move(config)), cache_(std::move(cache))
@@ -289,9 +298,7 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
     std::optional<double> data_second;
     if (data_first)
         data_second = crossing(wave.time, wave.node(data), vdd * config_.levels.input, back_direction, *data_first);
-    if (!clock_cross || std::abs(*clock_cross - reference) > stimulus_tolerance || !data_first ||
-        std::abs(*data_first - (reference - setup)) > stimulus_tolerance || !data_second ||
-        std::abs(*data_second - (reference + hold)) > stimulus_tolerance)
+    if (!reads_back(clock_cross, data_first, data_second, reference, setup, hold))
         throw spice::SimulatorError("stimulus 50% points did not read back as applied");
 
     // Output state before the edge
@@ -326,7 +333,7 @@ HeldLarge find_held_large(ConstraintBench& bench)
         throw Error(bench.config().cell.name + ": output does not capture at held-large offsets of " +
                     std::to_string(held.offset * 1e9) + " ns");
     double previous = first.tq;
-    for (int doubling = 1; doubling <= 4; ++doubling) {
+    for (int doubling = 1; doubling <= held_doublings; ++doubling) {
         held.offset *= 2;
         bench.set_span(held.offset, held.offset);
         bench.set_window(previous);
@@ -335,7 +342,7 @@ HeldLarge find_held_large(ConstraintBench& bench)
             throw Error(bench.config().cell.name + ": output does not capture at held-large offsets of " +
                         std::to_string(held.offset * 1e9) + " ns");
         held.doublings = doubling;
-        if (std::abs(next.tq - previous) < 0.5e-12) {
+        if (std::abs(next.tq - previous) < held_settle) {
             held.tq = next.tq;
             return held;
         }
@@ -365,12 +372,12 @@ DelayBench::DelayBench(BenchConfig config) : config_(std::move(config))
 }
 
 spice::Waveform DelayBench::run(bool data_rise, double clock_ramp, double data_ramp, double data_middle,
-                                double reference, double stop, double step_limit)
+                                double reference, double stop, double step_limit, double release)
 {
     ++simulations;
     auto& session = spice::Session::instance();
     const double vdd = config_.corner.vdd;
-    apply_clock(config_.cell, vdd, reference, clock_ramp, stop);
+    apply_clock(config_.cell, vdd, reference, clock_ramp, stop, release);
     session.alter_pwl("vdata", stimulus::single_edge(data_rise ? 0 : vdd, data_rise ? vdd : 0, data_ramp,
                                                      data_middle, stop));
 
@@ -386,14 +393,14 @@ spice::Waveform DelayBench::run(bool data_rise, double clock_ramp, double data_r
 }
 
 spice::Waveform DelayBench::run_twice(bool data_rise, double clock_ramp, double data_ramp,
-                                      double data_middle, double reference, double stop)
+                                      double data_middle, double reference, double stop, double release)
 {
     try {
-        return run(data_rise, clock_ramp, data_ramp, data_middle, reference, stop, max_step);
+        return run(data_rise, clock_ramp, data_ramp, data_middle, reference, stop, max_step, release);
     } catch (const spice::SimulatorError& first) {
         ++reruns;
         try {
-            return run(data_rise, clock_ramp, data_ramp, data_middle, reference, stop, max_step / 2);
+            return run(data_rise, clock_ramp, data_ramp, data_middle, reference, stop, max_step / 2, release);
         } catch (const spice::SimulatorError& second) {
             throw spice::SimulatorError(std::string("delay run failed twice:\n") + first.what() + "\n" +
                                         second.what());
@@ -457,25 +464,23 @@ DelayReading DelayBench::read(const DelayPoint& point)
 
 CapacitanceReading DelayBench::clock_capacitance(double slew_ns)
 {
-    // Clock edge with the data steady: the charge of the reference edge over the swing
+    // Reference edge and its return, both at the slew asked for, with the data steady: the
+    // charge of each edge over the swing
     auto& session = spice::Session::instance();
     session.alter("cload", config_.load_pf * 1e-12);
     const double vdd = config_.corner.vdd;
     double ramp = full_ramp(slew_ns, config_.levels);
     double reference = quiet + fast_ramp + 1e-9 + ramp / 2;
-    double stop = reference + ramp / 2 + 2e-9;
-    auto wave = run_twice(true, ramp, fast_ramp, quiet, reference, stop);
-    double from = reference - ramp / 2;
-    double to = reference + ramp / 2 + 0.2e-9;
-    double charge = integrate(wave.time, wave.node("vclock#branch"), from, to);
-
-    // Falling edge is the initialising pulse's return, which uses the fast ramp
-    double fall_charge = integrate(wave.time, wave.node("vclock#branch"), second_edge - fast_ramp / 2,
-                                   second_edge + fast_ramp / 2 + 0.2e-9);
+    double release = reference + ramp + 1e-9;
+    double stop = release + ramp / 2 + 2e-9;
+    auto wave = run_twice(true, ramp, fast_ramp, quiet, reference, stop, release);
+    double charge = integrate(wave.time, wave.node("vclock#branch"), reference - ramp / 2, reference + ramp / 2 + 0.2e-9);
+    double release_charge =
+        integrate(wave.time, wave.node("vclock#branch"), release - ramp / 2, release + ramp / 2 + 0.2e-9);
     CapacitanceReading reading;
     bool rising_first = config_.cell.clock_rise;
-    reading.rise = std::abs(rising_first ? charge : fall_charge) / vdd * 1e12;
-    reading.fall = std::abs(rising_first ? fall_charge : charge) / vdd * 1e12;
+    reading.rise = std::abs(rising_first ? charge : release_charge) / vdd * 1e12;
+    reading.fall = std::abs(rising_first ? release_charge : charge) / vdd * 1e12;
     return reading;
 }
 

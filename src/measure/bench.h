@@ -81,6 +81,7 @@ Reading decode(const std::string& text);
 class ConstraintBench {
 public:
     ConstraintBench(BenchConfig config, std::shared_ptr<cache::Store> cache);
+    virtual ~ConstraintBench() = default;
 
     void set_edge(const Edge& edge);
     // Length of the window after the reference edge, from the expected output time
@@ -109,8 +110,15 @@ public:
     double data_ramp() const;
     double clock_ramp() const;
 
+protected:
+    // For a bench whose simulate is its own: loads no deck and keeps no cache
+    struct NoDeck {};
+    ConstraintBench(BenchConfig config, NoDeck);
+
+    // One transient at the given largest step; throws spice::SimulatorError when ngspice fails
+    virtual Reading simulate(double setup, double hold, double step_limit);
+
 private:
-    Reading simulate(double setup, double hold, double step_limit);
     std::string key(double setup, double hold) const;
 
     BenchConfig config_;
@@ -122,6 +130,14 @@ private:
     double span_hold_ = 0;
 };
 
+// Read-back tolerance of the stimulus 50% points
+constexpr double stimulus_tolerance = 0.01e-12;  // s
+
+// Whether the clock and both data 50% points read back within stimulus_tolerance of the
+// times applied: the reference edge, data arriving `setup` before it and leaving `hold` after
+bool reads_back(std::optional<double> clock, std::optional<double> data_first, std::optional<double> data_second,
+                double reference, double setup, double hold);
+
 // Settled nominal output time and the offset that holds it
 struct HeldLarge {
     double offset = 0;  // s, used for both setup and hold
@@ -131,6 +147,8 @@ struct HeldLarge {
 
 // Starts at the data ramp plus 0.5 ns and doubles until tq moves by less than 0.5 ps,
 // at most four times
+constexpr double held_settle = 0.5e-12;  // s
+constexpr int held_doublings = 4;
 HeldLarge find_held_large(ConstraintBench& bench);
 
 }  // namespace zoset::measure
@@ -177,9 +195,9 @@ public:
 
 private:
     spice::Waveform run(bool data_rise, double clock_ramp, double data_ramp, double data_middle,
-                        double reference, double stop, double step_limit);
+                        double reference, double stop, double step_limit, double release = 0);
     spice::Waveform run_twice(bool data_rise, double clock_ramp, double data_ramp, double data_middle,
-                              double reference, double stop);
+                              double reference, double stop, double release = 0);
 
     BenchConfig config_;
 };

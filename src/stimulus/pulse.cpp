@@ -74,7 +74,7 @@ Pwl single_edge(double from, double to, double ramp, double middle, double stop)
 Pwl clock_wave(double inactive, double active, const ClockTiming& timing, double stop)
 {
     check_finite({inactive, active, timing.first_edge, timing.second_edge, timing.fast_ramp,
-                  timing.reference, timing.ramp, stop});
+                  timing.reference, timing.ramp, timing.release, stop});
     if (!(timing.fast_ramp > 0) || !(timing.ramp > 0))
         throw Error("clock ramps must be positive");
     double half_fast = timing.fast_ramp / 2;
@@ -86,7 +86,11 @@ Pwl clock_wave(double inactive, double active, const ClockTiming& timing, double
     append(points, timing.second_edge + half_fast, inactive);
     append(points, timing.reference - timing.ramp / 2, inactive);
     append(points, timing.reference + timing.ramp / 2, active);
-    append(points, stop, active);
+    if (timing.release != 0) {
+        append(points, timing.release - timing.ramp / 2, active);
+        append(points, timing.release + timing.ramp / 2, inactive);
+    }
+    append(points, stop, timing.release != 0 ? inactive : active);
     return points;
 }
 

@@ -22,6 +22,7 @@ struct ClockTiming {
     double fast_ramp = 0;    // ramp of both initialising edges
     double reference = 0;    // 50% point of the reference edge
     double ramp = 0;         // ramp of the reference edge
+    double release = 0;      // 50% point of the return to inactive, at the reference ramp; 0 for none
 };
 
 // Clock that starts inactive, pulses once to initialise the cell and then makes the

@@ -1,0 +1,368 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "cell/description.h"
+#include "error.h"
+#include "measure/bench.h"
+#include "measure/core.h"
+#include "spice/session.h"
+
+namespace {
+
+using namespace zoset;
+
+constexpr double ps = 1e-12;
+
+// Reading of an analytic surface at setup and hold in ps and the largest step in s
+using Surface = std::function<measure::Reading(double setup, double hold, double step)>;
+
+// Bench whose transient is a formula, and which can fail its first transients
+class FakeBench : public measure::ConstraintBench {
+public:
+    explicit FakeBench(Surface surface) : ConstraintBench(config(), NoDeck{}), surface_(std::move(surface)) {}
+
+    int failures = 0;
+    std::vector<double> steps;
+
+protected:
+    measure::Reading simulate(double setup, double hold, double step) override
+    {
+        steps.push_back(step);
+        if (failures > 0) {
+            --failures;
+            throw spice::SimulatorError("planted transient failure");
+        }
+        return surface_(setup / ps, hold / ps, step);
+    }
+
+private:
+    static measure::BenchConfig config()
+    {
+        measure::BenchConfig config;
+        config.cell = cell::load(std::string(ZOSET_SOURCE_DIR) + "/cells/dfrtp_2.cell");
+        return config;
+    }
+
+    Surface surface_;
+};
+
+measure::Reading reading_of(double tq_ps, double disturbance = 0)
+{
+    measure::Reading reading;
+    reading.crossed = std::isfinite(tq_ps);
+    reading.final_ok = reading.crossed;
+    reading.tq = tq_ps * ps;
+    reading.disturbance = disturbance;
+    return reading;
+}
+
+// tq of 300 ps, pushed out by each edge that comes close: the 330 ps target is met where
+// exp(-(s - 50) / 20) + exp(-(h + 20) / 20) = 0.5
+double pushout_tq(double setup, double hold)
+{
+    return 300 * (1 + 0.2 * std::exp(-(setup - 50) / 20) + 0.2 * std::exp(-(hold + 20) / 20));
+}
+
+const measure::Edge edge{true, 0.01, 0.01};
+
+std::string number(double value)
+{
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.17g", value);
+    return buffer;
+}
+
+// Reruns at half the step
+
+TEST(BenchRerun, FirstTransientFailsAndTheRerunReads)
+{
+    FakeBench bench([](double setup, double hold, double step) { return reading_of(pushout_tq(setup, hold) + step / ps); });
+    bench.failures = 1;
+    auto reading = bench.read(100 * ps, 100 * ps);
+    EXPECT_EQ(bench.reruns, 1);
+    ASSERT_EQ(bench.steps.size(), 2u);
+    EXPECT_DOUBLE_EQ(bench.steps[0], 50 * ps);
+    EXPECT_DOUBLE_EQ(bench.steps[1], 25 * ps);
+    ASSERT_TRUE(reading.crossed);
+    EXPECT_NEAR(reading.tq / ps, pushout_tq(100, 100) + 25, 1e-9);
+}
+
+TEST(BenchRerun, BothTransientsFailNamingThePoint)
+{
+    FakeBench bench([](double setup, double hold, double) { return reading_of(pushout_tq(setup, hold)); });
+    bench.failures = 2;
+    std::string message;
+    try {
+        bench.read(100 * ps, 70 * ps);
+        ADD_FAILURE() << "two failed transients gave a reading";
+    } catch (const spice::SimulatorError& error) {
+        message = error.what();
+    }
+    EXPECT_NE(message.find("setup " + number(100 * ps) + " s, hold " + number(70 * ps) + " s failed twice"),
+              std::string::npos)
+        << message;
+    EXPECT_EQ(bench.reruns, 1);
+}
+
+TEST(BenchRerun, FailedTransientStopsTheEndpointSearch)
+{
+    // a simulator error is never read as a failing point
+    FakeBench bench([](double setup, double hold, double) { return reading_of(pushout_tq(setup, hold)); });
+    bench.failures = 1000;
+    measure::Core core(bench, {});
+    EXPECT_THROW(core.endpoints(edge), spice::SimulatorError);
+}
+
+// Stimulus read-back
+
+TEST(StimulusReadBack, JustInsideAndJustPastEachPoint)
+{
+    const double reference = 3e-9, setup = 80 * ps, hold = 40 * ps;
+    const double inside = 0.0099 * ps, past = 0.0101 * ps;
+    EXPECT_TRUE(measure::reads_back(reference, reference - setup, reference + hold, reference, setup, hold));
+    for (double sign : {1.0, -1.0}) {
+        EXPECT_TRUE(measure::reads_back(reference + sign * inside, reference - setup, reference + hold, reference, setup, hold));
+        EXPECT_FALSE(measure::reads_back(reference + sign * past, reference - setup, reference + hold, reference, setup, hold));
+        EXPECT_TRUE(measure::reads_back(reference, reference - setup + sign * inside, reference + hold, reference, setup, hold));
+        EXPECT_FALSE(measure::reads_back(reference, reference - setup + sign * past, reference + hold, reference, setup, hold));
+        EXPECT_TRUE(measure::reads_back(reference, reference - setup, reference + hold + sign * inside, reference, setup, hold));
+        EXPECT_FALSE(measure::reads_back(reference, reference - setup, reference + hold + sign * past, reference, setup, hold));
+    }
+}
+
+TEST(StimulusReadBack, MissingPointFails)
+{
+    const double reference = 3e-9, setup = 80 * ps, hold = 40 * ps;
+    EXPECT_FALSE(measure::reads_back(std::nullopt, reference - setup, reference + hold, reference, setup, hold));
+    EXPECT_FALSE(measure::reads_back(reference, std::nullopt, reference + hold, reference, setup, hold));
+    EXPECT_FALSE(measure::reads_back(reference, reference - setup, std::nullopt, reference, setup, hold));
+}
+
+// Held-large settle: tq of the k-th doubling of the first offset
+
+Surface doubling_table(std::vector<double> values)
+{
+    // the first offset is the data ramp, 0.01 ns over 0.6 of the swing, plus 0.5 ns
+    const double first = 0.01 / 0.6 * 1000 + 500;
+    return [values, first](double setup, double, double) {
+        int k = static_cast<int>(std::lround(std::log2(setup / first)));
+        if (k < 0 || k >= static_cast<int>(values.size()))
+            return reading_of(NAN);
+        return reading_of(values[k]);
+    };
+}
+
+TEST(HeldLarge, SettlesJustInsideHalfAPicosecond)
+{
+    FakeBench bench(doubling_table({300, 301, 301.499}));
+    bench.set_edge(edge);
+    auto held = measure::find_held_large(bench);
+    EXPECT_EQ(held.doublings, 2);
+    EXPECT_NEAR(held.tq / ps, 301.499, 1e-9);
+}
+
+TEST(HeldLarge, JustPastHalfAPicosecondDoublesAgain)
+{
+    FakeBench bench(doubling_table({300, 301, 301.501, 301.6}));
+    bench.set_edge(edge);
+    auto held = measure::find_held_large(bench);
+    EXPECT_EQ(held.doublings, 3);
+    EXPECT_NEAR(held.tq / ps, 301.6, 1e-9);
+}
+
+TEST(HeldLarge, FourthDoublingIsTheLast)
+{
+    FakeBench settles(doubling_table({300, 301, 302, 303, 303.499}));
+    settles.set_edge(edge);
+    EXPECT_EQ(measure::find_held_large(settles).doublings, 4);
+
+    FakeBench never(doubling_table({300, 301, 302, 303, 303.501, 303.6}));
+    never.set_edge(edge);
+    EXPECT_THROW(measure::find_held_large(never), Error);
+}
+
+TEST(HeldLarge, NoCaptureFails)
+{
+    FakeBench bench(doubling_table({300, NAN}));
+    bench.set_edge(edge);
+    EXPECT_THROW(measure::find_held_large(bench), Error);
+}
+
+// Reading noise: a zigzag of amplitude a about a line along setup
+
+Surface zigzag(double amplitude, double from)
+{
+    return [amplitude, from](double setup, double hold, double) {
+        if (hold < 400)
+            return reading_of(pushout_tq(setup, hold));
+        int k = static_cast<int>(std::lround((setup - from) / 0.01));
+        return reading_of(300 + 0.5 * (setup - from) + (k % 2 ? amplitude : -amplitude));
+    };
+}
+
+TEST(ReadingNoise, GateJustInsideAndJustPast)
+{
+    const solver::Offsets near{100, 600};
+    FakeBench probe(zigzag(0.1, near.setup));
+    measure::Core probe_core(probe, {});
+    double spread = probe_core.spread(edge, near);
+    ASSERT_GT(spread, 0);
+
+    // the spread grows in proportion to the amplitude
+    const double at_limit = 0.1 * 0.05 / spread;
+    FakeBench inside(zigzag(0.99 * at_limit, near.setup));
+    measure::Core inside_core(inside, {});
+    EXPECT_NEAR(inside_core.measure_noise(edge, near), 0.0495, 1e-6);
+    FakeBench past(zigzag(1.01 * at_limit, near.setup));
+    measure::Core past_core(past, {});
+    EXPECT_THROW(past_core.measure_noise(edge, near), Error);
+}
+
+TEST(ReadingNoise, StraightLineHasNoSpread)
+{
+    FakeBench bench(zigzag(0, 100));
+    measure::Core core(bench, {});
+    EXPECT_NEAR(core.spread(edge, {100, 600}), 0, 1e-9);
+}
+
+// Step check: tq moves by `bias` ps per ps of step over the reference step where `where` holds
+
+Surface step_biased(double bias, std::function<bool(double, double)> where)
+{
+    return [bias, where](double setup, double hold, double step) {
+        double tq = pushout_tq(setup, hold);
+        if (where(setup, hold))
+            tq += bias * (step / ps - 1);
+        return reading_of(tq);
+    };
+}
+
+bool on_contour(double setup, double hold) { return setup < 400 || hold < 400; }
+bool held_large(double setup, double hold) { return setup >= 400 && hold >= 400; }
+
+measure::StepCheck check_step(const Surface& surface)
+{
+    FakeBench bench(surface);
+    measure::Core core(bench, {});
+    auto check = core.choose_step(edge);
+    EXPECT_DOUBLE_EQ(bench.max_step, check.step);
+    return check;
+}
+
+TEST(StepCheck, ContourJustInsideKeepsTheStep)
+{
+    auto check = check_step(step_biased(0.199 / 49, on_contour));
+    EXPECT_DOUBLE_EQ(check.step, 50 * ps);
+    ASSERT_EQ(check.probes.size(), 3u);
+    EXPECT_NEAR(check.worst(), 0.199, 1e-6);
+    EXPECT_NEAR(check.held_error, 0, 1e-9);
+}
+
+TEST(StepCheck, ContourJustPastHalvesTheStep)
+{
+    auto check = check_step(step_biased(0.201 / 49, on_contour));
+    EXPECT_DOUBLE_EQ(check.step, 25 * ps);
+    EXPECT_NEAR(check.worst_first(), 0.201, 1e-6);
+    EXPECT_NEAR(check.worst(), 0.201 * 24 / 49, 1e-6);
+}
+
+TEST(StepCheck, HeldLargeJustPastHalvesTheStep)
+{
+    auto inside = check_step(step_biased(0.199 / 49, held_large));
+    EXPECT_DOUBLE_EQ(inside.step, 50 * ps);
+    auto past = check_step(step_biased(0.201 / 49, held_large));
+    EXPECT_DOUBLE_EQ(past.step, 25 * ps);
+    EXPECT_NEAR(past.held_error, 0.201 * 24 / 49, 1e-6);
+}
+
+TEST(StepCheck, EachProbeCanDecide)
+{
+    // the bias only at one of the three contour points
+    auto near_setup = [](double setup, double hold) { return hold > 400 && setup < 400; };
+    auto near_hold = [](double setup, double hold) { return setup > 400 && hold < 400; };
+    auto diagonal = [](double setup, double hold) { return setup == hold && setup < 400; };
+    for (const auto& where : {std::function<bool(double, double)>(near_setup), std::function<bool(double, double)>(near_hold),
+                              std::function<bool(double, double)>(diagonal)}) {
+        auto check = check_step(step_biased(0.201 / 49, where));
+        EXPECT_DOUBLE_EQ(check.step, 25 * ps);
+    }
+}
+
+TEST(StepCheck, LastHalvingAndPastIt)
+{
+    // five halvings reach 1.5625 ps, 0.5625 ps above the reference step
+    auto last = check_step(step_biased(0.3, on_contour));
+    EXPECT_DOUBLE_EQ(last.step, 1.5625 * ps);
+    FakeBench bench(step_biased(0.4, on_contour));
+    measure::Core core(bench, {});
+    EXPECT_THROW(core.choose_step(edge), Error);
+}
+
+TEST(StepCheck, WorstInBothOrders)
+{
+    measure::StepCheck check;
+    check.probes = {{"setup endpoint", {}, 0.3, 0.1}, {"diagonal", {}, 0.2, 0.15}, {"hold endpoint", {}, 0.1, 0.05}};
+    EXPECT_DOUBLE_EQ(check.worst_first(), 0.3);
+    EXPECT_DOUBLE_EQ(check.worst(), 0.15);
+    std::swap(check.probes[0], check.probes[2]);
+    EXPECT_DOUBLE_EQ(check.worst_first(), 0.3);
+    EXPECT_DOUBLE_EQ(check.worst(), 0.15);
+}
+
+// Disturbance on the contour, away from both endpoints: `early` where the hold is still
+// large, `late` near the hold end
+
+Surface disturbed(double early, double late)
+{
+    return [early, late](double setup, double hold, double) {
+        double disturbance = 0;
+        if (hold > 30 && hold < 200 && setup < 400)
+            disturbance = early;
+        else if (setup > 100 && setup < 400 && hold < 400)
+            disturbance = late;
+        return reading_of(pushout_tq(setup, hold), disturbance);
+    };
+}
+
+measure::PointResult traced(double early, double late)
+{
+    FakeBench bench(disturbed(early, late));
+    measure::Core core(bench, {});
+    return core.contour(edge, solver::PairRule::min_window);
+}
+
+TEST(ContourDisturbance, JustInsideTheLimitCompletes)
+{
+    auto result = traced(0.0999, 0);
+    EXPECT_EQ(result.contour.status, solver::Status::complete) << result.contour.reason;
+    EXPECT_NEAR(result.worst_disturbance, 0.0999, 1e-12);
+    EXPECT_TRUE(result.picked.has_value());
+}
+
+TEST(ContourDisturbance, JustPastTheLimitLeavesItIncomplete)
+{
+    for (auto [early, late] : {std::pair{0.1001, 0.0}, std::pair{0.0, 0.1001}}) {
+        auto result = traced(early, late);
+        EXPECT_EQ(result.contour.status, solver::Status::incomplete);
+        EXPECT_NE(result.contour.reason.find("disturbance 0.1001 binds"), std::string::npos)
+            << early << " " << late << ": " << result.contour.reason;
+        EXPECT_FALSE(result.picked.has_value());
+    }
+}
+
+TEST(ContourDisturbance, WorstInBothOrders)
+{
+    auto first = traced(0.08, 0.06);
+    auto second = traced(0.06, 0.08);
+    EXPECT_NEAR(first.worst_disturbance, 0.08, 1e-12);
+    EXPECT_NEAR(second.worst_disturbance, 0.08, 1e-12);
+    EXPECT_EQ(first.contour.status, solver::Status::complete);
+    EXPECT_EQ(second.contour.status, solver::Status::complete);
+}
+
+}  // namespace
