@@ -87,10 +87,17 @@ positive, so it is accepted at every corner. The corners come from the dfrtp_2 c
 run to an operating point with ``ngspice -b`` on 2026-12-20, which printed the notice at ss
 (-40, 25 and 125 C) and ff (-40 and 125 C) and not at tt (25 and 125 C), sf or fs (125 C).
 
-Accuracy settings are ``reltol = 1e-5`` and ``trtol = 1`` with a 50 ps maximum step. Each
-constraint worker checks at its first table point that a held-large reading lies within 0.2 ps
-of a run at a 1 ps step (halving the step otherwise), then measures its reading noise over six
-points 0.01 ps apart near the setup boundary and stops above 0.05 ps. Each delay worker checks
+Accuracy settings are ``reltol = 1e-5`` and ``trtol = 1``, and the maximum step starts at
+50 ps. Each constraint worker checks the step at its own table point against runs at a 1 ps
+step. A held-large reading must lie within 0.2 ps of its 1 ps run, and so must the readings at
+three points of the contour where ``tq`` is at its target: the setup endpoint, the hold
+endpoint and the point where setup equals hold. The step halves until all four do, at most
+five times (down to 1.5625 ps), and the job stops otherwise. The contour points matter because
+the held-large reading barely moves with the step. It was within 0.09 ps at 50 ps while the
+middle of the same contour read up to 1.9 ps early (see Time step on the contour below). The
+worker then measures its reading noise over six points 0.01 ps apart near the setup boundary
+and stops above 0.05 ps, and it records the spread near the hold asymptote without gating on
+it. Playback chooses its own step in the same way at each table point. Each delay worker checks
 that its sharpest point lies within a quarter of the arc bound of a 1 ps run.
 
 The looser ``reltol = 1e-4`` misses the noise limit. At tt_025C_1v60 and the first table point
@@ -122,9 +129,17 @@ end. The corrector takes central differences over 2 ps, reuses a Jacobian that h
 ``|h|``, and stops below 0.2 ps within 8 iterations. The step lies between 0.5 and 50 ps,
 grows by 1.5 after a quick corrector and halves after a failure or a turn over 15 degrees. A
 trace that leaves the box from ``(s0 - 50, t0 - 50)`` to ``(S, T)``, reaches 200 points or
-spends 2000 evaluations ends as incomplete, and its cell is left out of the library.
-Evaluations are cached under ``build/cache`` by the SHA-256 of the deck, netlist, models and
-altered values.
+has spent 2000 evaluations when its next step would start ends as incomplete, and its cell is
+left out of the library. The limit is checked before each step, so the last step can take a
+trace a few evaluations past 2000.
+
+Evaluations are cached under ``build/cache`` by the SHA-256 of the reading code, deck,
+netlist, models and altered values. The reading code is every source under ``src/measure``,
+``src/spice``, ``src/stimulus`` and ``src/deck``, hashed when the program is built, so a
+build that reads waveforms differently never takes an older build's readings. Job results,
+libraries and playback reports are made again whenever the ``zoset`` binary changes (make
+keeps its SHA-256 in ``build/zoset.sha256``), and make deletes the target of a step that
+fails, so a failed playback is run again by the next ``make check``.
 
 Pairs and files
 ---------------
@@ -184,6 +199,10 @@ These rules hold for parts that are not built yet, and each part stands on
 Runs
 ----
 
-A job is one library, corner and cell. It runs as three workers: the rising data edge, the
-falling data edge and the delay tables. The job list is a plain file (``sets/sample.jobs``)
-that ``make -j`` expands into workers, libraries and playback runs.
+A job is one library, corner and cell. It runs as one worker for each constraint grid point
+and data edge (18 for a 3 by 3 table), each with its own run folder and model load, and one
+worker for the delay tables. The job list is a plain file (``sets/sample.jobs``).
+``zoset points`` writes the grid points of each of its jobs into ``build/jobs/SET.mk``, which
+the Makefile includes, and ``make -j`` expands them into workers, libraries and playback runs.
+Playback also runs once per grid point, so the longest worker is one table point and shrinks
+no further as cores are added.

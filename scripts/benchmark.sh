@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Writes reports/benchmark.md: seconds per evaluation at the smallest and the 1.5 ns slew
-# point, evaluations per contour of the sample, and the core-minutes of each step of the
-# last `make check`. A benchmark, so it reports and never fails on a figure.
+# point, the time step of each table point, evaluations per contour of the sample, and the
+# core-minutes of each step of the last `make check`. A benchmark, so it reports and never
+# fails on a figure.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=${1:-reports/benchmark.md}
@@ -27,41 +28,66 @@ bench=$(build/cmake/zoset bench --library sky130_fd_sc_hdll --corner tt_025C_1v8
     echo
     echo "## Seconds per evaluation"
     echo
-    echo "hdll dfrtp_2 at tt_025C_1v80, from the endpoint searches of one table point per edge (clock and data slews equal)."
+    echo "hdll dfrtp_2 at tt_025C_1v80, from the endpoint searches of one table point per edge (clock and data slews equal),"
+    echo "at the time step that the point's own step check chose. The step check's CPU time is given apart."
     echo
-    echo "| Slew (ns) | Data edge | Seconds per evaluation | Evaluations |"
-    echo "| --- | --- | --- | --- |"
-    awk '$1 == "evaluation_seconds" { printf "| %s | %s | %.3f | %s |\n", $3, $2, $4, $6 }' <<< "$bench"
+    echo "| Slew (ns) | Data edge | Step (ps) | Seconds per evaluation | Evaluations | Step check (s) |"
+    echo "| --- | --- | --- | --- | --- | --- |"
+    awk '$1 == "evaluation_seconds" { printf "| %s | %s | %s | %.3f | %s | %.1f |\n", $3, $2, $9, $4, $6, $13 }' <<< "$bench"
     echo
     echo "## Seconds per contour"
     echo
     echo "The same worker traces one delivered contour (min-window rule, data rising) at each slew point, endpoints included."
     echo
-    echo "| Slew (ns) | CPU seconds | Evaluations | Points | Status |"
-    echo "| --- | --- | --- | --- | --- |"
-    awk '$1 == "contour_seconds" { printf "| %s | %.1f | %s | %s | %s |\n", $3, $4, $6, $8, $10 }' <<< "$bench"
+    echo "| Slew (ns) | Step (ps) | CPU seconds | Evaluations | Points | Status |"
+    echo "| --- | --- | --- | --- | --- | --- |"
+    awk '$1 == "contour_seconds" { printf "| %s | %s | %.1f | %s | %s | %s |\n", $3, $13, $4, $6, $8, $10 }' <<< "$bench"
     echo
     awk '$1 == "load_seconds" { printf "Model and deck load: %.1f s. ", $2 } $1 == "peak_memory_mb" { printf "Peak memory of the worker: %.0f MB.\n", $2 }' <<< "$bench"
     echo
-    echo "## Evaluations per contour"
-    echo
-    echo "Delivered contours of the sample, endpoints and held-large search included, from the job results of that run."
-    echo
-    echo "| Corner | Data edge | Contours | Mean | Smallest | Largest | At clock and data slew 1.5 ns |"
-    echo "| --- | --- | --- | --- | --- | --- | --- |"
-    for file in "$results"/*/*/*.constraints-*.json; do
-        python3 - "$file" << 'PY'
-import json, sys
-data = json.load(open(sys.argv[1]))
-if data["rule"] != "min-window":
-    sys.exit(0)
-counts = [p["evaluations"] for p in data["points"]]
-slow = [str(p["evaluations"]) for p in data["points"] if p["clock_slew_ns"] == 1.5 and p["data_slew_ns"] == 1.5]
-edges = sorted({p["edge"] for p in data["points"]})
-print(f"| {data['corner']} | {', '.join(edges)} | {len(counts)} | {sum(counts) / len(counts):.0f} | {min(counts)} | {max(counts)} | {', '.join(slow)} |")
+    python3 - "$results" << 'PY'
+import glob, json, os, sys
+from collections import defaultdict
+
+rows = defaultdict(list)
+for path in sorted(glob.glob(os.path.join(sys.argv[1], "*", "*", "*.constraints-*.json"))):
+    data = json.load(open(path))
+    for point in data["points"]:
+        rows[(data["corner"], data["rule"], point["edge"])].append(point)
+if not rows:
+    sys.exit("benchmark.sh: no constraint results")
+
+print("## Time step of each table point")
+print()
+print("Chosen by each worker's step check against 1 ps runs, from the job results of that run. The first error is the")
+print("worst of the three contour points at the step that passed the held-large check, the last at the step chosen.")
+print("A point that no halving passed runs at the 1 ps reference step, and its errors count as 0.")
+print()
+print("| Corner | Data edge | Points | Steps chosen (ps) | Worst first error (ps) | Worst error at the chosen step (ps) | Worst held-large error (ps) |")
+print("| --- | --- | --- | --- | --- | --- | --- |")
+for (corner, rule, edge), points in sorted(rows.items()):
+    steps = sorted({p["max_step_ps"] for p in points}, reverse=True)
+    counts = ", ".join(f"{s:g} ({sum(p['max_step_ps'] == s for p in points)})" for s in steps)
+    first = max(max((q["first_error_ps"] for q in p["step_check"]["probes"]), default=0) for p in points)
+    last = max(max((q["error_ps"] for q in p["step_check"]["probes"]), default=0) for p in points)
+    held = max(p["step_check"]["held_error_ps"] for p in points)
+    print(f"| {corner} | {edge} | {len(points)} | {counts} | {first:.3f} | {last:.3f} | {held:.3f} |")
+print()
+print("## Evaluations per contour")
+print()
+print("Delivered contours of the sample, endpoints and held-large search included, without the step check and the")
+print("noise probes, from the job results of that run.")
+print()
+print("| Corner | Data edge | Contours | Mean | Smallest | Largest | At clock and data slew 1.5 ns |")
+print("| --- | --- | --- | --- | --- | --- | --- |")
+for (corner, rule, edge), points in sorted(rows.items()):
+    if rule != "min-window":
+        continue
+    counts = [p["evaluations"] for p in points]
+    slow = [str(p["evaluations"]) for p in points if p["clock_slew_ns"] == 1.5 and p["data_slew_ns"] == 1.5]
+    print(f"| {corner} | {edge} | {len(counts)} | {sum(counts) / len(counts):.0f} | {min(counts)} | {max(counts)} | {', '.join(slow)} |")
+print()
 PY
-    done
-    echo
     echo "## Core-minutes of each CI step"
     echo
     echo "| Step | Core-minutes | Wall minutes | Verdict |"

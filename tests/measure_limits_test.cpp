@@ -298,9 +298,20 @@ TEST(StepCheck, LastHalvingAndPastIt)
     // five halvings reach 1.5625 ps, 0.5625 ps above the reference step
     auto last = check_step(step_biased(0.3, on_contour));
     EXPECT_DOUBLE_EQ(last.step, 1.5625 * ps);
-    FakeBench bench(step_biased(0.4, on_contour));
-    measure::Core core(bench, {});
-    EXPECT_THROW(core.choose_step(edge), Error);
+    EXPECT_FALSE(last.at_reference);
+    EXPECT_NEAR(last.worst(), 0.3 * 0.5625, 1e-6);
+
+    // past it the reference step is taken
+    auto past = check_step(step_biased(0.4, on_contour));
+    EXPECT_DOUBLE_EQ(past.step, 1 * ps);
+    EXPECT_TRUE(past.at_reference);
+    EXPECT_NEAR(past.worst_first(), 0.4 * 49, 1e-6);
+    EXPECT_DOUBLE_EQ(past.worst(), 0);
+
+    auto held = check_step(step_biased(0.4, held_large));
+    EXPECT_DOUBLE_EQ(held.step, 1 * ps);
+    EXPECT_TRUE(held.at_reference);
+    EXPECT_TRUE(held.probes.empty());
 }
 
 TEST(StepCheck, WorstInBothOrders)

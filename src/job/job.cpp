@@ -55,7 +55,7 @@ json step_json(const measure::StepCheck& step)
                           {"hold_ps", probe.at.hold},
                           {"first_error_ps", probe.first_error},
                           {"error_ps", probe.error}});
-    return {{"held_error_ps", step.held_error}, {"probes", probes}};
+    return {{"held_error_ps", step.held_error}, {"at_reference", step.at_reference}, {"probes", probes}};
 }
 
 void log(const std::string& line)

@@ -65,27 +65,37 @@ StepCheck Core::choose_step(const Edge& edge)
     StepCheck check;
     bench_.set_edge(edge);
     double candidate = bench_.max_step;
-    int tries = 0;
+    int halvings = 0;
     auto error = [&](solver::Offsets at, double reference) {
         auto reading = bench_.read(at.setup * ps, at.hold * ps);
         return reading.crossed ? std::abs(reading.tq - reference) / ps : INFINITY;
     };
-    auto give_up = [&](double last, const std::string& where) {
-        return Error("no time step down to " + text(last / ps) + " ps reads tq " + where + " within " +
-                     text(settings_.accuracy_limit) + " ps of a " + text(settings_.reference_step / ps) +
-                     " ps run");
+
+    // Past the last halving the reference step itself is taken, which reads as its own runs
+    auto next = [&]() {
+        if (++halvings > settings_.step_halvings) {
+            candidate = settings_.reference_step;
+            check.at_reference = true;
+        } else {
+            candidate /= 2;
+        }
     };
 
     // Held large
     bench_.max_step = settings_.reference_step;
     HeldLarge reference = find_held_large(bench_);
-    for (;; candidate /= 2) {
-        if (tries++ > settings_.step_halvings)
-            throw give_up(candidate * 2, "at held-large offsets");
+    while (!check.at_reference) {
         bench_.max_step = candidate;
         check.held_error = error({reference.offset / ps, reference.offset / ps}, reference.tq);
         if (check.held_error <= settings_.accuracy_limit)
             break;
+        next();
+    }
+    if (check.at_reference) {
+        check.held_error = 0;
+        bench_.max_step = candidate;
+        check.step = candidate;
+        return check;
     }
 
     // Contour points, found at the step that passed so far
@@ -108,7 +118,7 @@ StepCheck Core::choose_step(const Edge& edge)
                         " ps has no output crossing at the reference step");
         references.push_back(reading.tq);
     }
-    for (bool first = true;; candidate /= 2, first = false) {
+    for (bool first = true; !check.at_reference; first = false) {
         bench_.max_step = candidate;
         for (size_t k = 0; k < check.probes.size(); ++k) {
             auto& probe = check.probes[k];
@@ -118,9 +128,12 @@ StepCheck Core::choose_step(const Edge& edge)
         }
         if (check.worst() <= settings_.accuracy_limit)
             break;
-        if (tries++ > settings_.step_halvings)
-            throw give_up(candidate, "on the contour");
+        next();
     }
+    if (check.at_reference)
+        for (auto& probe : check.probes)
+            probe.error = 0;
+    bench_.max_step = candidate;
     check.step = candidate;
     return check;
 }

@@ -34,6 +34,7 @@ struct StepProbe {
 // Time step of one table point, checked at held-large offsets and on the contour
 struct StepCheck {
     double step = 0;        // s, the largest step that passed every check
+    bool at_reference = false;  // no halving passed, so the reference step was taken
     double held_error = 0;  // ps, held-large reading against the reference step
     std::vector<StepProbe> probes;
     double worst_first() const;
@@ -64,7 +65,8 @@ public:
     // Largest max_step, from the bench's own and halving, whose readings lie within
     // accuracy_limit of runs at the reference step, first at held-large offsets and then at
     // three points of the contour: both endpoints and the point where setup equals hold.
-    // Leaves the bench at that step.
+    // When step_halvings halvings are not enough, the reference step is taken. Leaves the
+    // bench at the step chosen.
     StepCheck choose_step(const Edge& edge);
 
     // Reading noise: the spread of tq about a straight line over six points 0.01 ps apart
