@@ -75,8 +75,10 @@ $(call job_name,$(1)).$(2)$(if $(3),.$(3)).json: $(BUILD)/netlists/$(call field,
 		--out $$@ 2> $$(@:.json=.txt) || { tail -20 $$(@:.json=.txt); exit 1; }
 RESULT_FILES += $(call job_name,$(1)).$(2)$(if $(3),.$(3)).json
 endef
+# The falling edge and the slow grid points take longest, so make starts them first
+reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 define job
-$(foreach edge,constraints-rise constraints-fall,$(foreach point,$(call job_points,$(1)),$(eval $(call worker,$(1),$(edge),$(point)))))
+$(foreach edge,constraints-fall constraints-rise,$(foreach point,$(call reverse,$(call job_points,$(1))),$(eval $(call worker,$(1),$(edge),$(point)))))
 $(eval $(call worker,$(1),delays,))
 endef
 $(foreach line,$(JOB_LINES),$(eval $(call job,$(line))))
