@@ -98,12 +98,15 @@ LIBRARY_FILES += $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib
 endef
 $(foreach key,$(LIBRARY_KEYS),$(eval $(call library,$(key))))
 
-# Playback of every grid point against its written library, each in a fresh process
+# Playback of every grid point against its written library, each in a fresh process and at the
+# time step that the point's characterisation chose
 define playback_point
-$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).txt: $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib $(INVENTORY) $(STAMP)
+$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).txt: $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib \
+		$(call job_name,$(1)).constraints-rise.$(2).json $(call job_name,$(1)).constraints-fall.$(2).json $(INVENTORY) $(STAMP)
 	@mkdir -p $$(@D)
 	$(ZOSET) playback --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
 		--rule $(call field,$(1),4) --point $(2) --liberty $$< --out $$@ \
+		--results $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2) \
 		$(if $(filter min-window,$(call field,$(1),4)),--contours $(CONTOURS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).csv)
 PLAYBACK_FILES += $(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).txt
 endef

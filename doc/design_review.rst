@@ -52,16 +52,20 @@ on ``signoff/pending`` until it is.
        ends 1 ps from the hold asymptote. The time step and reltol were chosen so the noise
        limit is met, and Design (section Simulation) gives the run that rules out
        reltol = 1e-4.
-     - * The noise stop above 0.05 ps has no test yet. ``ConstraintDeck.NoiseNearBothAsymptotes``
+     - * ``ReadingNoise.GateJustInsideAndJustPast`` covers the noise stop just inside and
+         just past 0.05 ps. ``ConstraintDeck.NoiseNearBothAsymptotes``
          measures the spread on real points (a listed miss near the hold asymptote), and every
-         job's results give its noise.
+         worker's results give the noise and the hold-side spread of its table point.
        * ``SolverCorrector.StepOnQuadraticSurface`` covers the central differences and
          ``SolverCorrector.MissingOrGarbledReading`` their 2 ps step.
        * ``SolverCorrector.StepOnQuadraticSurface``, ``SolverCorrector.IterationLimit`` and
          ``SolverCorrector.ConvergesFromPredictorStepsWithNoise`` cover the \|f\| stop, and
          ``SolverCorrector.ConvergesWithReadingNoise`` is a listed miss. No test shows yet that
          a short step with \|f\| above 0.2 ps does not stop the corrector.
-       * The 0.5 ps settle test has no test yet.
+       * ``HeldLarge.SettlesJustInsideHalfAPicosecond``,
+         ``HeldLarge.JustPastHalfAPicosecondDoublesAgain`` and
+         ``HeldLarge.FourthDoublingIsTheLast`` cover the 0.5 ps settle test and its four
+         doublings.
        * ``SolverTracer.FollowsHyperbola`` covers the end 1 ps from the hold asymptote.
    * - DR-5
      - Flipping the tangent before orientation is undone; after orientation the trace climbs
@@ -122,6 +126,11 @@ on ``signoff/pending`` until it is.
      - ``ConstraintDeck.AbortStimulusGivesReadingOrSimulatorError`` replays the stimulus,
        ``ConstraintDeck.OverdrivenSourceAbortsTransient`` forces an abort, and
        ``SessionLines`` covers the trigger words and the Eta0 notice with its near misses.
+       ``BenchRerun.FirstTransientFailsAndTheRerunReads`` covers the rerun at half the step
+       (the reading is returned and counted as a rerun), and
+       ``BenchRerun.BothTransientsFailNamingThePoint`` and
+       ``BenchRerun.FailedTransientStopsTheEndpointSearch`` cover the second failure, on a
+       bench whose transients are made to fail.
 
 Cases from the second review of the plan
 ----------------------------------------

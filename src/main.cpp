@@ -32,7 +32,7 @@ const char* usage = R"(usage: zoset COMMAND [--option value ...]
   library       --library L --corner K --cells C1,C2 --rule R --results DIR --out FILE
                 [--contours FILE] [--run NAME] [--inventory FILE]
   playback      --library L --corner K --cell C --rule R --liberty FILE [--contours FILE] --out FILE
-                [--inventory FILE] [--point I-J]
+                --results DIR [--inventory FILE] [--point I-J]
   bench         --library L --corner K --cell C [--slews 0.01,1.5] [--inventory FILE]
   points        --jobs FILE --out FILE [--inventory FILE]   make variables of every grid point
   inventory     [--out build/inventory/inventory.json] [--doc FILE] [--plan cells/plan.txt]
@@ -237,11 +237,12 @@ int playback(Options options)
         spec.grid_point = zoset::job::parse_grid_point(point);
     std::string liberty = absolute(take(options, "liberty"));
     std::string contours = absolute(take(options, "contours", ""));
+    std::string results = absolute(take(options, "results"));
     std::string out = absolute(take(options, "out"));
     finish(options);
     if (spec.rule == "min-window" && contours.empty())
         throw zoset::Error("playback of a delivered library needs --contours");
-    auto result = zoset::check::playback(spec, liberty, contours);
+    auto result = zoset::check::playback(spec, liberty, contours, results);
     std::string text = zoset::check::report(result, spec);
     zoset::deck::write_file(out, text);
     std::cout << spec.library << " " << spec.corner << " " << spec.cell << ": " << result.checks.size()

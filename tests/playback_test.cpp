@@ -1,9 +1,14 @@
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <cmath>
+#include <filesystem>
+#include <fstream>
 #include <string>
 
 #include "check/playback.h"
+#include "measure/bench.h"
 #include "error.h"
 
 namespace zoset::check {
@@ -140,4 +145,64 @@ TEST(PlaybackWorstShare, MissingCrossingIsTheWorst)
     }
 }
 
+}  // namespace zoset::check
+
+namespace zoset::check {
+namespace {
+
+// Results folder with one rising-edge file at grid point 1-2
+struct StepResults {
+    std::filesystem::path folder =
+        std::filesystem::temp_directory_path() / ("zoset-playback-step-" + std::to_string(getpid()));
+    StepResults() { std::filesystem::create_directories(folder); }
+    ~StepResults() { std::filesystem::remove_all(folder); }
+
+    void write(const std::string& text)
+    {
+        std::ofstream(folder / "dfrtp_2.constraints-rise.1-2.json") << text;
+    }
+
+    static std::string file(const std::string& code, const std::string& corner, const std::string& step)
+    {
+        return R"({"library": "sky130_fd_sc_hdll", "corner": ")" + corner + R"(", "cell": "dfrtp_2",
+                   "rule": "min-window", "reading_code": ")" + code + R"(",
+                   "points": [{"max_step_ps": )" + step + "}]}";
+    }
+};
+
+job::Spec step_spec()
+{
+    job::Spec spec;
+    spec.library = "sky130_fd_sc_hdll";
+    spec.corner = "tt_025C_1v60";
+    spec.cell = "dfrtp_2";
+    spec.rule = "min-window";
+    return spec;
+}
+
+TEST(CharacterisedStep, ReadsThePointsStep)
+{
+    StepResults results;
+    results.write(StepResults::file(measure::reading_code(), "tt_025C_1v60", "3.125"));
+    EXPECT_DOUBLE_EQ(characterised_step(step_spec(), results.folder.string(), true, {1, 2}), 3.125);
+
+    // the falling edge and other points have their own files
+    EXPECT_THROW(characterised_step(step_spec(), results.folder.string(), false, {1, 2}), Error);
+    EXPECT_THROW(characterised_step(step_spec(), results.folder.string(), true, {2, 1}), Error);
+}
+
+TEST(CharacterisedStep, OtherCodeCornerOrGarbledFails)
+{
+    StepResults results;
+    for (const auto& text : {StepResults::file("made up", "tt_025C_1v60", "3.125"),
+                             StepResults::file(measure::reading_code(), "ss_125C_1v60", "3.125"),
+                             StepResults::file(measure::reading_code(), "tt_025C_1v60", "0"),
+                             StepResults::file(measure::reading_code(), "tt_025C_1v60", "\"fast\""),
+                             std::string("{\"library\": "), std::string("")}) {
+        results.write(text);
+        EXPECT_THROW(characterised_step(step_spec(), results.folder.string(), true, {1, 2}), Error) << text;
+    }
+}
+
+}  // namespace
 }  // namespace zoset::check

@@ -4,7 +4,10 @@
 #include <cstdio>
 #include <sstream>
 
+#include <nlohmann/json.hpp>
+
 #include "contour/csv.h"
+#include "deck/template.h"
 #include "error.h"
 #include "kit/liberty_parser.h"
 
@@ -148,7 +151,35 @@ WrittenConstraints read_written(const std::string& liberty_path, const std::stri
     return written;
 }
 
-PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, const std::string& contours_path)
+double characterised_step(const job::Spec& spec, const std::string& results, bool rise,
+                          std::pair<size_t, size_t> index)
+{
+    std::string path = results + "/" + spec.cell + ".constraints-" + (rise ? "rise" : "fall") + "." +
+                       job::grid_point_name(index) + ".json";
+    nlohmann::json part;
+    try {
+        part = nlohmann::json::parse(deck::read_file(path));
+        for (const char* key : {"library", "corner", "cell", "rule"}) {
+            std::string wanted = std::string(key) == "library" ? spec.library
+                                 : std::string(key) == "corner" ? spec.corner
+                                 : std::string(key) == "cell"   ? spec.cell
+                                                                : spec.rule;
+            if (part.at(key) != wanted)
+                throw Error(path + ": " + key + " is not " + wanted);
+        }
+        if (part.at("reading_code") != measure::reading_code())
+            throw Error(path + " was made by other reading code");
+        double step = part.at("points").at(0).at("max_step_ps");
+        if (!(step > 0))
+            throw Error(path + ": time step is not positive");
+        return step;
+    } catch (const nlohmann::json::exception& error) {
+        throw Error(path + ": " + error.what());
+    }
+}
+
+PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, const std::string& contours_path,
+                        const std::string& results)
 {
     job::Setup setup = job::prepare(spec);
     auto config = setup.bench;
@@ -156,13 +187,17 @@ PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, 
     config.run_folder += "/playback" + (spec.grid_point ? "-" + job::grid_point_name(*spec.grid_point) : "");
     job::enter(config.run_folder);
     measure::ConstraintBench bench(config, nullptr);
-    const double start_step = bench.max_step;
-    measure::CoreSettings settings;
-    settings.pushout = spec.pushout;
-    settings.glitch = spec.glitch;
-    measure::Core core(bench, settings);
     bool delivered = spec.rule == "min-window";
-    auto slews = job::constraint_points(spec, setup);
+
+    // Grid points, by index
+    std::vector<std::pair<size_t, size_t>> indices;
+    if (spec.grid_point)
+        indices.push_back(*spec.grid_point);
+    else
+        for (size_t i = 0; i < setup.clock_slews.size(); ++i)
+            for (size_t j = 0; j < setup.data_slews.size(); ++j)
+                indices.push_back({i, j});
+    job::constraint_points(spec, setup);
 
     contour::File contours;
     if (delivered)
@@ -172,12 +207,13 @@ PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, 
     for (const auto& arc : setup.cell.constraints) {
         auto written = read_written(liberty_path, setup.bench.subcircuit, arc.pin, setup.cell.clock);
         for (bool rise : {true, false}) {
-            for (const auto& [clock_slew, data_slew] : slews) {
+            for (const auto& index : indices) {
+                double clock_slew = setup.clock_slews[index.first];
+                double data_slew = setup.data_slews[index.second];
                 {
-                    // Time step of this point, chosen afresh as characterisation does
+                    // Time step that the point's step check chose
                     measure::Edge edge{rise, clock_slew, data_slew};
-                    bench.max_step = start_step;
-                    core.choose_step(edge);
+                    bench.max_step = characterised_step(spec, results, rise, index) * ps;
                     bench.set_edge(edge);
                     auto held = measure::find_held_large(bench);
                     double target = (1 + spec.pushout) * held.tq / ps;

@@ -45,11 +45,18 @@ struct WrittenConstraints {
 WrittenConstraints read_written(const std::string& liberty_path, const std::string& cell,
                                 const std::string& pin, const std::string& related_pin);
 
+// Time step in ps that a grid point's characterisation chose, from its results in folder
+// results; results of another binary's reading code fail
+double characterised_step(const job::Spec& spec, const std::string& results, bool rise,
+                          std::pair<size_t, size_t> index);
+
 // Re-simulates, in this fresh process and without the cache, every written pair, every
-// contour point of the CSV and the midpoint of every segment between neighbours. For the
-// kit-comparison rule it re-simulates (s0, T) and (S, t0). The bound is max(5% of the
-// target, 2 ps) on tq and the glitch limit on the disturbance.
-PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, const std::string& contours_path);
+// contour point of the CSV and the midpoint of every segment between neighbours, each at the
+// time step its characterisation chose. For the kit-comparison rule it re-simulates (s0, T)
+// and (S, t0). The bound is max(5% of the target, 2 ps) on tq and the glitch limit on the
+// disturbance.
+PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, const std::string& contours_path,
+                        const std::string& results);
 
 // Adds a judged check, keeping the failure count and the worst share of the bound
 void add(PlaybackResult& result, const Check& check);
