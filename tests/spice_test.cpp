@@ -389,17 +389,28 @@ TEST_F(ConstraintDeck, ReadingRepeats) {
 }
 
 // Reading noise at both ends of one traced contour (D falling, clock slew 0.5 ns, data slew
-// 0.01 ns). Near the setup asymptote readings repeat to a few thousandths of a ps. The end
-// point near the hold asymptote comes from a trace of this corner; there the spread was
-// 0.46 ps when traced, over the 0.05 ps the solver assumes.
-TEST_F(ConstraintDeck, NoiseNearBothAsymptotes) {
-    measure::Core core(*bench_, {});
+// 0.01 ns), on the span and window that a job sets after its held-large search. The end point
+// near the hold asymptote comes from a trace of this corner.
+double contour_end_spread(measure::ConstraintBench& bench, solver::Offsets near) {
+    measure::Core core(bench, {});
     const measure::Edge edge{false, 0.5, 0.01};
-    bench_->set_edge(edge);
-    auto held = measure::find_held_large(*bench_);
-    bench_->settle(held.offset, 1.1 * held.tq);
-    EXPECT_LE(core.spread(edge, {50.9219, 123.181}), 0.05);
-    EXPECT_LE(core.spread(edge, {486.241, -7.88515}), 0.05);
+    bench.set_edge(edge);
+    auto held = measure::find_held_large(bench);
+    bench.settle(held.offset, 1.1 * held.tq);
+    return core.spread(edge, near);
+}
+
+TEST_F(ConstraintDeck, NoiseNearSetupAsymptote) {
+    const double spread = contour_end_spread(*bench_, {50.9219, 123.181});
+    RecordProperty("spread_ps", std::to_string(spread));
+    EXPECT_LE(spread, 0.05) << "spread near the setup asymptote " << spread << " ps";
+}
+
+// Readings here jump between simulator step sequences (see the row in signoff/pending)
+TEST_F(ConstraintDeck, NoiseNearHoldAsymptote) {
+    const double spread = contour_end_spread(*bench_, {486.241, -7.88515});
+    RecordProperty("spread_ps", std::to_string(spread));
+    EXPECT_LE(spread, 0.05) << "listed miss: spread near the hold asymptote " << spread << " ps";
 }
 
 // A missing model file. ngspice asks for a controlled exit when a .lib file is missing and
