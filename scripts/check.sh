@@ -26,6 +26,7 @@ step() {
 
 step build make zoset
 step inventory make inventory
+step "unit.sh cases" tests/unit_sh_test.sh
 step unit scripts/unit.sh
 step sample make -j "$jobs" sample
 step playback make -j "$jobs" playback
