@@ -100,3 +100,9 @@ clean:
 
 benchmark: zoset
 	scripts/benchmark.sh
+
+# Unit tests built with the address and undefined-behaviour sanitizers
+.PHONY: sanitize
+sanitize:
+	cmake -S . -B $(BUILD)/sanitize -DCMAKE_BUILD_TYPE=Release -DZOSET_SANITIZE=ON > /dev/null
+	cmake --build $(BUILD)/sanitize -j $$(nproc) --target zoset_tests
