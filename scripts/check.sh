@@ -28,6 +28,18 @@ step build make zoset
 step inventory make inventory
 step "unit.sh cases" tests/unit_sh_test.sh
 step unit scripts/unit.sh
+
+# Unit tests under the address and undefined-behaviour sanitizers. libngspice is not built
+# with them. In the run of `scripts/unit.sh build/sanitize/zoset_tests unit-sanitize` on
+# 2026-12-20 at commit b874938, every leak that LeakSanitizer reported was allocated by calloc
+# inside libngspice.so under a deck's source command: 8125 bytes in 119 allocations, of which
+# 8113 bytes in 113 came from the deck whose models are missing and 12 bytes in 6 from the
+# ConstraintDeck bench. We suppress only leaks with a libngspice frame in their allocation
+# stack, so a leak in our own code still fails the step.
+echo "leak:libngspice.so" > build/ci/leak-suppressions.txt
+step "unit sanitizer" bash -c "make sanitize && UBSAN_OPTIONS=halt_on_error=1:print_stacktrace=1 \
+    LSAN_OPTIONS=suppressions=$PWD/build/ci/leak-suppressions.txt:print_suppressions=1 \
+    scripts/unit.sh build/sanitize/zoset_tests unit-sanitize"
 step sample make -j "$jobs" sample
 step playback make -j "$jobs" playback
 for config in hdll hdll-kit; do
