@@ -2,6 +2,7 @@
 #include <cmath>
 #include <limits>
 #include <random>
+#include <sstream>
 #include <vector>
 
 #include <gtest/gtest.h>
@@ -261,13 +262,16 @@ TEST(SolverCorrector, ReadingNoiseNearSetupAsymptote) {
             continue;
         ++checked;
         const Correction& corrected = run.corrected;
-        EXPECT_TRUE(corrected.converged) << "listed miss: guess " << run.guess.setup << ", " << run.guess.hold
-                                         << ": " << corrected.reason;
+        std::ostringstream miss;
+        miss << "guess " << run.guess.setup << ", " << run.guess.hold << " ends at " << corrected.at.setup << ", "
+             << corrected.at.hold;
+        if (const std::optional<double> value = curve(corrected.at))
+            miss << ", " << std::abs(*value) << " ps off the curve";
+        miss << ", after " << corrected.iterations << " iterations";
+        EXPECT_TRUE(corrected.converged) << "listed miss: " << miss.str() << ": " << corrected.reason;
         if (!corrected.converged)
             continue;
-        EXPECT_LT(std::abs(*curve(corrected.at)), 0.2 + 0.05 * std::sqrt(3.0))
-            << "listed miss: guess " << run.guess.setup << ", " << run.guess.hold << " ends "
-            << std::abs(*curve(corrected.at)) << " ps off the curve";
+        EXPECT_LT(std::abs(*curve(corrected.at)), 0.2 + 0.05 * std::sqrt(3.0)) << "listed miss: " << miss.str();
     }
     EXPECT_EQ(checked, 2);
 }
