@@ -390,7 +390,9 @@ TEST_F(ConstraintDeck, ReadingRepeats) {
 
 // Reading noise at both ends of one traced contour (D falling, clock slew 0.5 ns, data slew
 // 0.01 ns), on the span and window that a job sets after its held-large search. The end point
-// near the hold asymptote comes from a trace of this corner.
+// near the hold asymptote comes from a trace of this corner. In scripts/unit.sh on 2026-12-20
+// at commit 6146041 the spread was 0.0061 ps near the setup asymptote and 0.404 ps near the
+// hold asymptote, over the 0.05 ps the solver assumes.
 double contour_end_spread(measure::ConstraintBench& bench, solver::Offsets near) {
     measure::Core core(bench, {});
     const measure::Edge edge{false, 0.5, 0.01};
@@ -406,7 +408,7 @@ TEST_F(ConstraintDeck, NoiseNearSetupAsymptote) {
     EXPECT_LE(spread, 0.05) << "spread near the setup asymptote " << spread << " ps";
 }
 
-// Readings here jump between simulator step sequences (see the row in signoff/pending)
+// Readings here jump between simulator step sequences, so the miss is listed in signoff/pending
 TEST_F(ConstraintDeck, NoiseNearHoldAsymptote) {
     const double spread = contour_end_spread(*bench_, {486.241, -7.88515});
     RecordProperty("spread_ps", std::to_string(spread));
