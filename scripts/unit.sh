@@ -26,8 +26,9 @@ status=${PIPESTATUS[0]}
 
 bad=0
 
-# A sanitizer that only prints its report leaves gtest's verdict untouched
-if grep -qE '^==[0-9]+==ERROR: [A-Za-z]+Sanitizer|^SUMMARY: [A-Za-z]+Sanitizer|: runtime error: ' "$log"; then
+# A sanitizer that only prints its report leaves gtest's verdict untouched. The report goes to
+# stderr unbuffered, so it can start in the middle of a buffered stdout line.
+if grep -qE '==[0-9]+==ERROR: [A-Za-z]+Sanitizer|SUMMARY: [A-Za-z]+Sanitizer|: runtime error: ' "$log"; then
     echo "unit.sh: a sanitizer reported an error, see $log" >&2
     bad=1
 fi
