@@ -2,7 +2,8 @@ Design review
 =============
 
 The design review of the plan found eleven faults with their failing cases, and a twelfth was
-found afterwards while checking one of them. They are kept here under their numbers with the
+found afterwards while checking one of them. The review of the first landing added DR-13 and
+DR-19. They are kept here under their numbers with the
 fix and the test or run that covers each. Rows whose part is not built yet say so, and stand
 on ``signoff/pending`` until it is.
 
@@ -131,6 +132,48 @@ on ``signoff/pending`` until it is.
        ``BenchRerun.BothTransientsFailNamingThePoint`` and
        ``BenchRerun.FailedTransientStopsTheEndpointSearch`` cover the second failure, on a
        bench whose transients are made to fail.
+
+Findings of the review of the first landing
+-------------------------------------------
+
+The review of the landed dfrtp_2 slice re-derived contours with a separately written deck and
+ran the slice's CI. Two of its findings have rows here, and the other repairs it asked for are
+described in ``doc/design.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - hdll dfrtp_2, tt_025C_1v60, clock 1.5 ns, data 0.5 ns, D rise. The step check read only
+       held-large offsets, where the 50 ps maximum step moved ``tq`` by 0.19 ps against a 1 ps
+       step. On the contour the same step put Q up to 2.1 ps early and moved the traced hold by
+       up to 0.6 ps, against the corrector's 0.2 ps stop rule.
+     - high
+     - Each worker checks the step at its own table point, at held-large offsets and at three
+       contour points with ``tq`` at its target: both endpoints and the point where setup
+       equals hold. The step halves from 50 ps until all four read within 0.2 ps of 1 ps
+       runs, and past five halvings the 1 ps step itself is taken. The setup endpoint alone
+       would not have caught this case: in the sample run it read 0.085 ps off at 50 ps,
+       while the point where setup equals hold read 1.43 ps off, and the step became 3.125 ps.
+     - ``StepCheck`` (just inside and just past 0.2 ps at each probe and at held large, the
+       last halving and past it), and the step of every table point in
+       ``reports/benchmark.md``. The sample run moved the traced contours by up to 1.72 ps
+       against the 50 ps run of the previous landing.
+   * - DR-19
+     - One worker per data edge ran all nine table points, so the longest worker (3,066
+       evaluations in 9.6 min) set a serial floor that more cores could not lower, and a
+       smaller step would have pushed it past 60 minutes.
+     - medium
+     - Constraint workers and playback run once per grid point, each with its own run folder
+       and model load, and playback takes each point's step from its results. The CI budget
+       is restated from the measured run in ``reports/benchmark.md``.
+     - The core-minutes and wall minutes per step that ``make check`` prints.
 
 Cases from the second review of the plan
 ----------------------------------------

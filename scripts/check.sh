@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# The project's test command: build, kit inventory, unit tests, the CI sample, playback and both signoff
-# configurations, each run whole. Prints signoff/pending and the core-minutes of each step.
+# The project's test command: build, kit inventory, unit tests (also under the sanitizers), the
+# CI sample, playback and both signoff configurations, each run whole. Prints signoff/pending
+# and the core-minutes of each step.
 set -u
 cd "$(dirname "$0")/.."
 if [ -z "${PDK_ROOT:-}" ]; then
@@ -42,6 +43,7 @@ step "unit sanitizer" bash -c "make sanitize && UBSAN_OPTIONS=halt_on_error=1:pr
     scripts/unit.sh build/sanitize/zoset_tests unit-sanitize"
 step sample make -j "$jobs" sample
 step playback make -j "$jobs" playback
+step "playback rerun" tests/playback_rerun_test.sh
 for config in hdll hdll-kit; do
     step "signoff $config" bash -c "signoff run signoff/$config.toml 2>&1 | tee build/ci/signoff-$config.log; exit \${PIPESTATUS[0]}"
 done
@@ -52,8 +54,14 @@ for config in hdll hdll-kit; do
     printf '%-10s %s\n' "$config" "$(tail -n 1 build/ci/signoff-$config.log 2> /dev/null || echo 'no log')"
 done
 echo
-echo "=== playback"
-cat build/playback/sample/*/*/*.txt 2> /dev/null | grep '^# [0-9]* points' || echo "no playback report"
+echo "=== playback, per job over its grid points"
+awk '/^# [0-9]+ points, [0-9]+ failed, worst error/ {
+         job = FILENAME; sub(/\.[0-9]+-[0-9]+\.txt$/, "", job); sub(/^build\/playback\/sample\//, "", job)
+         files[job]++; points[job] += $2; failed[job] += $4; share = $8; sub(/%$/, "", share)
+         if (!(job in worst) || share + 0 > worst[job]) worst[job] = share + 0 }
+     END { for (job in files) printf "%s: %d grid points, %d points, %d failed, worst error %.1f%% of its bound\n",
+                                     job, files[job], points[job], failed[job], worst[job] }' \
+    build/playback/sample/*/*/*.txt 2> /dev/null | sort | grep . || echo "no playback report"
 echo
 echo "=== signoff/pending"
 cat signoff/pending

@@ -4,7 +4,7 @@
 set -euo pipefail
 
 packages=(
-    build-essential cmake make gawk rsync gzip
+    build-essential cmake make gawk rsync gzip python3
     libeigen3-dev libgtest-dev libgmock-dev libssl-dev zlib1g-dev nlohmann-json3-dev
 )
 
