@@ -91,13 +91,12 @@ Accuracy settings are ``reltol = 1e-5`` and ``trtol = 1``, and the maximum step 
 50 ps. Each constraint worker checks the step at its own table point against runs at a 1 ps
 step. A held-large reading must lie within 0.2 ps of its 1 ps run, and so must the readings at
 three points of the contour where ``tq`` is at its target: the setup endpoint, the hold
-endpoint and the point where setup equals hold. The step halves until all four do, at most
-five times (down to 1.5625 ps), and the job stops otherwise. The contour points matter because
-the held-large reading barely moves with the step. It was within 0.09 ps at 50 ps while the
-middle of the same contour read up to 1.9 ps early (see Time step on the contour below). The
+endpoint and the point where setup equals hold. The step halves until all four do, and past
+the fifth halving (1.5625 ps) the 1 ps step itself is taken. The contour points matter because
+the held-large reading barely moves with the step (see Time step on the contour below). The
 worker then measures its reading noise over six points 0.01 ps apart near the setup boundary
 and stops above 0.05 ps, and it records the spread near the hold asymptote without gating on
-it. Playback chooses its own step in the same way at each table point. Each delay worker checks
+it. Playback runs each table point at the step its characterisation chose. Each delay worker checks
 that its sharpest point lies within a quarter of the arc bound of a 1 ps run.
 
 The looser ``reltol = 1e-4`` misses the noise limit. At tt_025C_1v60 and the first table point
@@ -111,6 +110,31 @@ tree whose constraint deck sets ``reltol=1e-4`` in its ``.options`` line.
 
    zoset characterise --library sky130_fd_sc_hdll --corner tt_025C_1v60 --cell dfrtp_2 \
        --rule independent --part constraints-rise --points 0.01:0.01
+
+Time step on the contour
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 50 ps maximum step reads ``tq`` early where both data edges lie near the clock edge, while
+the held-large reading barely moves. At tt_025C_1v60, clock 1.5 ns, data 0.5 ns and D rising,
+the held-large reading at 50 ps was 0.12 ps off its 1 ps run, the setup endpoint 0.085 ps off
+and the point where setup equals hold 1.43 ps off, so the check halved the step to 3.125 ps,
+where the three contour points read within 0.05 ps. Over the 54 table points and edges of the
+sample the steps chosen were:
+
+==============  ====  ====  =====  =====  ======  ========  ====
+Corner          50    25    12.5   6.25   3.125   1.5625    1
+==============  ====  ====  =====  =====  ======  ========  ====
+tt_025C_1v60                4      5      6       2         1
+ss_125C_1v60                4      5      8                 1
+tt_025C_1v80    1     1     2      5      6       3
+==============  ====  ====  =====  =====  ======  ========  ====
+
+The two points at 1 ps are D falling at clock 1.5 ns and data 0.01 ns, where no halving down
+to 1.5625 ps read within 0.2 ps of the 1 ps run. Against the previous landing's 50 ps run the
+traced contours moved by up to 1.72 ps (the distance between the two traced polylines over
+their common extent, at ss_125C_1v60, D rising, clock and data 0.5 ns) and the endpoints by up
+to 0.62 ps. The step figures come from the job results of ``make sample`` on 2026-12-20, and
+the cost per evaluation at each step is in ``reports/benchmark.md``.
 
 Measurement and tracing
 -----------------------

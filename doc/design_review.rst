@@ -159,11 +159,11 @@ described in ``doc/design.rst``.
        contour points with ``tq`` at its target: both endpoints and the point where setup
        equals hold. The step halves from 50 ps until all four read within 0.2 ps of 1 ps
        runs, and past five halvings the 1 ps step itself is taken. The setup endpoint alone
-       would not have caught this case: in the sample run it read 0.085 ps off at 50 ps,
+       would not have caught this case: in ``make sample`` on 2026-12-20 it read 0.085 ps off at 50 ps,
        while the point where setup equals hold read 1.43 ps off, and the step became 3.125 ps.
      - ``StepCheck`` (just inside and just past 0.2 ps at each probe and at held large, the
        last halving and past it), and the step of every table point in
-       ``reports/benchmark.md``. The sample run moved the traced contours by up to 1.72 ps
+       ``reports/benchmark.md``. That run moved the traced contours by up to 1.72 ps
        against the 50 ps run of the previous landing.
    * - DR-19
      - One worker per data edge ran all nine table points, so the longest worker (3,066

@@ -170,25 +170,15 @@ struct StepResults {
     }
 };
 
-job::Spec step_spec()
-{
-    job::Spec spec;
-    spec.library = "sky130_fd_sc_hdll";
-    spec.corner = "tt_025C_1v60";
-    spec.cell = "dfrtp_2";
-    spec.rule = "min-window";
-    return spec;
-}
-
 TEST(CharacterisedStep, ReadsThePointsStep)
 {
     StepResults results;
     results.write(StepResults::file(measure::reading_code(), "tt_025C_1v60", "3.125"));
-    EXPECT_DOUBLE_EQ(characterised_step(step_spec(), results.folder.string(), true, {1, 2}), 3.125);
+    EXPECT_DOUBLE_EQ(characterised_step(report_spec(), results.folder.string(), true, {1, 2}), 3.125);
 
     // the falling edge and other points have their own files
-    EXPECT_THROW(characterised_step(step_spec(), results.folder.string(), false, {1, 2}), Error);
-    EXPECT_THROW(characterised_step(step_spec(), results.folder.string(), true, {2, 1}), Error);
+    EXPECT_THROW(characterised_step(report_spec(), results.folder.string(), false, {1, 2}), Error);
+    EXPECT_THROW(characterised_step(report_spec(), results.folder.string(), true, {2, 1}), Error);
 }
 
 TEST(CharacterisedStep, OtherCodeCornerOrGarbledFails)
@@ -200,7 +190,7 @@ TEST(CharacterisedStep, OtherCodeCornerOrGarbledFails)
                              StepResults::file(measure::reading_code(), "tt_025C_1v60", "\"fast\""),
                              std::string("{\"library\": "), std::string("")}) {
         results.write(text);
-        EXPECT_THROW(characterised_step(step_spec(), results.folder.string(), true, {1, 2}), Error) << text;
+        EXPECT_THROW(characterised_step(report_spec(), results.folder.string(), true, {1, 2}), Error) << text;
     }
 }
 

@@ -13,12 +13,17 @@ Run the main job on its default, the CI sample (hdll dfrtp_2 at the three corner
 
     scripts/install.sh && make sample
 
-Run the kit inventory, the tests, the sample, playback and both sign-off configurations:
+Run the kit inventory, the tests (also built with the address and undefined-behaviour
+sanitizers), the sample, playback and both sign-off configurations:
 
     scripts/install.sh && make check
 
 `scripts/install.sh` installs the Debian packages the build uses (it runs `apt-get update`
-first). The libraries land in `build/lib/sample`, the contour files in `build/contours/sample`.
+first). Each constraint grid point and data edge of a job is its own worker, and its result
+lands in `build/results/sample` as `CELL.constraints-EDGE.I-J.json`. The libraries land in
+`build/lib/sample`, the contour files in `build/contours/sample` and the playback reports, one
+per grid point, in `build/playback/sample`. Results, libraries and reports are made again
+whenever the `zoset` binary changes.
 Every job first reads the kit inventory, `build/inventory/inventory.json`, which `make
 inventory` writes from the kit's Liberty headers together with `doc/inventory.rst`.
 
@@ -31,6 +36,7 @@ inventory` writes from the kit's Liberty headers together with `doc/inventory.rs
 | `signoff` | sign-off of the written libraries |
 | OpenSTA (`sta`) and Yosys | called by `signoff` |
 | CMake, g++, Eigen 3, GoogleTest, OpenSSL, zlib, nlohmann-json | the build, from Debian's packages |
+| Python 3 | reading the unit tests' XML report and writing the benchmark report |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `make check` prints the last
 line of each configuration, the playback summary, `signoff/pending` (every item of the
