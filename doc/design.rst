@@ -134,7 +134,7 @@ to 1.5625 ps read within 0.2 ps of the 1 ps run. Against the previous landing's 
 traced contours moved by up to 1.72 ps (the distance between the two traced polylines over
 their common extent, at ss_125C_1v60, D rising, clock and data 0.5 ns) and the endpoints by up
 to 0.62 ps. The step figures come from the job results of ``make sample`` on 2026-12-20, and
-the cost per evaluation at each step is in ``reports/benchmark.md``.
+the cost per evaluation at each step is in the Benchmark report.
 
 Measurement and tracing
 -----------------------
@@ -230,3 +230,13 @@ worker for the delay tables. The job list is a plain file (``sets/sample.jobs``)
 the Makefile includes, and ``make -j`` expands them into workers, libraries and playback runs.
 Playback also runs once per grid point, so the longest worker is one table point and shrinks
 no further as cores are added.
+
+The checked time step makes the CI sample far dearer than the 35 core-minutes it took at a
+50 ps step. Without the evaluation cache, ``make -j 8 sample`` took 207 core-minutes and
+29 minutes on a shared 8-core machine on 2026-12-20, and its longest worker (ss_125C_1v60,
+D falling, clock 1.5 ns, data 0.01 ns, at the 1 ps step) about 14 minutes. In ``make check``
+the same day, playback took 33 core-minutes and the sanitizer build and its tests 26, and
+every other step less than one each. So CI needs about 270 core-minutes. After the two builds
+(about 10 minutes whatever the cores), 8 cores finish it in about 45 minutes, and fewer than
+6 cores would pass the 60 minutes CI allows. The core-minutes of the last ``make check`` are
+in the Benchmark report.

@@ -88,7 +88,7 @@ on ``signoff/pending`` until it is.
      - high
      - The sample is dfrtp_2 at three corners for this first slice, and CI prints its own
        core-minutes per step.
-     - The step table that ``make check`` prints, and ``reports/benchmark.md``.
+     - The step table that ``make check`` prints, and the Benchmark report.
    * - DR-8
      - hd dfrtp_2, data slew 1.5 ns: a trace from (s0, T) to (S, t0) is at least 2.8 ns long.
      - high
@@ -96,7 +96,7 @@ on ``signoff/pending`` until it is.
        and held-large offsets start at the data ramp plus 0.5 ns.
      - ``SolverTracer.FollowsHyperbola`` (start 1 ps right of the setup asymptote, end within
        1 ps of the hold asymptote), and evaluations per contour at the 1.5 ns slew point in
-       ``reports/benchmark.md``.
+       the Benchmark report.
    * - DR-9
      - The full-run count left out endpoints, off-grid runs and delay tables.
      - medium
@@ -138,7 +138,7 @@ Findings of the review of the first landing
 
 The review of the landed dfrtp_2 slice re-derived contours with a separately written deck and
 ran the slice's CI. Two of its findings have rows here, and the other repairs it asked for are
-described in ``doc/design.rst``.
+described in Design.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ described in ``doc/design.rst``.
        while the point where setup equals hold read 1.43 ps off, and the step became 3.125 ps.
      - ``StepCheck`` (just inside and just past 0.2 ps at each probe and at held large, the
        last halving and past it), and the step of every table point in
-       ``reports/benchmark.md``. That run moved the traced contours by up to 1.72 ps
+       the Benchmark report. That run moved the traced contours by up to 1.72 ps
        against the 50 ps run of the previous landing.
    * - DR-19
      - One worker per data edge ran all nine table points, so the longest worker (3,066
@@ -172,7 +172,7 @@ described in ``doc/design.rst``.
      - medium
      - Constraint workers and playback run once per grid point, each with its own run folder
        and model load, and playback takes each point's step from its results. The CI budget
-       is restated from the measured run in ``reports/benchmark.md``.
+       is restated from the measured run in the Benchmark report.
      - The core-minutes and wall minutes per step that ``make check`` prints.
 
 Cases from the second review of the plan
@@ -180,7 +180,7 @@ Cases from the second review of the plan
 
 A second review read the plan and the specification without simulating. Each of its three
 cases held for the plan as written, and the parts they concern are not built yet, so each
-rule is in ``doc/design.rst`` (Rules for parts not built yet) and each part stands on
+rule is in Design, section Rules for parts not built yet, and each part stands on
 ``signoff/pending``.
 
 .. list-table::

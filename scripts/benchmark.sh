@@ -11,7 +11,7 @@ steps=build/ci/steps.txt
 for needed in build/cmake/zoset "$steps"; do
     [ -e "$needed" ] || { echo "benchmark.sh: $needed is missing; run make check first" >&2; exit 1; }
 done
-ls "$results"/*/*/*.constraints-*.json > /dev/null
+ls "$results"/*/*/*.constraints-*.*-*.json > /dev/null
 
 commit=$(git rev-parse --short HEAD 2> /dev/null || echo "no commit")
 [ -z "$(git status --porcelain 2> /dev/null)" ] || commit="$commit with uncommitted changes"
@@ -50,7 +50,7 @@ import glob, json, os, sys
 from collections import defaultdict
 
 rows = defaultdict(list)
-for path in sorted(glob.glob(os.path.join(sys.argv[1], "*", "*", "*.constraints-*.json"))):
+for path in sorted(glob.glob(os.path.join(sys.argv[1], "*", "*", "*.constraints-*.*-*.json"))):
     data = json.load(open(path))
     for point in data["points"]:
         rows[(data["corner"], data["rule"], point["edge"])].append(point)

@@ -146,7 +146,7 @@ TEST(Assemble, SetupAndHoldLandOnTheirEdges)
 TEST(Assemble, WrittenTablesReadBackThroughPlayback)
 {
     auto assembled = zoset::job::assemble(sample_spec());
-    auto path = std::filesystem::temp_directory_path() / "zoset_job_test.lib";
+    auto path = std::filesystem::temp_directory_path() / ("zoset_job_test-" + std::to_string(getpid()) + ".lib");
     zoset::liberty::write_file(path.string(), assembled.library);
     auto written = zoset::check::read_written(path.string(), "sky130_fd_sc_hdll__dfrtp_2", "D", "CLK");
     EXPECT_NEAR(written.setup_rise.values[0][0], 0.011, 1e-9);
@@ -164,7 +164,7 @@ namespace {
 std::filesystem::path results_copy(const std::string& name, const std::string& file, const std::string& from,
                                    const std::string& to)
 {
-    auto folder = std::filesystem::temp_directory_path() / name;
+    auto folder = std::filesystem::temp_directory_path() / (name + "-" + std::to_string(getpid()));
     std::filesystem::remove_all(folder);
     std::filesystem::copy(std::string(ZOSET_TEST_CASES) + "/job_results", folder);
     auto path = folder / file;

@@ -14,7 +14,7 @@ namespace zoset::measure {
 
 namespace {
 
-// Initialising clock pulse and the quiet time before any edge under test
+// initialising pulse and quiet time
 constexpr double first_edge = 0.2e-9;
 constexpr double second_edge = 1.9e-9;
 constexpr double fast_ramp = 20e-12;
@@ -34,7 +34,7 @@ std::string spice_number(double value)
     return buffer;
 }
 
-// Clock that initialises the cell and then makes the reference edge, and returns at release if set
+// initialising pulse, reference edge and its return
 void apply_clock(const cell::Description& cell, double vdd, double reference, double ramp, double stop,
                  double release = 0)
 {
@@ -209,7 +209,7 @@ void ConstraintBench::set_span(double setup, double hold)
 
 void ConstraintBench::settle(double held_offset, double target_tq)
 {
-    // Room for the corrector's differences beyond the held-large corner
+    // margin for the corrector's differences
     constexpr double margin = 10e-12;
     set_span(held_offset + margin, held_offset + margin);
     set_window(target_tq);
@@ -246,7 +246,7 @@ Reading ConstraintBench::read(double setup, double hold)
     try {
         reading = simulate(setup, hold, max_step);
     } catch (const spice::SimulatorError& first) {
-        // One rerun at half the step, as a failed transient is never a failing point
+        // A failed transient is never a failing point, so it is run once more at half the step.
         ++reruns;
         try {
             reading = simulate(setup, hold, max_step / 2);
@@ -269,7 +269,7 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
     const double data_ramp_s = data_ramp();
     const double clock_ramp_s = clock_ramp();
 
-    // Timeline
+    // timeline
     double reference = quiet + std::max({std::max(setup, span_setup_) + data_ramp_s / 2, clock_ramp_s / 2, 0.0});
     double stop = reference + std::max(std::max(hold, span_hold_) + data_ramp_s / 2, clock_ramp_s / 2) + window_;
 
@@ -289,7 +289,7 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
     const std::string& data = config_.cell.constraints.front().pin;
     auto wave = session.transient(settings, {output, clock, data});
 
-    // Stimulus read back
+    // stimulus read back
     auto clock_direction = config_.cell.clock_rise ? Direction::rise : Direction::fall;
     auto clock_cross = crossing(wave.time, wave.node(clock), vdd * config_.levels.input, clock_direction, quiet);
     auto data_direction = rise ? Direction::rise : Direction::fall;
@@ -301,7 +301,7 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
     if (!reads_back(clock_cross, data_first, data_second, reference, setup, hold))
         throw spice::SimulatorError("stimulus 50% points did not read back as applied");
 
-    // Output state before the edge
+    // output before the edge
     const auto& out = wave.node(output);
     double old_level = rise ? 0 : vdd;
     double new_level = rise ? vdd : 0;
@@ -357,7 +357,7 @@ namespace zoset::measure {
 
 namespace {
 
-// Settling test of the delay window, and how often it may double
+// delay window settling
 constexpr double settled_share = 0.02;
 constexpr int window_doublings = 4;
 
@@ -464,8 +464,7 @@ DelayReading DelayBench::read(const DelayPoint& point)
 
 CapacitanceReading DelayBench::clock_capacitance(double slew_ns)
 {
-    // Reference edge and its return, both at the slew asked for, with the data steady: the
-    // charge of each edge over the swing
+    // both clock edges at the slew asked for
     auto& session = spice::Session::instance();
     session.alter("cload", config_.load_pf * 1e-12);
     const double vdd = config_.corner.vdd;
@@ -517,7 +516,7 @@ CapacitanceReading DelayBench::side_capacitance(const std::string& pin, double s
     if (!side)
         throw Error(pin + " is not a side pin of " + config_.cell.name);
 
-    // Away from its level and back, with the clock and data steady
+    // away from its level and back
     auto& session = spice::Session::instance();
     session.alter("cload", config_.load_pf * 1e-12);
     const double vdd = config_.corner.vdd;

@@ -2,10 +2,10 @@
 
 #include <string>
 
-// CDL to SPICE conversion of one cell for `zoset netlist` (doc/netlists.rst)
+// CDL to SPICE conversion of one cell for `zoset netlist` (Netlists, in the design notes)
 namespace zoset::netlist {
 
-// Diffusion rule constants in um, from the kit's rules (doc/netlists.rst)
+// Diffusion rule constants in um, from the kit's rules (Netlists, section Diffusion rule)
 constexpr double kEndLength = 0.265;    // licon.11 + licon.1 + licon.5a, the CDL's sa and sb
 constexpr double kSharedLength = 0.28;  // licon.11 + licon.1 + licon.11, the CDL's sd
 

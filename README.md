@@ -72,4 +72,4 @@ kit inventory and locked corners), `src/cell` (the cell descriptions) and `src/m
 as it is written). `src/job` runs a job from its table points to its result files and assembles a
 library from them, and `src/main.cpp` is the command line.
 
-The design is described in `doc/design.rst`.
+The design is described in the design notes under `doc/` (Design, Netlists, the Design review and the generated Kit inventory).
