@@ -21,7 +21,7 @@ INVENTORY := $(BUILD)/inventory/inventory.json
 POINTS_FILE := $(BUILD)/jobs/$(SET).mk
 LOCKED := signoff/hd.limits.toml signoff/hdll.limits.toml signoff/hd-kit.limits.toml signoff/hdll-kit.limits.toml
 
-.PHONY: all sample check zoset unit playback benchmark inventory clean
+.PHONY: all sample check zoset unit playback benchmark inventory sanitize clean
 all: sample
 
 # A step that fails leaves no target, so the next run repeats it
@@ -55,7 +55,7 @@ $(POINTS_FILE): $(JOBS) $(wildcard cells/*.cell) $(INVENTORY) $(STAMP)
 	@mkdir -p $(@D)
 	$(ZOSET) points --jobs $(JOBS) --out $@
 
-ifeq ($(filter clean zoset unit inventory check,$(MAKECMDGOALS)),)
+ifeq ($(filter clean zoset unit inventory check sanitize benchmark,$(MAKECMDGOALS)),)
 include $(POINTS_FILE)
 endif
 
@@ -129,7 +129,6 @@ benchmark: zoset
 	scripts/benchmark.sh
 
 # Unit tests built with the address and undefined-behaviour sanitizers
-.PHONY: sanitize
 sanitize:
 	cmake -S . -B $(BUILD)/sanitize -DCMAKE_BUILD_TYPE=Release -DZOSET_SANITIZE=ON > /dev/null
 	cmake --build $(BUILD)/sanitize -j $$(nproc) --target zoset_tests

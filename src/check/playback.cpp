@@ -154,21 +154,9 @@ WrittenConstraints read_written(const std::string& liberty_path, const std::stri
 double characterised_step(const job::Spec& spec, const std::string& results, bool rise,
                           std::pair<size_t, size_t> index)
 {
-    std::string path = results + "/" + spec.cell + ".constraints-" + (rise ? "rise" : "fall") + "." +
-                       job::grid_point_name(index) + ".json";
-    nlohmann::json part;
+    std::string path = job::point_result_path(results, spec.cell, rise, index);
+    auto part = job::read_point_result(path, spec, measure::reading_code());
     try {
-        part = nlohmann::json::parse(deck::read_file(path));
-        for (const char* key : {"library", "corner", "cell", "rule"}) {
-            std::string wanted = std::string(key) == "library" ? spec.library
-                                 : std::string(key) == "corner" ? spec.corner
-                                 : std::string(key) == "cell"   ? spec.cell
-                                                                : spec.rule;
-            if (part.at(key) != wanted)
-                throw Error(path + ": " + key + " is not " + wanted);
-        }
-        if (part.at("reading_code") != measure::reading_code())
-            throw Error(path + " was made by other reading code");
         double step = part.at("points").at(0).at("max_step_ps");
         if (!(step > 0))
             throw Error(path + ": time step is not positive");
@@ -189,15 +177,7 @@ PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, 
     measure::ConstraintBench bench(config, nullptr);
     bool delivered = spec.rule == "min-window";
 
-    // Grid points, by index
-    std::vector<std::pair<size_t, size_t>> indices;
-    if (spec.grid_point)
-        indices.push_back(*spec.grid_point);
-    else
-        for (size_t i = 0; i < setup.clock_slews.size(); ++i)
-            for (size_t j = 0; j < setup.data_slews.size(); ++j)
-                indices.push_back({i, j});
-    job::constraint_points(spec, setup);
+    auto indices = job::grid_points(spec, setup);
 
     contour::File contours;
     if (delivered)
@@ -210,64 +190,62 @@ PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, 
             for (const auto& index : indices) {
                 double clock_slew = setup.clock_slews[index.first];
                 double data_slew = setup.data_slews[index.second];
-                {
-                    // Time step that the point's step check chose
-                    measure::Edge edge{rise, clock_slew, data_slew};
-                    bench.max_step = characterised_step(spec, results, rise, index) * ps;
-                    bench.set_edge(edge);
-                    auto held = measure::find_held_large(bench);
-                    double target = (1 + spec.pushout) * held.tq / ps;
-                    bench.settle(held.offset, target * ps);
-                    std::string where = arc.pin + " " + (rise ? "rise" : "fall") + " clock " + fixed(clock_slew, 3) +
-                                        " data " + fixed(data_slew, 3);
+                // Time step that the point's step check chose
+                measure::Edge edge{rise, clock_slew, data_slew};
+                bench.max_step = characterised_step(spec, results, rise, index) * ps;
+                bench.set_edge(edge);
+                auto held = measure::find_held_large(bench);
+                double target = (1 + spec.pushout) * held.tq / ps;
+                bench.settle(held.offset, target * ps);
+                std::string where = arc.pin + " " + (rise ? "rise" : "fall") + " clock " + fixed(clock_slew, 3) +
+                                    " data " + fixed(data_slew, 3);
 
-                    auto check = [&](const std::string& what, double setup_ps, double hold_ps) {
-                        auto reading = bench.read(setup_ps * ps, hold_ps * ps);
-                        Check item;
-                        item.what = what;
-                        item.where = where;
-                        item.setup = setup_ps;
-                        item.hold = hold_ps;
-                        item.crossed = reading.carried && reading.crossed;
-                        item.final_ok = reading.final_ok;
-                        item.tq = reading.tq / ps;
-                        item.target = target;
-                        item.disturbance = reading.disturbance;
-                        judge(item, spec.glitch);
-                        add(result, item);
-                    };
+                auto check = [&](const std::string& what, double setup_ps, double hold_ps) {
+                    auto reading = bench.read(setup_ps * ps, hold_ps * ps);
+                    Check item;
+                    item.what = what;
+                    item.where = where;
+                    item.setup = setup_ps;
+                    item.hold = hold_ps;
+                    item.crossed = reading.carried && reading.crossed;
+                    item.final_ok = reading.final_ok;
+                    item.tq = reading.tq / ps;
+                    item.target = target;
+                    item.disturbance = reading.disturbance;
+                    judge(item, spec.glitch);
+                    add(result, item);
+                };
 
-                    // Written pair: the setup of this edge and the hold of its returning edge
-                    size_t i = find(written.setup_rise.index_1, clock_slew, liberty_path + " index_1");
-                    size_t j = find(written.setup_rise.index_2, data_slew, liberty_path + " index_2");
-                    const auto& setup_table = rise ? written.setup_rise : written.setup_fall;
-                    const auto& hold_table = rise ? written.hold_fall : written.hold_rise;
-                    double pair_setup = setup_table.values[i][j] * 1000;
-                    double pair_hold = hold_table.values[i][j] * 1000;
+                // Written pair: the setup of this edge and the hold of its returning edge
+                size_t i = find(written.setup_rise.index_1, clock_slew, liberty_path + " index_1");
+                size_t j = find(written.setup_rise.index_2, data_slew, liberty_path + " index_2");
+                const auto& setup_table = rise ? written.setup_rise : written.setup_fall;
+                const auto& hold_table = rise ? written.hold_fall : written.hold_rise;
+                double pair_setup = setup_table.values[i][j] * 1000;
+                double pair_hold = hold_table.values[i][j] * 1000;
 
-                    if (!delivered) {
-                        check("setup endpoint", pair_setup, held.offset / ps);
-                        check("hold endpoint", held.offset / ps, pair_hold);
-                        continue;
-                    }
-                    check("pair", pair_setup, pair_hold);
+                if (!delivered) {
+                    check("setup endpoint", pair_setup, held.offset / ps);
+                    check("hold endpoint", held.offset / ps, pair_hold);
+                    continue;
+                }
+                check("pair", pair_setup, pair_hold);
 
-                    // Contour points and the midpoints between them
-                    std::vector<const contour::Record*> rows;
-                    for (const auto& record : contours.records)
-                        if (record.pin == arc.pin && record.edge == (rise ? contour::Edge::rise : contour::Edge::fall) &&
-                            std::abs(record.clock_slew_ns - clock_slew) < 1e-9 &&
-                            std::abs(record.data_slew_ns - data_slew) < 1e-9 &&
-                            (record.kind == solver::Kind::traced || record.kind == solver::Kind::corner))
-                            rows.push_back(&record);
-                    if (rows.size() < 2)
-                        throw Error(contours_path + ": " + where + " has fewer than two contour points");
-                    for (size_t k = 0; k < rows.size(); ++k) {
-                        check("contour", rows[k]->setup_ns * 1000, rows[k]->hold_ns * 1000);
-                        if (k + 1 < rows.size())
-                            check("midpoint", (rows[k]->setup_ns + rows[k + 1]->setup_ns) * 500,
-                                  (rows[k]->hold_ns + rows[k + 1]->hold_ns) * 500);
-                    }
+                // Contour points and the midpoints between them
+                std::vector<const contour::Record*> rows;
+                for (const auto& record : contours.records)
+                    if (record.pin == arc.pin && record.edge == (rise ? contour::Edge::rise : contour::Edge::fall) &&
+                        std::abs(record.clock_slew_ns - clock_slew) < 1e-9 &&
+                        std::abs(record.data_slew_ns - data_slew) < 1e-9 &&
+                        (record.kind == solver::Kind::traced || record.kind == solver::Kind::corner))
+                        rows.push_back(&record);
+                if (rows.size() < 2)
+                    throw Error(contours_path + ": " + where + " has fewer than two contour points");
+                for (size_t k = 0; k < rows.size(); ++k) {
+                    check("contour", rows[k]->setup_ns * 1000, rows[k]->hold_ns * 1000);
+                    if (k + 1 < rows.size())
+                        check("midpoint", (rows[k]->setup_ns + rows[k + 1]->setup_ns) * 500,
+                              (rows[k]->hold_ns + rows[k + 1]->hold_ns) * 500);
                 }
             }
         }

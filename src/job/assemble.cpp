@@ -117,7 +117,6 @@ Assembled assemble(const LibrarySpec& spec)
     };
 
     for (const auto& name : spec.cells) {
-        auto description = cell::load(spec.root + "/cells/" + name + ".cell");
         // A worker per grid point and data edge; every point of the kit's grid must be there
         Spec job;
         job.library = spec.library;
@@ -128,30 +127,23 @@ Assembled assemble(const LibrarySpec& spec)
         job.inventory = spec.inventory;
         job.run_folder = spec.results;
         auto grid = prepare(job);
+        const auto& description = grid.cell;
         std::string constraints_path = spec.results + "/" + name + ".constraints-*.json";
         std::string delays_path = spec.results + "/" + name + ".delays.json";
         json delays = read_json(delays_path);
         json constraints = {{"points", json::array()}};
-        for (const char* edge : {"rise", "fall"}) {
-            for (size_t i = 0; i < grid.clock_slews.size(); ++i) {
-                for (size_t j = 0; j < grid.data_slews.size(); ++j) {
-                    std::string path = spec.results + "/" + name + ".constraints-" + edge + "." +
-                                       grid_point_name({i, j}) + ".json";
-                    json part = read_json(path);
-                    expect(part, "library", spec.library, path);
-                    expect(part, "corner", spec.corner, path);
-                    expect(part, "cell", name, path);
-                    expect(part, "rule", spec.rule, path);
-                    expect(part, "reading_code", spec.reading_code, path);
-                    if (part.at("points").size() != description.constraints.size())
-                        throw Error(path + ": expected one point per constrained pin");
-                    for (const auto& point : part.at("points")) {
-                        if (point.at("edge") != edge || point.at("clock_slew_ns") != grid.clock_slews[i] ||
-                            point.at("data_slew_ns") != grid.data_slews[j])
-                            throw Error(path + ": a point is not the " + edge + " edge at grid point " +
-                                        grid_point_name({i, j}));
-                        constraints["points"].push_back(point);
-                    }
+        for (bool rise : {true, false}) {
+            for (auto [i, j] : grid_points(job, grid)) {
+                std::string path = point_result_path(spec.results, name, rise, {i, j});
+                json part = read_point_result(path, job, spec.reading_code);
+                if (part.at("points").size() != description.constraints.size())
+                    throw Error(path + ": expected one point per constrained pin");
+                for (const auto& point : part.at("points")) {
+                    if (point.at("edge") != (rise ? "rise" : "fall") || point.at("clock_slew_ns") != grid.clock_slews[i] ||
+                        point.at("data_slew_ns") != grid.data_slews[j])
+                        throw Error(path + ": a point is not the " + (rise ? "rise" : "fall") + " edge at grid point " +
+                                    grid_point_name({i, j}));
+                    constraints["points"].push_back(point);
                 }
             }
         }

@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include <nlohmann/json.hpp>
+
 #include "kit/header.h"
 #include "measure/bench.h"
 #include "measure/core.h"
@@ -52,6 +54,18 @@ std::string grid_point_name(std::pair<size_t, size_t> point);
 // Make variables naming every constraint grid point of each job of a job list, one
 // POINTS.LIBRARY.CORNER.CELL line per job, so that make runs a worker per point
 std::string points_fragment(const std::string& root, const std::string& jobs_path, const std::string& inventory);
+
+// Index pairs of a job's constraint grid points: the one asked for, checked against the
+// grid, or every one
+std::vector<std::pair<size_t, size_t>> grid_points(const Spec& spec, const Setup& setup);
+
+// Result file of one grid point and data edge, as make names it
+std::string point_result_path(const std::string& folder, const std::string& cell, bool rise,
+                              std::pair<size_t, size_t> point);
+
+// Reads a point's result file, refusing one of another library, corner, cell, rule or
+// reading code
+nlohmann::json read_point_result(const std::string& path, const Spec& spec, const std::string& reading_code);
 
 // Table points of a constraint job: one grid point, the slews asked for, or the whole grid
 std::vector<std::pair<double, double>> constraint_points(const Spec& spec, const Setup& setup);
