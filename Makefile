@@ -1,5 +1,9 @@
-# Characterisation runs. `make sample` runs the CI sample, `make check` the tests and sign-off.
+# Characterisation runs. `make sample` runs the CI sample, `make full` every cell and corner
+# with its playback, `make check` the tests and sign-off.
 
+ifneq ($(filter full,$(MAKECMDGOALS)),)
+SET := full
+endif
 SET ?= sample
 JOBS ?= sets/$(SET).jobs
 BUILD := build
@@ -12,7 +16,8 @@ SHELL := /bin/bash
 JOB_LINES := $(shell awk '!/^\#/ && NF == 4 { print $$1 ":" $$2 ":" $$3 ":" $$4 }' $(JOBS))
 field = $(word $(2),$(subst :, ,$(1)))
 
-RESULTS := $(BUILD)/results/$(SET)
+# Results are the same whichever set asks for them, so the sets share them
+RESULTS := $(BUILD)/results
 LIBS := $(BUILD)/lib/$(SET)
 CONTOURS := $(BUILD)/contours/$(SET)
 PLAYBACK := $(BUILD)/playback/$(SET)
@@ -21,7 +26,7 @@ INVENTORY := $(BUILD)/inventory/inventory.json
 POINTS_FILE := $(BUILD)/jobs/$(SET).mk
 LOCKED := signoff/hd.limits.toml signoff/hdll.limits.toml signoff/hd-kit.limits.toml signoff/hdll-kit.limits.toml
 
-.PHONY: all sample check zoset unit playback benchmark inventory sanitize clean
+.PHONY: all sample full netlists check zoset unit playback benchmark inventory sanitize clean
 all: sample
 
 # A step that fails leaves no target, so the next run repeats it
@@ -55,13 +60,18 @@ $(POINTS_FILE): $(JOBS) $(wildcard cells/*.cell) $(INVENTORY) $(STAMP)
 	@mkdir -p $(@D)
 	$(ZOSET) points --jobs $(JOBS) --out $@
 
-ifeq ($(filter clean zoset unit inventory check sanitize benchmark,$(MAKECMDGOALS)),)
+ifeq ($(filter clean zoset unit inventory check sanitize benchmark netlists,$(MAKECMDGOALS)),)
 include $(POINTS_FILE)
 endif
 
-# Netlists
+# Netlists: hdll converted from the kit's CDL, hd extracted by Magic from the kit's GDS
 $(BUILD)/netlists/sky130_fd_sc_hdll/sky130_fd_sc_hdll__%.spice: $(STAMP)
 	$(ZOSET) netlist --library sky130_fd_sc_hdll --cell $* --out $@
+
+$(BUILD)/netlists/sky130_fd_sc_hd/sky130_fd_sc_hd__%.spice: magic/extract.tcl
+	@mkdir -p $(@D)
+	CELLS=$* OUT=$(@D) magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+		magic/extract.tcl > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
 
 # One job: a worker for each constraint grid point and data edge, and one for the delays
 job_name = $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3)
@@ -83,31 +93,41 @@ $(eval $(call worker,$(1),delays,))
 endef
 $(foreach line,$(JOB_LINES),$(eval $(call job,$(line))))
 
-# One library per library and corner, from every cell of the set there
+# One library per library and corner, from every cell of the set there that is not left out.
+# A cell that misses an accuracy gate is left out (sets/left-out, with its reason on
+# signoff/pending) and goes into a library of its own under left-out/, which playback and
+# the measurement of its error read and which is never delivered.
+LEFT_OUT := $(shell awk '!/^\#/ && NF == 3 { print $$1 ":" $$2 ":" $$3 }' sets/left-out)
+left_out = $(filter $(1):$(2):$(3),$(LEFT_OUT))
 LIBRARY_KEYS := $(sort $(foreach line,$(JOB_LINES),$(call field,$(line),1):$(call field,$(line),2):$(call field,$(line),4)))
-cells_of = $(subst $(eval) ,$(comma),$(strip $(foreach line,$(JOB_LINES),$(if $(and $(filter $(call field,$(line),1),$(1)),$(filter $(call field,$(line),2),$(2))),$(call field,$(line),3)))))
+cells_of = $(strip $(foreach line,$(JOB_LINES),$(if $(and $(filter $(call field,$(line),1),$(1)),$(filter $(call field,$(line),2),$(2)),$(if $(call left_out,$(1),$(2),$(call field,$(line),3)),$(3),$(if $(3),,yes))),$(call field,$(line),3))))
 comma := ,
+space := $(eval) $(eval)
+library_file = $(LIBS)/$(if $(2),left-out/)zoset_$(1).lib
+job_library = $(call library_file,$(call field,$(1),1)__$(call field,$(1),2),$(call left_out,$(call field,$(1),1),$(call field,$(1),2),$(call field,$(1),3)))
 
+# $(1) library key, $(2) empty for the delivered library, yes for the left-out one
 define library
-$(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib: $(filter $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/%,$(RESULT_FILES)) $(INVENTORY) $(STAMP)
+$(call library_file,$(call field,$(1),1)__$(call field,$(1),2),$(2)): $(filter $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2)/%,$(RESULT_FILES)) $(INVENTORY) $(STAMP) sets/left-out
+	@mkdir -p $$(@D)
 	$(ZOSET) library --library $(call field,$(1),1) --corner $(call field,$(1),2) \
-		--cells $(call cells_of,$(call field,$(1),1),$(call field,$(1),2)) --rule $(call field,$(1),3) \
-		--results $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2) --run "make $(SET)" --out $$@ \
-		$(if $(filter min-window,$(call field,$(1),3)),--contours $(CONTOURS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).csv)
-LIBRARY_FILES += $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib
+		--cells $(subst $(space),$(comma),$(call cells_of,$(call field,$(1),1),$(call field,$(1),2),$(2))) --rule $(call field,$(1),3) \
+		--results $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2) --run "make $(SET)$(if $(2), (cells left out))" --out $$@ \
+		$(if $(filter min-window,$(call field,$(1),3)),--contours $(CONTOURS)/$(if $(2),left-out/)zoset_$(call field,$(1),1)__$(call field,$(1),2).csv)
+LIBRARY_FILES += $(call library_file,$(call field,$(1),1)__$(call field,$(1),2),$(2))
 endef
-$(foreach key,$(LIBRARY_KEYS),$(eval $(call library,$(key))))
+$(foreach key,$(LIBRARY_KEYS),$(foreach part,delivered left-out,$(if $(call cells_of,$(call field,$(key),1),$(call field,$(key),2),$(filter left-out,$(part))),$(eval $(call library,$(key),$(if $(filter left-out,$(part)),yes))))))
 
 # Playback of every grid point against its written library, each in a fresh process and at the
 # time step that the point's characterisation chose
 define playback_point
-$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).txt: $(LIBS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).lib \
+$(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).txt: $(call job_library,$(1)) \
 		$(call job_name,$(1)).constraints-rise.$(2).json $(call job_name,$(1)).constraints-fall.$(2).json $(INVENTORY) $(STAMP)
 	@mkdir -p $$(@D)
 	$(ZOSET) playback --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
 		--rule $(call field,$(1),4) --point $(2) --liberty $$< --out $$@ \
 		--results $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2) \
-		$(if $(filter min-window,$(call field,$(1),4)),--contours $(CONTOURS)/zoset_$(call field,$(1),1)__$(call field,$(1),2).csv)
+		$(if $(filter min-window,$(call field,$(1),4)),--contours $(CONTOURS)/$(if $(call left_out,$(call field,$(1),1),$(call field,$(1),2),$(call field,$(1),3)),left-out/)zoset_$(call field,$(1),1)__$(call field,$(1),2).csv)
 PLAYBACK_FILES += $(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).txt
 endef
 $(foreach line,$(JOB_LINES),$(foreach point,$(call job_points,$(line)),$(eval $(call playback_point,$(line),$(point)))))
@@ -115,6 +135,11 @@ $(foreach line,$(JOB_LINES),$(foreach point,$(call job_points,$(line)),$(eval $(
 sample: $(LIBRARY_FILES)
 
 playback: $(PLAYBACK_FILES)
+
+full: $(LIBRARY_FILES) $(PLAYBACK_FILES)
+
+# Netlists of every cell of the set, which signoff simulates
+netlists: $(sort $(foreach line,$(JOB_LINES),$(BUILD)/netlists/$(call field,$(line),1)/$(call field,$(line),1)__$(call field,$(line),3).spice))
 
 unit: zoset
 	scripts/unit.sh

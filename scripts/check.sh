@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The project's test command: build, kit inventory, unit tests (also under the sanitizers), the
-# CI sample, playback and both signoff configurations, each run whole. Prints signoff/pending
-# and the core-minutes of each step.
+# CI sample with its playback, and every signoff configuration run whole, on the sample just
+# built and on the committed full set. Prints signoff/pending and the core-minutes of each step.
 set -u
 cd "$(dirname "$0")/.."
 if [ -z "${PDK_ROOT:-}" ]; then
@@ -28,6 +28,7 @@ step() {
 step build make zoset
 step inventory make inventory
 step "unit.sh cases" tests/unit_sh_test.sh
+step "left_out.py cases" tests/left_out_test.sh
 step unit scripts/unit.sh
 
 # Unit tests under the address and undefined-behaviour sanitizers. libngspice is not built
@@ -38,21 +39,64 @@ step unit scripts/unit.sh
 # ConstraintDeck bench. We suppress only leaks with a libngspice frame in their allocation
 # stack, so a leak in our own code still fails the step.
 echo "leak:libngspice.so" > build/ci/leak-suppressions.txt
-step "unit sanitizer" bash -c "make sanitize && UBSAN_OPTIONS=halt_on_error=1:print_stacktrace=1 \
+
+# The sanitizer build and tests run beside the sample, which keeps every core busy to its end
+echo "=== unit sanitizer (beside the sample, log in build/ci/unit-sanitizer.log)"
+scripts/step "unit sanitizer" bash -c "make sanitize && UBSAN_OPTIONS=halt_on_error=1:print_stacktrace=1 \
     LSAN_OPTIONS=suppressions=$PWD/build/ci/leak-suppressions.txt:print_suppressions=1 \
-    scripts/unit.sh build/sanitize/zoset_tests unit-sanitize"
-step sample make -j "$jobs" sample
-step playback make -j "$jobs" playback
+    scripts/unit.sh build/sanitize/zoset_tests unit-sanitize" > build/ci/unit-sanitizer.log 2>&1 &
+sanitizer=$!
+
+# signoff needs the netlist of every cell of the full set
+step netlists make SET=full netlists
+step "sample and playback" make -j "$jobs" sample playback
+wait $sanitizer || failed+=("unit sanitizer")
+echo "=== unit sanitizer"
+cat build/ci/unit-sanitizer.log
 step "playback rerun" tests/playback_rerun_test.sh
-for config in hdll hdll-kit; do
-    step "signoff $config" bash -c "signoff run signoff/$config.toml 2>&1 | tee build/ci/signoff-$config.log; exit \${PIPESTATUS[0]}"
+
+# A configuration has no set file while every cell of its library is left out, and
+# left_out.py then says so in place of a verdict
+configs=(hdll hdll-kit hd hd-kit)
+for set in sample full; do
+    for config in "${configs[@]}"; do
+        if [ -f "signoff/sets/$config-$set.toml" ]; then
+            step "signoff $config $set" bash -c "signoff run signoff/$config.toml -D set=$set 2>&1 | \
+                tee build/ci/signoff-$config-$set.log; exit \${PIPESTATUS[0]}"
+        else
+            step "signoff $config $set" bash -c "scripts/left_out.py $config $set 2>&1 | \
+                tee build/ci/signoff-$config-$set.log; exit \${PIPESTATUS[0]}"
+        fi
+    done
+done
+
+# The kit medians of the sample's left-out cells, from signoff's reference check alone. Its
+# verdict is PARTIAL, which signs nothing off.
+left_out_figures=()
+for config in "${configs[@]}"; do
+    [ -f "signoff/sets/$config-sample-left-out.toml" ] || continue
+    step "left out $config" bash -c "signoff run signoff/$config.toml -D set=sample-left-out --only reference 2>&1 | \
+        tee build/ci/left-out-$config.log; [ \${PIPESTATUS[0]} -eq 0 ] && \
+        grep -q '^SIGNOFF PARTIAL' build/ci/left-out-$config.log" || continue
+    figures=$(python3 -c "import json, sys
+report = json.load(open('build/signoff/$config/report.json'))
+figures = {k: v for k, v in report['figures'].items() if k.startswith('kit_median_error_')}
+if not figures:
+    sys.exit('no kit median in the report')
+print(', '.join(f'{k} {v:.2f}' for k, v in sorted(figures.items())))") || { failed+=("left out $config"); continue; }
+    left_out_figures+=("$config left out ($(grep -o 'cells = .*' "signoff/sets/$config-sample-left-out.toml")): $figures")
 done
 
 echo
 echo "=== signoff verdicts"
-for config in hdll hdll-kit; do
-    printf '%-10s %s\n' "$config" "$(tail -n 1 build/ci/signoff-$config.log 2> /dev/null || echo 'no log')"
+for set in sample full; do
+    for config in "${configs[@]}"; do
+        printf '%-10s %-7s %s\n' "$config" "$set" "$(tail -n 1 build/ci/signoff-$config-$set.log 2> /dev/null || echo 'no log')"
+    done
 done
+echo
+echo "=== kit medians of the left-out cells (signoff's reference check, not a sign-off)"
+printf '%s\n' "${left_out_figures[@]:-none}"
 echo
 echo "=== playback, per job over its grid points"
 awk '/^# [0-9]+ points, [0-9]+ failed, worst error/ {
