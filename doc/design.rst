@@ -62,12 +62,12 @@ because ngspice's device loop runs OpenMP threads otherwise). It loads the model
 once, then changes the clock and data sources with ``alter`` before every transient and reads
 Q, CLK and D back through the SendData callback.
 
-=======================  =================================================================
+=======================  ===========================================================================
 Template                 Use
-=======================  =================================================================
+=======================  ===========================================================================
 ``decks/constraint.sp``  Data pulse around the clock edge, for ``tq`` and the excursion
-``decks/delay.sp``       One clock edge into a load, for delay, slew and pin capacitance
-=======================  =================================================================
+``decks/delay.sp``       One clock or side-pin edge into a load, for delay, slew and pin capacitance
+=======================  ===========================================================================
 
 The clock first pulses once with 20 ps edges to store the old value, then makes the
 reference edge. A Liberty transition ``T`` is applied as a straight full-swing ramp of
@@ -180,7 +180,12 @@ The independent pair fails when both offsets are at their minimum at once, so it
 delivered, and ``signoff/hdll.toml`` tells signoff so with ``[models] differs``. Delay tables
 use the kit's 7 by 7 grid. Every cell centre is simulated as well, and a cell whose bilinear
 interpolation misses its centre by more than half the arc bound (2.5% or 1 ps) gains the
-centre's slew and load as grid lines. Pin capacitance is charge over swing at the kit's middle
+centre's slew and load as grid lines. The RESET_B to Q clear arc has Q's fall tables only,
+on the same grid with the same refinement and step check: with D high a 20 ps clock edge
+stores a 1 and the clock stays high, then RESET_B falls at the table's slew, and the delay
+runs from its 50% point to Q's. It is written as one ``clear`` group, ``positive_unate``, as
+the hd kit writes it; the hdll kit writes one group per state of CLK and D, and the state
+measured here is its ``(CLK&D)``. Pin capacitance is charge over swing at the kit's middle
 slew, for both edges of every input. The clock's second edge is the return of the reference
 edge at the same slew, not the fast edge of the initialising pulse.
 

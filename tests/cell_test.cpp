@@ -74,10 +74,13 @@ TEST(CellDescription, Dfrtp2) {
     EXPECT_EQ(cell.constraints[0].setup_type, "setup_rising");
     EXPECT_EQ(cell.constraints[0].hold_type, "hold_rising");
 
-    ASSERT_EQ(cell.delays.size(), 1u);
+    ASSERT_EQ(cell.delays.size(), 2u);
     EXPECT_EQ(cell.delays[0].from, "CLK");
     EXPECT_EQ(cell.delays[0].to, "Q");
     EXPECT_EQ(cell.delays[0].timing_type, "rising_edge");
+    EXPECT_EQ(cell.delays[1].from, "RESET_B");
+    EXPECT_EQ(cell.delays[1].to, "Q");
+    EXPECT_EQ(cell.delays[1].timing_type, "clear");
 
     EXPECT_EQ(cell.inputs(), (std::vector<std::string>{"CLK", "D", "RESET_B"}));
     EXPECT_TRUE(cell.is_supply("VNB"));
@@ -92,6 +95,38 @@ TEST(CellDescription, FallingClockAndLowSide) {
     EXPECT_FALSE(cell.clock_rise);
     ASSERT_EQ(cell.side.size(), 1u);
     EXPECT_FALSE(cell.side[0].high);
+}
+
+// Delay arcs: clear and preset come from a side pin, edge arcs from the clock
+
+TEST(CellDescription, ClearAndPresetArcs) {
+    auto cell = cell::parse(kGood + "delay RESET_B Q clear\n", "text");
+    ASSERT_EQ(cell.delays.size(), 1u);
+    EXPECT_EQ(cell.delays[0].timing_type, "clear");
+
+    std::string preset = kGood;
+    preset.replace(preset.find("clear=!RESET_B"), 14, "preset=!RESET_B");
+    EXPECT_EQ(error_of_text(preset + "delay RESET_B Q preset\n"), "");
+
+    // D is driven, but it is the constrained pin, not a side pin
+    EXPECT_NE(error_of_text(kGood + "delay D Q clear\n").find("text:11: clear pin 'D' is not a side pin"),
+              std::string::npos)
+        << error_of_text(kGood + "delay D Q clear\n");
+    // the ff group has no preset to describe
+    EXPECT_NE(error_of_text(kGood + "delay RESET_B Q preset\n").find("text:11: preset arc without an ff preset"),
+              std::string::npos);
+}
+
+TEST(CellDescription, DelayTimingTypeFaults) {
+    EXPECT_NE(error_of_text(kGood + "delay RESET_B Q reset\n").find("text:11: unknown delay timing type 'reset'"),
+              std::string::npos)
+        << error_of_text(kGood + "delay RESET_B Q reset\n");
+    EXPECT_NE(error_of_text(kGood + "delay D Q rising_edge\n").find("text:11: rising_edge arc from 'D'"),
+              std::string::npos);
+    EXPECT_NE(error_of_text(kGood + "delay CLK Q falling_edge\n").find("text:11: falling_edge arc on a clock"),
+              std::string::npos);
+    EXPECT_NE(error_of_text(kGood + "delay RESET_B Q clear\ndelay RESET_B Q clear\n").find("text:12: delay RESET_B"),
+              std::string::npos);
 }
 
 // Faulty descriptions, each naming its file and line

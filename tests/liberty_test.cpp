@@ -452,6 +452,13 @@ TEST(LibertyWriter, ClearArcDrivesOneEdge) {
     EXPECT_EQ(arc.attribute("related_pin"), "RESET_B");
     EXPECT_DOUBLE_EQ(lookup(arc.child("cell_fall"), 0.47, 0.011), 0.29 + 0.01 + 0.001);
     EXPECT_THROW(arc.child("cell_rise"), std::runtime_error);
+
+    // a clear only drives the output low
+    auto& written = pin(library, "Q").delays.back();
+    written.cell_rise = table(kClockSlews, kLoads, 0.3);
+    written.rise_transition = table(kClockSlews, kLoads, 0.07);
+    EXPECT_NE(error_of(library).find("clear from RESET_B: a clear arc has rise tables"), std::string::npos)
+        << error_of(library);
 }
 
 TEST(LibertyWriter, ConstraintNeedsClockRelatedPin) {

@@ -189,11 +189,13 @@ TEST(DeckFill, ConstraintDeckForDfrtp2) {
     }
     EXPECT_EQ(text.find('{'), std::string::npos) << text;
 
-    // the delay deck needs its side currents
+    // the delay deck needs its side currents and voltages
     config.deck = std::string(ZOSET_SOURCE_DIR) + "/decks/delay.sp";
     EXPECT_THROW(measure::fill_deck(config), Error);
     config.extra["side_currents"] = "i(VRESET_B)";
-    EXPECT_NE(measure::fill_deck(config).find("i(VCLOCK) i(VDATA) i(VRESET_B)"), std::string::npos);
+    EXPECT_THROW(measure::fill_deck(config), Error);
+    config.extra["side_voltages"] = "v(RESET_B)";
+    EXPECT_NE(measure::fill_deck(config).find("i(VCLOCK) i(VDATA) i(VRESET_B) v(RESET_B)\n"), std::string::npos);
 }
 
 // ngspice runs on one loaded deck. libngspice holds one circuit per process and a deck
@@ -413,6 +415,100 @@ TEST_F(ConstraintDeck, NoiseNearHoldAsymptote) {
     const double spread = contour_end_spread(*bench_, {486.241, -7.88515});
     RecordProperty("spread_ps", std::to_string(spread));
     EXPECT_LE(spread, 0.05) << "listed miss: spread near the hold asymptote " << spread << " ps";
+}
+
+// Clear arc on the delay deck: RESET_B falls after a clock edge has stored a 1, at the kit grid's
+// fourth slew and load of hdll dfrtp_2 (0.122474 ns, 0.0104982 pF) at tt_025C_1v80. The same
+// point is run again on a plain deck of this test's own: D high from the start, one clock edge,
+// RESET_B falling 2 ns later, a 1 ps step, and the crossings taken from that waveform. Both
+// decks load after the ConstraintDeck suite has ended and before the missing-model cases.
+
+constexpr double kClearSlew = 0.122474;   // ns
+constexpr double kClearLoad = 0.0104982;  // pF
+
+measure::DelayReading plain_clear_run(const std::filesystem::path& folder) {
+    const double vdd = 1.8;
+    const double ramp = kClearSlew * ns * 0.75 / 0.6;  // hdll derate over the 20/80 span
+    const double reset_middle = 2.5 * ns;
+    const double stop = 5 * ns;
+    auto time = [](double value) { return std::to_string(value / ps) + "p"; };
+    std::string deck =
+        "* plain RESET_B to Q run of sky130_fd_sc_hdll__dfrtp_2\n"
+        ".lib \"" + kit_models() + "\" tt\n"
+        ".include \"" + (folder / "dfrtp_2.spice").string() + "\"\n"
+        ".temp 25\n"
+        ".options reltol=1e-5 trtol=1\n"
+        "VPWR VPWR 0 1.8\nVPB VPB 0 1.8\nVGND VGND 0 0\nVNB VNB 0 0\n"
+        "VD D 0 1.8\n"
+        "VC CLK 0 PWL(0 0 0.49n 0 0.51n 1.8)\n"
+        "VR RESET_B 0 PWL(0 1.8 " + time(reset_middle - ramp / 2) + " 1.8 " + time(reset_middle + ramp / 2) + " 0)\n"
+        "X1 CLK D RESET_B VGND VNB VPB VPWR Q sky130_fd_sc_hdll__dfrtp_2\n"
+        "C1 Q 0 " + std::to_string(kClearLoad * 1000) + "f\n"
+        ".save v(Q) v(RESET_B)\n"
+        ".end\n";
+    const std::string path = (folder / "plain_clear.sp").string();
+    deck::write_file(path, deck);
+    auto& session = spice::Session::instance();
+    session.load(path);
+    spice::TransientSettings settings;
+    settings.step = 1 * ps;
+    settings.stop = stop;
+    settings.max_step = 1 * ps;
+    auto wave = session.transient(settings, {"Q", "RESET_B"});
+
+    const auto& q = wave.node("Q");
+    EXPECT_NEAR(measure::value_at(wave.time, q, reset_middle - ramp / 2), vdd, 0.02 * vdd) << "no 1 stored";
+    EXPECT_NEAR(q.back(), 0, 0.02 * vdd) << "Q did not clear";
+    auto reset = measure::crossing(wave.time, wave.node("RESET_B"), vdd / 2, Direction::fall, 1 * ns);
+    auto half = measure::crossing(wave.time, q, vdd / 2, Direction::fall, 1 * ns);
+    auto upper = measure::crossing(wave.time, q, 0.8 * vdd, Direction::fall, 1 * ns);
+    auto lower = upper ? measure::crossing(wave.time, q, 0.2 * vdd, Direction::fall, *upper) : std::nullopt;
+    measure::DelayReading reading;
+    if (!reset || !half || !upper || !lower) {
+        ADD_FAILURE() << "a crossing is missing in the plain run";
+        return reading;
+    }
+    EXPECT_NEAR(*reset, reset_middle, 0.01 * ps);
+    reading.delay = *half - *reset;
+    reading.transition = (*lower - *upper) / 0.75;
+    return reading;
+}
+
+TEST(DelayDeckClear, ResetBToQAgainstAPlainRun) {
+    struct Removed {
+        std::filesystem::path path;
+        ~Removed() { std::filesystem::remove_all(path); }
+    } scratch{fresh_folder("zoset-clear-test")};
+    const auto& folder = scratch.path;
+    write_netlist(folder);
+    auto config = dfrtp_config(folder, kit_models());
+    config.deck = std::string(ZOSET_SOURCE_DIR) + "/decks/delay.sp";
+    config.extra["side_currents"] = "i(VRESET_B)";
+    config.extra["side_voltages"] = "v(RESET_B)";
+    measure::DelayBench bench(config);
+
+    // at the bench's own step, as a delay job runs it
+    auto clear = bench.read_async("RESET_B", {false, kClearSlew, kClearLoad});
+    EXPECT_EQ(bench.reruns, 0) << "the first transient failed in ngspice";
+    RecordProperty("clear_delay_ps", std::to_string(clear.delay / ps));
+    RecordProperty("clear_transition_ps", std::to_string(clear.transition / ps));
+    EXPECT_GT(clear.delay, 0);
+    EXPECT_GT(clear.transition, 0);
+
+    // RESET_B is back high: the clock arc still stores a 1 after the clear run
+    auto clock = bench.read({true, kClearSlew, kClearLoad});
+    EXPECT_GT(clock.delay, 0);
+    EXPECT_THROW(bench.read_async("D", {false, kClearSlew, kClearLoad}), Error);
+
+    auto plain = plain_clear_run(folder);
+    RecordProperty("plain_delay_ps", std::to_string(plain.delay / ps));
+    RecordProperty("plain_transition_ps", std::to_string(plain.transition / ps));
+    std::cout << "clear at " << kClearSlew << " ns, " << kClearLoad << " pF: bench delay " << clear.delay / ps
+              << " ps, transition " << clear.transition / ps << " ps; plain run delay " << plain.delay / ps
+              << " ps, transition " << plain.transition / ps << " ps; clock to Q rise after it "
+              << clock.delay / ps << " ps\n";
+    EXPECT_NEAR(clear.delay, plain.delay, 1 * ps);
+    EXPECT_NEAR(clear.transition, plain.transition, 1 * ps);
 }
 
 // A missing model file. ngspice asks for a controlled exit when a .lib file is missing and

@@ -28,6 +28,24 @@ bool contains(const std::vector<std::string>& list, const std::string& word)
 
 }  // namespace
 
+bool is_edge_arc(const std::string& timing_type)
+{
+    return timing_type == "rising_edge" || timing_type == "falling_edge";
+}
+
+bool is_async_arc(const std::string& timing_type)
+{
+    return timing_type == "clear" || timing_type == "preset";
+}
+
+const SidePin* Description::side_pin(const std::string& pin) const
+{
+    for (const auto& candidate : side)
+        if (candidate.pin == pin)
+            return &candidate;
+    return nullptr;
+}
+
 bool Description::is_supply(const std::string& port) const
 {
     return contains(power, port) || contains(ground, port);
@@ -130,6 +148,8 @@ Description parse(const std::string& text, const std::string& origin)
         } else if (key == "delay") {
             if (args.size() != 3)
                 fail("'delay' takes a related pin, an output and a timing type");
+            if (!is_edge_arc(args[2]) && !is_async_arc(args[2]))
+                fail("unknown delay timing type '" + args[2] + "'");
             cell.delays.push_back({args[0], args[1], args[2]});
             delay_lines.push_back(number);
         } else {
@@ -159,8 +179,26 @@ Description parse(const std::string& text, const std::string& origin)
     for (size_t i = 0; i < cell.constraints.size(); ++i)
         known(cell.constraints[i].pin, "constraint", constraint_lines[i]);
     for (size_t i = 0; i < cell.delays.size(); ++i) {
-        known(cell.delays[i].from, "delay", delay_lines[i]);
-        known(cell.delays[i].to, "delay", delay_lines[i]);
+        const auto& arc = cell.delays[i];
+        known(arc.from, "delay", delay_lines[i]);
+        known(arc.to, "delay", delay_lines[i]);
+        for (size_t j = 0; j < i; ++j)
+            if (cell.delays[j].from == arc.from && cell.delays[j].to == arc.to &&
+                cell.delays[j].timing_type == arc.timing_type)
+                fail("delay " + arc.from + " to " + arc.to + " " + arc.timing_type + " given twice");
+        if (is_edge_arc(arc.timing_type)) {
+            // measured from the clock's own edge
+            if (arc.from != cell.clock)
+                fail(arc.timing_type + " arc from '" + arc.from + "', which is not the clock");
+            if ((arc.timing_type == "rising_edge") != cell.clock_rise)
+                fail(arc.timing_type + " arc on a clock whose edge is " + (cell.clock_rise ? "rise" : "fall"));
+        } else {
+            // measured by taking a side pin away from its level
+            if (!cell.side_pin(arc.from))
+                fail(arc.timing_type + " pin '" + arc.from + "' is not a side pin");
+            if (!cell.ff.count(arc.timing_type))
+                fail(arc.timing_type + " arc without an ff " + arc.timing_type + " attribute");
+        }
     }
     number = key_lines["ports"];
     for (const auto& input : cell.inputs()) {

@@ -15,8 +15,12 @@ struct ConstraintArc {
 struct DelayArc {
     std::string from;
     std::string to;
-    std::string timing_type;  // rising_edge
+    std::string timing_type;  // rising_edge or falling_edge from the clock, clear or preset from a side pin
 };
+
+// Edge arcs run from the clock; clear and preset arcs from a side pin leaving its level
+bool is_edge_arc(const std::string& timing_type);
+bool is_async_arc(const std::string& timing_type);
 
 struct SidePin {
     std::string pin;
@@ -44,6 +48,7 @@ struct Description {
 
     std::vector<std::string> inputs() const;  // ports that are neither supply nor output
     bool is_supply(const std::string& port) const;
+    const SidePin* side_pin(const std::string& pin) const;  // null unless a side pin
 };
 
 Description parse(const std::string& text, const std::string& origin);

@@ -247,11 +247,41 @@ Assembled assemble(const LibrarySpec& spec)
         std::vector<std::pair<std::string, model::DelayGroup>> delay_groups;
         double worst = 0;
         std::string worst_table;
+        std::set<std::string> seen_arcs;
         for (const auto& arc : delays.at("arcs")) {
             model::DelayGroup group;
             group.related_pin = arc.at("from");
             group.timing_type = arc.at("timing_type");
-            for (const char* edge : {"rise", "fall"}) {
+            std::string to = arc.at("to");
+            std::string arc_name = group.related_pin + " to " + to + " " + group.timing_type;
+            bool described = false;
+            for (const auto& candidate : description.delays)
+                described = described || (candidate.from == group.related_pin && candidate.to == to &&
+                                           candidate.timing_type == group.timing_type);
+            if (!described)
+                throw Error(delays_path + ": " + arc_name + " is not a delay arc of " + name);
+            if (!seen_arcs.insert(arc_name).second)
+                throw Error(delays_path + ": " + arc_name + " appears twice");
+
+            // A clear arc has only the output's fall, a preset arc only its rise. A pin that
+            // rests high falls to clear, so the output follows it (positive_unate); a pin that
+            // rests low rises to clear (negative_unate). A preset is the mirror.
+            std::vector<const char*> edges = {"rise", "fall"};
+            if (cell::is_async_arc(group.timing_type)) {
+                bool preset = group.timing_type == "preset";
+                const char* driven = preset ? "rise" : "fall";
+                const char* other = preset ? "fall" : "rise";
+                const auto& arc_tables = arc.at("tables");
+                if (!arc_tables.is_object() || !arc_tables.contains(driven))
+                    throw Error(delays_path + ": " + arc_name + " has no " + driven + " tables");
+                if (arc_tables.size() != 1)
+                    throw Error(delays_path + ": " + arc_name + " has tables other than " + driven +
+                                (arc_tables.contains(other) ? std::string(", among them ") + other : std::string()));
+                bool high = description.side_pin(group.related_pin)->high;
+                group.timing_sense = high != preset ? "positive_unate" : "negative_unate";
+                edges = {driven};
+            }
+            for (const char* edge : edges) {
                 const auto& entry = arc.at("tables").at(edge);
                 std::string table = std::string(arc.at("from")) + " to " + std::string(arc.at("to")) + " " + edge;
                 double share = centre_share(entry, delays_path + ": " + table);
@@ -274,6 +304,9 @@ Assembled assemble(const LibrarySpec& spec)
             }
             delay_groups.emplace_back(arc.at("to"), group);
         }
+        for (const auto& arc : description.delays)
+            if (!seen_arcs.count(arc.from + " to " + arc.to + " " + arc.timing_type))
+                throw Error(delays_path + ": no " + arc.from + " to " + arc.to + " " + arc.timing_type + " arc");
         if (worst > centre_share_limit)
             omitted = worst_table + ": interpolation between points misses a direct run by " +
                       std::to_string(worst / 2) + " of the arc bound";

@@ -1,5 +1,6 @@
 #include "job/job.h"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <iostream>
@@ -29,6 +30,17 @@ const kit::TableGrid& table(const kit::PinGrid& pin, const std::string& related,
                 if (grid.name == name)
                     return grid;
     throw Error("kit has no " + name + " table for pin " + pin.name + " related to " + related + " (" + type + ")");
+}
+
+// Equal up to the kit's printed digits
+bool same_index(const std::vector<double>& a, const std::vector<double>& b)
+{
+    if (a.size() != b.size())
+        return false;
+    for (size_t i = 0; i < a.size(); ++i)
+        if (std::abs(a[i] - b[i]) > 1e-6 * std::max(std::abs(a[i]), std::abs(b[i])))
+            return false;
+    return true;
 }
 
 double share(double percent, const std::string& what)
@@ -112,13 +124,29 @@ Setup prepare(const Spec& spec)
     const auto& constraint = table(setup.grid.pin(arc.pin), setup.cell.clock, arc.setup_type, "rise_constraint");
     setup.clock_slews = constraint.index_1;
     setup.data_slews = constraint.index_2;
-    const auto& delay_arc = setup.cell.delays.front();
-    const auto& delay = table(setup.grid.pin(delay_arc.to), delay_arc.from, delay_arc.timing_type, "cell_rise");
+    const cell::DelayArc* delay_arc = nullptr;
+    for (const auto& arc : setup.cell.delays)
+        if (!delay_arc && cell::is_edge_arc(arc.timing_type))
+            delay_arc = &arc;
+    if (!delay_arc)
+        throw Error(spec.cell + " has no clock-to-output delay arc to give the delay grid");
+    const auto& delay = table(setup.grid.pin(delay_arc->to), delay_arc->from, delay_arc->timing_type, "cell_rise");
     setup.delay_slews = delay.index_1;
     setup.delay_loads = delay.index_2;
     if (setup.clock_slews.empty() || setup.data_slews.empty() || setup.delay_slews.size() < 2 ||
         setup.delay_loads.size() < 2)
         throw Error("kit grids of " + full_name + " are incomplete");
+
+    // A clear or preset arc is measured on the clock arc's grid, which must be the kit's grid of it
+    for (const auto& arc : setup.cell.delays) {
+        if (!cell::is_async_arc(arc.timing_type))
+            continue;
+        const auto& own = table(setup.grid.pin(arc.to), arc.from, arc.timing_type,
+                                arc.timing_type == "clear" ? "cell_fall" : "cell_rise");
+        if (!same_index(own.index_1, setup.delay_slews) || !same_index(own.index_2, setup.delay_loads))
+            throw Error("kit grid of the " + arc.from + " to " + arc.to + " " + arc.timing_type + " arc of " +
+                        full_name + " differs from that of " + delay_arc->from + " to " + delay_arc->to);
+    }
 
     // Bench
     auto& bench = setup.bench;
@@ -364,10 +392,13 @@ void run_delays(const Spec& spec, const std::string& out_path)
     config.deck = spec.root + "/decks/delay.sp";
     config.run_folder += "/delays";
     enter(config.run_folder);
-    std::string currents;
-    for (const auto& side : setup.cell.side)
+    std::string currents, voltages;
+    for (const auto& side : setup.cell.side) {
         currents += (currents.empty() ? "" : " ") + std::string("i(V") + side.pin + ")";
+        voltages += (voltages.empty() ? "" : " ") + std::string("v(") + side.pin + ")";
+    }
     config.extra["side_currents"] = currents;
+    config.extra["side_voltages"] = voltages;
     measure::DelayBench bench(config);
 
     // Time step: the smallest slew and load, where the output edge is sharpest. The reading
@@ -386,10 +417,26 @@ void run_delays(const Spec& spec, const std::string& out_path)
     bound.absolute = 0.001;
     json arcs = json::array();
     for (const auto& arc : setup.cell.delays) {
+        // A clear arc drives only the output's fall and a preset arc only its rise. Its time
+        // step is checked at its own sharpest point, against the same bound.
+        bool async = cell::is_async_arc(arc.timing_type);
+        std::vector<bool> edges = {true, false};
+        double arc_step_error = 0;
+        if (async) {
+            edges = {arc.timing_type == "preset"};
+            arc_step_error = bench.step_error({edges.front(), setup.delay_slews.front(), setup.delay_loads.front()},
+                                              1e-12, 0.05, 2e-12, arc.from);
+            if (arc_step_error > 0.25)
+                throw Error(arc.from + " to " + arc.to + " " + arc.timing_type + " reading at the " +
+                            std::to_string(bench.max_step * 1e12) + " ps step misses a 1 ps run by " +
+                            std::to_string(arc_step_error) + " of the arc bound, over 0.25");
+            log(arc.from + " to " + arc.to + " " + arc.timing_type + ": " + std::to_string(arc_step_error) +
+                " of the arc bound from a 1 ps run");
+        }
         json tables;
-        for (bool rise : {true, false}) {
+        for (bool rise : edges) {
             delay::Measure measure = [&](double slew, double load) {
-                auto reading = bench.read({rise, slew, load});
+                auto reading = async ? bench.read_async(arc.from, {rise, slew, load}) : bench.read({rise, slew, load});
                 return delay::Entry{reading.delay * 1e9, reading.transition * 1e9};
             };
             auto refined = delay::refine(measure, setup.delay_slews, setup.delay_loads, bound, 2);
@@ -408,7 +455,10 @@ void run_delays(const Spec& spec, const std::string& out_path)
             };
             tables[rise ? "rise" : "fall"] = entry;
         }
-        arcs.push_back({{"from", arc.from}, {"to", arc.to}, {"timing_type", arc.timing_type}, {"tables", tables}});
+        json arc_json = {{"from", arc.from}, {"to", arc.to}, {"timing_type", arc.timing_type}, {"tables", tables}};
+        if (async)
+            arc_json["step_error_share"] = arc_step_error;
+        arcs.push_back(arc_json);
     }
 
     // Pin capacitance at the kit's middle slew

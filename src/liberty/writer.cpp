@@ -366,6 +366,9 @@ private:
             if (group.timing_type == "combinational_rise" && fall) fail(where, "a rise arc has fall tables");
             if (group.timing_type == "combinational_fall" && !fall) fail(where, "cell_fall is missing");
             if (group.timing_type == "combinational_fall" && rise) fail(where, "a fall arc has rise tables");
+            // a clear drives the output low and a preset drives it high, each one edge only
+            if (group.timing_type == "clear" && rise) fail(where, "a clear arc has rise tables");
+            if (group.timing_type == "preset" && fall) fail(where, "a preset arc has fall tables");
             if (group.timing_type != "clear" && group.timing_type != "preset") {
                 auto& driven = edges[group.related_pin];
                 if (rise) driven.insert("rise");

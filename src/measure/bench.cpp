@@ -387,8 +387,10 @@ spice::Waveform DelayBench::run(bool data_rise, double clock_ramp, double data_r
     settings.max_step = step_limit;
     const std::string& data = config_.cell.constraints.front().pin;
     std::vector<std::string> nodes = {config_.cell.output, config_.cell.clock, data, "vclock#branch", "vdata#branch"};
-    for (const auto& side : config_.cell.side)
+    for (const auto& side : config_.cell.side) {
         nodes.push_back("v" + side.pin + "#branch");
+        nodes.push_back(side.pin);
+    }
     return session.transient(settings, nodes);
 }
 
@@ -507,12 +509,22 @@ CapacitanceReading DelayBench::data_capacitance(double slew_ns)
 
 namespace zoset::measure {
 
+namespace {
+
+// Source of a side pin in the filled deck, as ngspice names it
+std::string side_source(const std::string& pin)
+{
+    std::string source = "v" + pin;
+    for (auto& c : source)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return source;
+}
+
+}  // namespace
+
 CapacitanceReading DelayBench::side_capacitance(const std::string& pin, double slew_ns)
 {
-    const cell::SidePin* side = nullptr;
-    for (const auto& candidate : config_.cell.side)
-        if (candidate.pin == pin)
-            side = &candidate;
+    const cell::SidePin* side = config_.cell.side_pin(pin);
     if (!side)
         throw Error(pin + " is not a side pin of " + config_.cell.name);
 
@@ -525,9 +537,7 @@ CapacitanceReading DelayBench::side_capacitance(const std::string& pin, double s
     double away = quiet + ramp / 2;
     double back = away + ramp + 1.5e-9;
     double stop = back + ramp / 2 + 1.5e-9;
-    std::string source = "v" + pin;
-    for (auto& c : source)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    std::string source = side_source(pin);
     session.alter_pwl(source, stimulus::data_pulse(level, vdd - level, ramp, away, back, stop));
     auto restore = [&]() { session.alter_pwl(source, {0, level, stop, level}); };
 
@@ -550,13 +560,88 @@ CapacitanceReading DelayBench::side_capacitance(const std::string& pin, double s
     return reading;
 }
 
-double DelayBench::step_error(const DelayPoint& point, double reference_step, double share, double absolute)
+DelayReading DelayBench::read_async(const std::string& pin, const DelayPoint& point)
 {
+    const cell::SidePin* side = config_.cell.side_pin(pin);
+    if (!side)
+        throw Error(pin + " is not a side pin of " + config_.cell.name);
+
+    auto& session = spice::Session::instance();
+    session.alter("cload", point.load_pf * 1e-12);
+    const double vdd = config_.corner.vdd;
+    const auto& levels = config_.levels;
+    double ramp = full_ramp(point.input_slew_ns, levels);
+    double level = side->high ? vdd : 0;
+    auto pin_direction = side->high ? Direction::fall : Direction::rise;
+    auto direction = point.output_rise ? Direction::rise : Direction::fall;
+    double target = point.output_rise ? vdd : 0;
+    const std::string source = side_source(pin);
+
+    // The stored value: D moves to the opposite of the target at the quiet time and a fast
+    // clock edge 1 ns later stores it. The clock stays at its active level after that edge.
+    double data_middle = quiet;
+    double reference = quiet + fast_ramp + 1e-9;
+
+    // The output must settle at the stored value before the pin moves and at the target
+    // after it, so the lead from the clock edge or the window doubles until it does
+    double lead = 1e-9;
+    double window = 2e-9;
+    for (int attempt = 0; attempt <= 2 * window_doublings; ++attempt) {
+        double start = reference + fast_ramp / 2 + lead;
+        double middle = start + ramp / 2;
+        double stop = middle + ramp / 2 + window;
+        session.alter_pwl(source, stimulus::single_edge(level, vdd - level, ramp, middle, stop));
+        auto restore = [&]() { session.alter_pwl(source, {0, level, stop, level}); };
+        spice::Waveform wave;
+        try {
+            wave = run_twice(!point.output_rise, fast_ramp, fast_ramp, data_middle, reference, stop);
+        } catch (...) {
+            restore();
+            throw;
+        }
+        restore();
+
+        const auto& out = wave.node(config_.cell.output);
+        bool settled_before = std::abs(value_at(wave.time, out, start) - (vdd - target)) <= settled_share * vdd;
+        bool settled_after = std::abs(out.back() - target) <= settled_share * vdd;
+        if (!settled_before || !settled_after) {
+            if (!settled_before)
+                lead *= 2;
+            if (!settled_after)
+                window *= 2;
+            continue;
+        }
+
+        auto pin_cross = crossing(wave.time, wave.node(pin), vdd * levels.input, pin_direction, reference);
+        if (!pin_cross || std::abs(*pin_cross - middle) > stimulus_tolerance)
+            throw spice::SimulatorError(pin + " 50% point did not read back as applied");
+
+        double delay_level = vdd * (point.output_rise ? levels.output_rise : levels.output_fall);
+        double first_level = vdd * (point.output_rise ? levels.slew_lower : levels.slew_upper);
+        double second_level = vdd * (point.output_rise ? levels.slew_upper : levels.slew_lower);
+        auto cross = crossing(wave.time, out, delay_level, direction, start);
+        auto first = crossing(wave.time, out, first_level, direction, start);
+        auto second = first ? crossing(wave.time, out, second_level, direction, *first) : std::nullopt;
+        if (!cross || !first || !second)
+            throw Error(config_.cell.name + ": output threshold crossing missing in a " + pin + " delay run");
+        DelayReading reading;
+        reading.delay = *cross - *pin_cross;
+        reading.transition = (*second - *first) / levels.derate;
+        return reading;
+    }
+    throw Error(config_.cell.name + ": output did not settle within 2% of its rail before and after the " + pin +
+                " edge at " + std::to_string(point.input_slew_ns) + " ns, " + std::to_string(point.load_pf) + " pF");
+}
+
+double DelayBench::step_error(const DelayPoint& point, double reference_step, double share, double absolute,
+                              const std::string& async_pin)
+{
+    auto read_point = [&]() { return async_pin.empty() ? read(point) : read_async(async_pin, point); };
     double step = max_step;
     max_step = reference_step;
-    DelayReading reference = read(point);
+    DelayReading reference = read_point();
     max_step = step;
-    DelayReading reading = read(point);
+    DelayReading reading = read_point();
     auto miss = [&](double value, double against) {
         return std::abs(value - against) / std::max(share * std::abs(against), absolute);
     };

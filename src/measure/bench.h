@@ -155,7 +155,7 @@ HeldLarge find_held_large(ConstraintBench& bench);
 
 namespace zoset::measure {
 
-// Delay table point of a clock-to-output arc
+// Delay table point of a clock-to-output arc, or of a clear or preset arc from a side pin
 struct DelayPoint {
     bool output_rise = true;
     double input_slew_ns = 0;
@@ -179,10 +179,19 @@ public:
     explicit DelayBench(BenchConfig config);
 
     // Reading of one point at the bench's step against one at the reference step: the worst
-    // of the delay and slew differences over the bound max(share of the value, absolute s)
-    double step_error(const DelayPoint& point, double reference_step, double share, double absolute);
+    // of the delay and slew differences over the bound max(share of the value, absolute s).
+    // With a side pin named, the point is one of that pin's clear or preset arc (read_async).
+    double step_error(const DelayPoint& point, double reference_step, double share, double absolute,
+                      const std::string& async_pin = "");
 
     DelayReading read(const DelayPoint& point);
+
+    // Clear or preset arc of a side pin. The output first stores the opposite of the edge
+    // asked for (D and one fast clock edge, as read does for that clock-to-output edge), then
+    // the pin leaves its side level at the point's slew and stays there. The delay runs from
+    // the pin's input threshold to the output's threshold. point.output_rise is false for a
+    // clear and true for a preset. The pin's source is back at its side level afterwards.
+    DelayReading read_async(const std::string& pin, const DelayPoint& point);
     CapacitanceReading clock_capacitance(double slew_ns);
     CapacitanceReading data_capacitance(double slew_ns);
     CapacitanceReading side_capacitance(const std::string& pin, double slew_ns);
