@@ -96,8 +96,10 @@ the fifth halving (1.5625 ps) the 1 ps step itself is taken. The contour points 
 the held-large reading barely moves with the step (see Time step on the contour below). The
 worker then measures its reading noise over six points 0.01 ps apart near the setup boundary
 and stops above 0.05 ps, and it records the spread near the hold asymptote without gating on
-it. Playback runs each table point at the step its characterisation chose. Each delay worker checks
-that its sharpest point lies within a quarter of the arc bound of a 1 ps run.
+it. Playback runs each table point at the step its characterisation chose. Each delay worker halves
+its step from 50 ps until its sharpest point lies within a quarter of the arc bound of a 1 ps run,
+and past five halvings takes the 1 ps step. A clear or preset arc checks its own sharpest point
+the same way, in each of its states.
 
 The looser ``reltol = 1e-4`` misses the noise limit. At tt_025C_1v60 and the first table point
 (both slews 0.01 ns) it gave 0.086 ps with D rising and 0.20 ps with D falling, after the step
@@ -150,12 +152,34 @@ asymptote (``t <= t0 + 1 ps``), which is kept where the corrector left it. That 
 solved again along the setup axis, because the contour runs nearly flat there and a solve
 along setup would chase reading noise. A start point that already lies that close is also the
 end. The corrector takes central differences over 2 ps, reuses a Jacobian that halved
-``|h|``, and stops below 0.2 ps within 8 iterations. The step lies between 0.5 and 50 ps,
+``|h|``, and stops below 0.2 ps within 8 iterations. The step lies between 0.5 and 100 ps,
 grows by 1.5 after a quick corrector and halves after a failure or a turn over 15 degrees. A
 trace that leaves the box from ``(s0 - 50, t0 - 50)`` to ``(S, T)``, reaches 200 points or
 has spent 2000 evaluations when its next step would start ends as incomplete, and its cell is
 left out of the library. The limit is checked before each step, so the last step can take a
 trace a few evaluations past 2000.
+
+Where the step check picks a step shorter than 50 ps, the contour is traced at a 50 ps trace
+step and each of its points is then corrected at the checked step. The endpoints are bisected
+again at the trace step and the trace runs on them as above. Each point is then corrected by the
+same corrector at the checked step, starting from the gradient that the trace had at that point
+(or at the point before, for the last one), so a correction usually takes two evaluations: one
+at the point and one after the Newton step. Every written point therefore meets the 0.2 ps stop
+rule at the checked step, which is also the step that playback uses. When an endpoint moves by
+more than 2 ps between the two steps, the trace would start or end away from the asymptotes of
+the checked step, so the contour is traced again at the checked step. The same happens when the
+trace at the trace step is incomplete or a correction does not converge. Each result records
+the trace step, the evaluations made at it and the reason for any second trace.
+
+On hd dfxtp_1 at ss_125C_1v60, D falling, clock 1.5 ns and data 0.5 ns (checked step 3.125 ps),
+the worker took 322 s of CPU with a 50 ps trace step, and a worker for independent pairs at the
+same point (step check, endpoints and noise probes, no contour) took 78 s. Endpoints included,
+the contour worker made 534 evaluations at 50 ps and 238 at 3.125 ps, where the same point
+traced at 3.125 ps alone took 526. One
+transient of that point in ``ngspice -b`` took 0.34 s at 50 ps and 2.06 s at 3.125 ps. The
+corrected contour lay within 0.75 ps of the one traced at 3.125 ps over their common extent.
+These runs were made on 2026-12-20 with the code of this section, and the 3.125 ps trace with
+the code before it.
 
 Evaluations are cached under ``build/cache`` by the SHA-256 of the reading code, deck,
 netlist, models and altered values. The reading code is every source under ``src/measure``,
@@ -181,13 +205,21 @@ delivered, and ``signoff/hdll.toml`` tells signoff so with ``[models] differs``.
 use the kit's 7 by 7 grid. Every cell centre is simulated as well, and a cell whose bilinear
 interpolation misses its centre by more than half the arc bound (2.5% or 1 ps) gains the
 centre's slew and load as grid lines. The RESET_B to Q clear arc has Q's fall tables only,
-on the same grid with the same refinement and step check: with D high a 20 ps clock edge
-stores a 1 and the clock stays high, then RESET_B falls at the table's slew, and the delay
-runs from its 50% point to Q's. It is written as one ``clear`` group, ``positive_unate``, as
-the hd kit writes it; the hdll kit writes one group per state of CLK and D, and the state
-measured here is its ``(CLK&D)``. Pin capacitance is charge over swing at the kit's middle
-slew, for both edges of every input. The clock's second edge is the return of the reference
-edge at the same slew, not the fast edge of the initialising pulse.
+on the same grid with the same refinement. With D high a 20 ps clock edge stores a 1, the
+clock then stays high or returns low, and D stays high or falls, so that RESET_B falls at the
+table's slew in each of the four states of CLK and D. The delay runs from RESET_B's 50% point
+to Q's. The arc is written as one ``clear`` group without a ``when``, as the hd kit writes it,
+and signoff takes each of its entries as that of the slowest state. Every entry is therefore
+the largest delay of the four states and, on its own, the largest transition, because the
+slowest state changes over the grid. For hdll at tt_025C_1v80 and the job's 50 ps step, the
+clock-high states give a 255.98 ps transition at 0.122474 ns and 0.0798992 pF against
+243.33 ps with the clock low, while at the smallest slew and load the clock-low states are
+slower (42.02 against 40.55 ps). The delays file counts how many entries each state gave,
+and the arc's step check covers all four states.
+
+Pin capacitance is charge over swing at the kit's middle slew, for both edges of every
+input. The clock's second edge is the return of the reference edge at the same slew, not the
+fast edge of the initialising pulse.
 
 Header values and grids come from the kit inventory, and the area from the kit LEF. Libraries are ``zoset_sky130_fd_sc_hdll__CORNER.lib``, and contours of
 the delivered corners go into a CSV of the same name. Each row of the CSV gives the binding

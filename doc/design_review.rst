@@ -3,8 +3,8 @@ Design review
 
 The design review of the plan found eleven faults with their failing cases, and a twelfth was
 found afterwards while checking one of them. The review of the first landing added DR-13 and
-DR-19. They are kept here under their numbers with the
-fix and the test or run that covers each. Rows whose part is not built yet say so, and stand
+DR-19, and the review of the hd and scan work orders DR-18. They are kept here under their
+numbers with the fix and the test or run that covers each. Rows whose part is not built yet say so, and stand
 on ``signoff/pending`` until it is.
 
 .. list-table::
@@ -174,6 +174,16 @@ described in Design.
        and model load, and playback takes each point's step from its results. The CI budget
        is restated from the measured run in the Benchmark report.
      - The core-minutes and wall minutes per step that ``make check`` prints.
+   * - DR-18
+     - ``signoff run signoff/hdll.toml -D set=full`` reads the netlists in ``build/netlists``,
+       which ``make sample`` writes only for the sample's cells, so on a clean clone the
+       full-set runs would fail on a missing netlist.
+     - high
+     - ``make netlists`` writes the netlist of every cell of a set (conversion for hdll,
+       Magic extraction for hd, seconds each), and CI runs it for the full set before any
+       signoff run.
+     - The ``netlists`` step of ``make check`` on a clean clone, and the full-set signoff runs
+       after it.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -221,3 +231,57 @@ rule is in Design, section Rules for parts not built yet, and each part stands o
      - Hold counts as infinite below a contour's setup asymptote and as its end value past
        its traced end, and the pair is played back in both side states. Not built yet.
      - Not built: ``zoset:cell:sky130_fd_sc_hdll/sdfxtp_1``.
+
+Cases from the hd library work
+------------------------------
+
+These were found while building the hd library and the full set, each by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - HD-1
+     - Both hd cells miss the kit's 10% constraint median at tt_025C_1v80 (dfxtp_1 11.05%,
+       dfrtp_2 14.57%, from the endpoints of the binary at commit 8281b53 and signoff's
+       reference check on a library of each cell alone, 2026-12-20). Left out of the
+       kit-comparison library, they leave it with no cell, and signoff judges a library with
+       no cell, or a corner with no lib, as errors in every check and in the locked goal.
+     - high
+     - A left-out cell is listed in ``sets/left-out`` and goes into a library of its own,
+       which playback reads and which is never delivered. A configuration whose library
+       would hold no cell has no set file, and ``scripts/left_out.py`` then checks that every
+       cell of it is left out and prints why in place of a verdict. The medians of the
+       sample's left-out cell come from signoff's reference check alone
+       (``--only reference``, verdict PARTIAL), and each cell stands on
+       ``signoff/pending`` with its median. The cause is the next piece of work.
+     - ``tests/left_out_test.sh`` (every cell left out, one kept, another library left out,
+       no job, and missing or garbled inputs) and the hd-kit lines of ``make check``.
+   * - HD-2
+     - hd dfxtp_1 at ss_125C_1v60, D falling, clock 1.5 ns, data 0.5 ns: the contour runs
+       from setup 77 ps to 1488 ps in 54 points and took 526 evaluations at the checked
+       3.125 ps step, about 2 s each, so the hd sample alone would have taken most of the CI
+       budget.
+     - high
+     - The contour is traced at a 50 ps trace step, on endpoints bisected there, and each
+       point is then corrected at the checked step, starting from the gradient that the
+       trace had at it. When an endpoint moves by more than 2 ps between the two steps, or
+       the trace or a correction fails, the contour is traced again at the checked step.
+       Playback still reads every point and midpoint at the checked step.
+     - ``TraceStep`` and ``Polish`` (an endpoint move just inside and just past 2 ps, a
+       failed trace traced again, a point without a value) and the playback of every point
+       in CI.
+   * - HD-3
+     - The clear arc RESET_B to Q carries no ``when``, so its tables must be those of the
+       slowest state of CLK and D. Measured in one state (CLK and D high), the fall
+       transition of hdll dfrtp_2 at 0.122 ns and 0.080 pF was 5% below the slowest state,
+       at the edge of signoff's 5% arc bound.
+     - medium
+     - The clear and preset readings cover the four states of CLK and D and take the
+       largest delay and the largest transition of each entry.
+     - The clear-arc cases of the unit tests and signoff's arcs check on every library.

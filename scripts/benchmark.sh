@@ -1,15 +1,14 @@
 #!/usr/bin/env bash
-# Writes reports/benchmark.md: seconds per evaluation at the smallest and the 1.5 ns slew
-# point, the time step of each table point, evaluations per contour of the sample, and the
-# core-minutes of each step of the last `make check`. A benchmark, so it reports and never
-# fails on a figure.
+# Writes reports/benchmark.md from the last `make check` and the last recorded `make full`.
+# A benchmark, so it reports and never fails on a figure.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=${1:-reports/benchmark.md}
-results=build/results/sample
+results=build/results
 steps=build/ci/steps.txt
-for needed in build/cmake/zoset "$steps"; do
-    [ -e "$needed" ] || { echo "benchmark.sh: $needed is missing; run make check first" >&2; exit 1; }
+full=build/full-run.txt
+for needed in build/cmake/zoset "$steps" "$full"; do
+    [ -e "$needed" ] || { echo "benchmark.sh: $needed is missing; run make check and record a make full first" >&2; exit 1; }
 done
 ls "$results"/*/*/*.constraints-*.*-*.json > /dev/null
 
@@ -53,7 +52,8 @@ rows = defaultdict(list)
 for path in sorted(glob.glob(os.path.join(sys.argv[1], "*", "*", "*.constraints-*.*-*.json"))):
     data = json.load(open(path))
     for point in data["points"]:
-        rows[(data["corner"], data["rule"], point["edge"])].append(point)
+        rows[(data["library"].removeprefix("sky130_fd_sc_"), data["cell"], data["corner"], data["rule"],
+              point["edge"])].append(point)
 if not rows:
     sys.exit("benchmark.sh: no constraint results")
 
@@ -63,31 +63,46 @@ print("Chosen by each worker's step check against 1 ps runs, from the job result
 print("worst of the three contour points at the step that passed the held-large check, the last at the step chosen.")
 print("A point that no halving passed runs at the 1 ps reference step, and its errors count as 0.")
 print()
-print("| Corner | Data edge | Points | Steps chosen (ps) | Worst first error (ps) | Worst error at the chosen step (ps) | Worst held-large error (ps) |")
-print("| --- | --- | --- | --- | --- | --- | --- |")
-for (corner, rule, edge), points in sorted(rows.items()):
+print("| Library | Cell | Corner | Data edge | Points | Steps chosen (ps) | Worst first error (ps) | Worst error at the chosen step (ps) | Worst held-large error (ps) |")
+print("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
+for (library, cell, corner, rule, edge), points in sorted(rows.items()):
     steps = sorted({p["max_step_ps"] for p in points}, reverse=True)
     counts = ", ".join(f"{s:g} ({sum(p['max_step_ps'] == s for p in points)})" for s in steps)
     first = max(max((q["first_error_ps"] for q in p["step_check"]["probes"]), default=0) for p in points)
     last = max(max((q["error_ps"] for q in p["step_check"]["probes"]), default=0) for p in points)
     held = max(p["step_check"]["held_error_ps"] for p in points)
-    print(f"| {corner} | {edge} | {len(points)} | {counts} | {first:.3f} | {last:.3f} | {held:.3f} |")
+    print(f"| {library} | {cell} | {corner} | {edge} | {len(points)} | {counts} | {first:.3f} | {last:.3f} | {held:.3f} |")
 print()
 print("## Evaluations per contour")
 print()
-print("Delivered contours of the sample, endpoints and held-large search included, without the step check and the")
-print("noise probes, from the job results of that run.")
+print("Delivered contours, endpoints and held-large search included, without the step check and the noise probes,")
+print("from the job results in build/results. A contour traced at the 50 ps trace step and corrected at the checked")
+print("step counts both, and the share at the trace step is given apart. Traced again counts the contours whose")
+print("trace at the trace step was given up, so that they were traced at the checked step.")
 print()
-print("| Corner | Data edge | Contours | Mean | Smallest | Largest | At clock and data slew 1.5 ns |")
-print("| --- | --- | --- | --- | --- | --- | --- |")
-for (corner, rule, edge), points in sorted(rows.items()):
+print("| Library | Cell | Corner | Data edge | Contours | Mean | Smallest | Largest | At trace step | Traced again | Mean points |")
+print("| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
+for (library, cell, corner, rule, edge), points in sorted(rows.items()):
     if rule != "min-window":
         continue
     counts = [p["evaluations"] for p in points]
-    slow = [str(p["evaluations"]) for p in points if p["clock_slew_ns"] == 1.5 and p["data_slew_ns"] == 1.5]
-    print(f"| {corner} | {edge} | {len(counts)} | {sum(counts) / len(counts):.0f} | {min(counts)} | {max(counts)} | {', '.join(slow)} |")
+    coarse = sum(p.get("trace_evaluations", 0) for p in points)
+    again = sum(1 for p in points if p.get("trace_fallback"))
+    sizes = [len(p.get("contour", [])) for p in points]
+    print(f"| {library} | {cell} | {corner} | {edge} | {len(counts)} | {sum(counts) / len(counts):.0f} | {min(counts)} | "
+          f"{max(counts)} | {100 * coarse / sum(counts):.0f}% | {again} | {sum(sizes) / len(sizes):.0f} |")
 print()
 PY
+    echo "## Full run"
+    echo
+    echo "\`make -j $(nproc) full\` on this machine, every cell of sets/full.jobs with its playback, from empty results:"
+    echo
+    echo "| Run | Core-minutes | Wall minutes | Verdict |"
+    echo "| --- | --- | --- | --- |"
+    awk '{ k = ($NF ~ /\)$/) ? 2 : 1; verdict = (k == 2) ? $(NF-1) " " $NF : $NF;
+           name = $1; for (i = 2; i <= NF - k - 2; i++) name = name " " $i;
+           printf "| %s | %s | %s | %s |\n", name, $(NF-k-1), $(NF-k), verdict }' "$full"
+    echo
     echo "## Core-minutes of each CI step"
     echo
     echo "| Step | Core-minutes | Wall minutes | Verdict |"

@@ -186,4 +186,9 @@ TEST_F(AssembleClearArc, GarbledClearEntryFails)
     json without_arc = delays_;
     without_arc["arcs"].erase(1);
     EXPECT_NE(message(without_arc).find("no RESET_B to Q clear arc"), std::string::npos) << message(without_arc);
+
+    json one_state = delays_;
+    one_state["arcs"][1].erase("slowest_states");
+    EXPECT_NE(message(one_state).find("RESET_B to Q clear does not say which states were slowest"), std::string::npos)
+        << message(one_state);
 }

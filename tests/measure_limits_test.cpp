@@ -376,4 +376,100 @@ TEST(ContourDisturbance, WorstInBothOrders)
     EXPECT_EQ(second.contour.status, solver::Status::complete);
 }
 
+// Trace at the trace step, corrected at the checked step
+
+// tq read late by coarse_shift at the 50 ps trace step, exact at any shorter step
+Surface step_dependent(double coarse_shift, bool coarse_reads)
+{
+    return [=](double setup, double hold, double step) {
+        if (step >= 50 * ps - 1e-18) {
+            if (!coarse_reads && setup < 400)
+                return reading_of(NAN);
+            return reading_of(pushout_tq(setup, hold) + coarse_shift);
+        }
+        return reading_of(pushout_tq(setup, hold));
+    };
+}
+
+measure::PointResult traced_at(FakeBench& bench, double checked_step)
+{
+    bench.max_step = checked_step;
+    measure::Core core(bench, {});
+    return core.contour(edge, solver::PairRule::min_window);
+}
+
+int count_at(const std::vector<double>& steps, double step)
+{
+    int count = 0;
+    for (double taken : steps)
+        count += std::abs(taken - step) < 1e-18;
+    return count;
+}
+
+TEST(TraceStep, ContourTracedLongCorrectedShort)
+{
+    FakeBench bench(step_dependent(2.5, true));
+    auto result = traced_at(bench, 3.125 * ps);
+    ASSERT_EQ(result.contour.status, solver::Status::complete) << result.contour.reason;
+    EXPECT_DOUBLE_EQ(result.trace_step, 50 * ps);
+    EXPECT_EQ(result.trace_fallback, "");
+    ASSERT_GT(result.contour.points.size(), 5u);
+    for (const auto& point : result.contour.points)
+        EXPECT_LT(std::abs(pushout_tq(point.at.setup, point.at.hold) - result.target), 0.2)
+            << point.at.setup << " " << point.at.hold;
+
+    // most readings at the trace step, about two per point at the checked one
+    int fine = count_at(bench.steps, 3.125 * ps);
+    int coarse = count_at(bench.steps, 50 * ps);
+    EXPECT_EQ(fine + coarse, static_cast<int>(bench.steps.size()));
+    EXPECT_GT(result.trace_evaluations, 0);
+    EXPECT_LT(fine, coarse) << fine << " at 3.125 ps, " << coarse << " at 50 ps";
+}
+
+TEST(TraceStep, FailedLongTraceIsTracedAgainShort)
+{
+    // no crossing at the trace step below setup 400 ps, so its endpoint search fails
+    FakeBench bench(step_dependent(3, false));
+    auto result = traced_at(bench, 3.125 * ps);
+    ASSERT_EQ(result.contour.status, solver::Status::complete) << result.contour.reason;
+    EXPECT_DOUBLE_EQ(result.trace_step, 3.125 * ps);
+    EXPECT_NE(result.trace_fallback, "");
+    for (const auto& point : result.contour.points)
+        EXPECT_LT(std::abs(pushout_tq(point.at.setup, point.at.hold) - result.target), 0.2);
+}
+
+// tq read late at the trace step by a shift d moves both endpoints by 20 ln(30 / (30 - d))
+// ps: 1.96 ps for 2.8 ps, just inside the 2 ps gap, and 2.03 ps for 2.9 ps, just past it
+measure::PointResult shifted_trace(double shift)
+{
+    FakeBench bench(step_dependent(shift, true));
+    return traced_at(bench, 3.125 * ps);
+}
+
+TEST(TraceStep, EndpointMoveJustInsideTheGapIsCorrected)
+{
+    auto result = shifted_trace(2.8);
+    ASSERT_EQ(result.contour.status, solver::Status::complete) << result.contour.reason;
+    EXPECT_EQ(result.trace_fallback, "");
+    EXPECT_DOUBLE_EQ(result.trace_step, 50 * ps);
+}
+
+TEST(TraceStep, EndpointMoveJustPastTheGapTracesAgain)
+{
+    auto result = shifted_trace(2.9);
+    ASSERT_EQ(result.contour.status, solver::Status::complete) << result.contour.reason;
+    EXPECT_NE(result.trace_fallback.find("an endpoint moves"), std::string::npos) << result.trace_fallback;
+    EXPECT_DOUBLE_EQ(result.trace_step, 3.125 * ps);
+}
+
+TEST(TraceStep, CheckedStepAtTheTraceStepTracesOnce)
+{
+    FakeBench bench(step_dependent(2.5, true));
+    auto result = traced_at(bench, 50 * ps);
+    ASSERT_EQ(result.contour.status, solver::Status::complete) << result.contour.reason;
+    EXPECT_DOUBLE_EQ(result.trace_step, 50 * ps);
+    EXPECT_EQ(result.trace_evaluations, 0);
+    EXPECT_EQ(count_at(bench.steps, 50 * ps), static_cast<int>(bench.steps.size()));
+}
+
 }  // namespace

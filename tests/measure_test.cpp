@@ -214,6 +214,43 @@ TEST(ParseCorner, GarbledNameThrows) {
     }
 }
 
+// Slowest of the clear states
+
+TEST(SlowestState, DelayAndTransitionEachTakeTheirLargest) {
+    // A has the larger delay and B the larger transition, then the other way round
+    const measure::DelayReading a{0.256e-9, 0.243e-9};
+    const measure::DelayReading b{0.253e-9, 0.258e-9};
+    auto first = measure::slowest({a, b});
+    EXPECT_EQ(first.reading.delay, a.delay);
+    EXPECT_EQ(first.reading.transition, b.transition);
+    EXPECT_EQ(first.delay_state, 0u);
+    EXPECT_EQ(first.transition_state, 1u);
+
+    auto second = measure::slowest({b, a});
+    EXPECT_EQ(second.reading.delay, a.delay);
+    EXPECT_EQ(second.reading.transition, b.transition);
+    EXPECT_EQ(second.delay_state, 1u);
+    EXPECT_EQ(second.transition_state, 0u);
+
+    const measure::DelayReading c{0.251e-9, 0.250e-9};
+    const measure::DelayReading d{0.249e-9, 0.241e-9};
+    auto third = measure::slowest({c, d, b, a});
+    EXPECT_EQ(third.reading.delay, a.delay);
+    EXPECT_EQ(third.reading.transition, b.transition);
+    EXPECT_EQ(third.delay_state, 3u);
+    EXPECT_EQ(third.transition_state, 2u);
+
+    EXPECT_THROW(measure::slowest({}), Error);
+}
+
+TEST(SlowestState, StatesAndTheirNames) {
+    auto cell = cell::load(std::string(ZOSET_SOURCE_DIR) + "/cells/dfrtp_2.cell");
+    std::vector<std::string> names;
+    for (const auto& state : measure::async_states())
+        names.push_back(measure::state_name(cell, state));
+    EXPECT_EQ(names, (std::vector<std::string>{"CLK&D", "CLK&!D", "!CLK&D", "!CLK&!D"}));
+}
+
 // Cached readings
 
 TEST(ReadingCode, RoundTrip) {

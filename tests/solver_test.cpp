@@ -575,7 +575,7 @@ TEST(SolverTracer, GarbledInputThrows) {
     EXPECT_THROW(trace(Criterion(), ends), Error);
 
     TraceLimits limits;
-    limits.min_step = 60;
+    limits.min_step = limits.max_step + 10;
     EXPECT_THROW(trace(std::cref(curve), ends, limits), Error);
 }
 

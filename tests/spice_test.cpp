@@ -418,34 +418,50 @@ TEST_F(ConstraintDeck, NoiseNearHoldAsymptote) {
 }
 
 // Clear arc on the delay deck: RESET_B falls after a clock edge has stored a 1, at the kit grid's
-// fourth slew and load of hdll dfrtp_2 (0.122474 ns, 0.0104982 pF) at tt_025C_1v80. The same
-// point is run again on a plain deck of this test's own: D high from the start, one clock edge,
-// RESET_B falling 2 ns later, a 1 ps step, and the crossings taken from that waveform. Both
-// decks load after the ConstraintDeck suite has ended and before the missing-model cases.
+// fourth slew and load of hdll dfrtp_2 (0.122474 ns, 0.0104982 pF) at tt_025C_1v80. Two of the
+// four states are run again on a plain deck of this test's own, with a 1 ps step and the
+// crossings taken from that waveform. It holds one copy of the cell per state: D high from the
+// start, one clock edge at 0.5 ns, then for !CLK&!D the clock back low at 1 ns and D low at
+// 1.5 ns, and RESET_B falling at 2.5 ns for both.
+//
+// ngspice keeps every circuit it has loaded, and each further load takes longer (7.8 s for
+// the first delay deck in a process and 59.8 s for the fourth), so the suite loads the bench
+// once and both states share one plain deck. Its decks load after the ConstraintDeck suite
+// has ended and before the missing-model cases.
 
 constexpr double kClearSlew = 0.122474;   // ns
 constexpr double kClearLoad = 0.0104982;  // pF
 
-measure::DelayReading plain_clear_run(const std::filesystem::path& folder) {
+std::vector<measure::DelayReading> plain_clear_runs(const std::filesystem::path& folder,
+                                                    const std::vector<measure::AsyncState>& states) {
     const double vdd = 1.8;
     const double ramp = kClearSlew * ns * 0.75 / 0.6;  // hdll derate over the 20/80 span
     const double reset_middle = 2.5 * ns;
     const double stop = 5 * ns;
     auto time = [](double value) { return std::to_string(value / ps) + "p"; };
     std::string deck =
-        "* plain RESET_B to Q run of sky130_fd_sc_hdll__dfrtp_2\n"
+        "* plain RESET_B to Q runs of sky130_fd_sc_hdll__dfrtp_2\n"
         ".lib \"" + kit_models() + "\" tt\n"
         ".include \"" + (folder / "dfrtp_2.spice").string() + "\"\n"
         ".temp 25\n"
         ".options reltol=1e-5 trtol=1\n"
         "VPWR VPWR 0 1.8\nVPB VPB 0 1.8\nVGND VGND 0 0\nVNB VNB 0 0\n"
-        "VD D 0 1.8\n"
-        "VC CLK 0 PWL(0 0 0.49n 0 0.51n 1.8)\n"
-        "VR RESET_B 0 PWL(0 1.8 " + time(reset_middle - ramp / 2) + " 1.8 " + time(reset_middle + ramp / 2) + " 0)\n"
-        "X1 CLK D RESET_B VGND VNB VPB VPWR Q sky130_fd_sc_hdll__dfrtp_2\n"
-        "C1 Q 0 " + std::to_string(kClearLoad * 1000) + "f\n"
-        ".save v(Q) v(RESET_B)\n"
-        ".end\n";
+        "VR RESET_B 0 PWL(0 1.8 " + time(reset_middle - ramp / 2) + " 1.8 " + time(reset_middle + ramp / 2) + " 0)\n";
+    std::string saved = ".save v(RESET_B)";
+    std::vector<std::string> nodes = {"RESET_B"};
+    for (size_t i = 0; i < states.size(); ++i) {
+        std::string n = std::to_string(i);
+        std::string clock = states[i].clock_high ? "PWL(0 0 0.49n 0 0.51n 1.8)"
+                                                 : "PWL(0 0 0.49n 0 0.51n 1.8 0.99n 1.8 1.01n 0)";
+        std::string data = states[i].data_high ? "1.8" : "PWL(0 1.8 1.49n 1.8 1.51n 0)";
+        deck += "VD" + n + " D" + n + " 0 " + data + "\n" + "VC" + n + " CLK" + n + " 0 " + clock + "\n" + "X" + n +
+                " CLK" + n + " D" + n + " RESET_B VGND VNB VPB VPWR Q" + n + " sky130_fd_sc_hdll__dfrtp_2\n" + "C" +
+                n + " Q" + n + " 0 " + std::to_string(kClearLoad * 1000) + "f\n";
+        saved += " v(Q" + n + ") v(CLK" + n + ") v(D" + n + ")";
+        for (const char* node : {"Q", "CLK", "D"})
+            nodes.push_back(node + n);
+    }
+    deck += saved + "\n.end\n";
     const std::string path = (folder / "plain_clear.sp").string();
     deck::write_file(path, deck);
     auto& session = spice::Session::instance();
@@ -454,61 +470,149 @@ measure::DelayReading plain_clear_run(const std::filesystem::path& folder) {
     settings.step = 1 * ps;
     settings.stop = stop;
     settings.max_step = 1 * ps;
-    auto wave = session.transient(settings, {"Q", "RESET_B"});
+    auto wave = session.transient(settings, nodes);
 
-    const auto& q = wave.node("Q");
-    EXPECT_NEAR(measure::value_at(wave.time, q, reset_middle - ramp / 2), vdd, 0.02 * vdd) << "no 1 stored";
-    EXPECT_NEAR(q.back(), 0, 0.02 * vdd) << "Q did not clear";
     auto reset = measure::crossing(wave.time, wave.node("RESET_B"), vdd / 2, Direction::fall, 1 * ns);
-    auto half = measure::crossing(wave.time, q, vdd / 2, Direction::fall, 1 * ns);
-    auto upper = measure::crossing(wave.time, q, 0.8 * vdd, Direction::fall, 1 * ns);
-    auto lower = upper ? measure::crossing(wave.time, q, 0.2 * vdd, Direction::fall, *upper) : std::nullopt;
-    measure::DelayReading reading;
-    if (!reset || !half || !upper || !lower) {
-        ADD_FAILURE() << "a crossing is missing in the plain run";
-        return reading;
+    EXPECT_TRUE(reset.has_value());
+    if (reset) {
+        EXPECT_NEAR(*reset, reset_middle, 0.01 * ps);
     }
-    EXPECT_NEAR(*reset, reset_middle, 0.01 * ps);
-    reading.delay = *half - *reset;
-    reading.transition = (*lower - *upper) / 0.75;
-    return reading;
+    const double before = reset_middle - ramp / 2;
+    std::vector<measure::DelayReading> readings;
+    for (size_t i = 0; i < states.size(); ++i) {
+        std::string n = std::to_string(i);
+        const auto& q = wave.node("Q" + n);
+        EXPECT_NEAR(measure::value_at(wave.time, q, before), vdd, 0.02 * vdd) << "no 1 stored in copy " << n;
+        EXPECT_NEAR(measure::value_at(wave.time, wave.node("CLK" + n), before), states[i].clock_high ? vdd : 0, 0.01);
+        EXPECT_NEAR(measure::value_at(wave.time, wave.node("D" + n), before), states[i].data_high ? vdd : 0, 0.01);
+        EXPECT_NEAR(q.back(), 0, 0.02 * vdd) << "copy " << n << " did not clear";
+        auto half = measure::crossing(wave.time, q, vdd / 2, Direction::fall, 1 * ns);
+        auto upper = measure::crossing(wave.time, q, 0.8 * vdd, Direction::fall, 1 * ns);
+        auto lower = upper ? measure::crossing(wave.time, q, 0.2 * vdd, Direction::fall, *upper) : std::nullopt;
+        measure::DelayReading reading;
+        if (!reset || !half || !upper || !lower) {
+            ADD_FAILURE() << "a crossing is missing in the plain run of copy " << n;
+        } else {
+            reading.delay = *half - *reset;
+            reading.transition = (*lower - *upper) / 0.75;
+        }
+        readings.push_back(reading);
+    }
+    return readings;
 }
 
-TEST(DelayDeckClear, ResetBToQAgainstAPlainRun) {
-    struct Removed {
-        std::filesystem::path path;
-        ~Removed() { std::filesystem::remove_all(path); }
-    } scratch{fresh_folder("zoset-clear-test")};
-    const auto& folder = scratch.path;
-    write_netlist(folder);
-    auto config = dfrtp_config(folder, kit_models());
-    config.deck = std::string(ZOSET_SOURCE_DIR) + "/decks/delay.sp";
-    config.extra["side_currents"] = "i(VRESET_B)";
-    config.extra["side_voltages"] = "v(RESET_B)";
-    measure::DelayBench bench(config);
+class DelayDeckClear : public ::testing::Test {
+protected:
+    static void SetUpTestSuite() {
+        try {
+            folder_ = fresh_folder("zoset-clear-test");
+            write_netlist(folder_);
+            auto config = dfrtp_config(folder_, kit_models());
+            config.deck = std::string(ZOSET_SOURCE_DIR) + "/decks/delay.sp";
+            config.extra["side_currents"] = "i(VRESET_B)";
+            config.extra["side_voltages"] = "v(RESET_B)";
+            bench_ = std::make_unique<measure::DelayBench>(config);
+        } catch (const std::exception& error) {
+            problem_ = error.what();
+        }
+    }
+
+    static void TearDownTestSuite() {
+        bench_.reset();
+        std::filesystem::remove_all(folder_);
+    }
+
+    void SetUp() override {
+        ASSERT_TRUE(problem_.empty()) << problem_;
+        ASSERT_NE(bench_, nullptr) << "the bench's deck was replaced by the plain deck of an earlier case";
+    }
+
+    static std::filesystem::path folder_;
+    static std::unique_ptr<measure::DelayBench> bench_;
+    static std::string problem_;
+};
+
+std::filesystem::path DelayDeckClear::folder_;
+std::unique_ptr<measure::DelayBench> DelayDeckClear::bench_;
+std::string DelayDeckClear::problem_;
+
+// A timeline that loses the state must fail, never give a reading: D leaving the stored 1
+// before the storing clock edge leaves a 0 in Q, and D moving after RESET_B has started
+// leaves the state not set up when RESET_B moves.
+TEST_F(DelayDeckClear, StateNotSetUpFails) {
+    auto& bench = *bench_;
+    const measure::DelayPoint point{false, kClearSlew, kClearLoad};
+    const measure::AsyncState data_low{true, false};
+    auto message = [&]() {
+        try {
+            bench.read_async("RESET_B", point, data_low);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+
+    bench.async_layout.data_move = -0.5 * ns;
+    EXPECT_NE(message().find("Q does not hold the stored 1 before the RESET_B edge in state CLK&!D"),
+              std::string::npos)
+        << message();
+
+    bench.async_layout.data_move = 2.5 * ns;
+    EXPECT_NE(message().find("CLK and D are not at CLK&!D when RESET_B starts to move"), std::string::npos)
+        << message();
+
+    // the same state on the usual timeline reads
+    bench.async_layout = measure::AsyncLayout();
+    EXPECT_GT(bench.read_async("RESET_B", point, data_low).delay, 0);
+}
+
+// Loads the plain deck, so it is the suite's last case
+TEST_F(DelayDeckClear, ResetBToQAgainstAPlainRun) {
+    auto& bench = *bench_;
+    const measure::DelayPoint point{false, kClearSlew, kClearLoad};
 
     // at the bench's own step, as a delay job runs it
-    auto clear = bench.read_async("RESET_B", {false, kClearSlew, kClearLoad});
+    auto states = bench.read_async_states("RESET_B", point);
+    ASSERT_EQ(states.size(), 4u);
     EXPECT_EQ(bench.reruns, 0) << "the first transient failed in ngspice";
-    RecordProperty("clear_delay_ps", std::to_string(clear.delay / ps));
-    RecordProperty("clear_transition_ps", std::to_string(clear.transition / ps));
-    EXPECT_GT(clear.delay, 0);
-    EXPECT_GT(clear.transition, 0);
+    const auto& high = states[0];  // CLK&D
+    const auto& low = states[3];   // !CLK&!D
+    for (size_t i = 0; i < states.size(); ++i) {
+        auto name = measure::state_name(bench.config().cell, measure::async_states()[i]);
+        RecordProperty(name + "_delay_ps", std::to_string(states[i].delay / ps));
+        RecordProperty(name + "_transition_ps", std::to_string(states[i].transition / ps));
+        std::cout << "clear in " << name << ": delay " << states[i].delay / ps << " ps, transition "
+                  << states[i].transition / ps << " ps\n";
+        EXPECT_GT(states[i].delay, 0);
+        EXPECT_GT(states[i].transition, 0);
+    }
+    auto one = bench.read_async("RESET_B", point, measure::async_states()[3]);
+    EXPECT_EQ(one.delay, low.delay);
 
-    // RESET_B is back high: the clock arc still stores a 1 after the clear run
+    // The two states compared below must differ by more than twice the 1 ps bound, so that a
+    // run in the wrong state cannot pass the comparison
+    EXPECT_GT(std::max(std::abs(high.delay - low.delay), std::abs(high.transition - low.transition)), 2 * ps);
+
+    // RESET_B is back high: the clock arc still stores a 1 after the clear runs
     auto clock = bench.read({true, kClearSlew, kClearLoad});
     EXPECT_GT(clock.delay, 0);
-    EXPECT_THROW(bench.read_async("D", {false, kClearSlew, kClearLoad}), Error);
+    EXPECT_THROW(bench.read_async("D", point, {}), Error);
 
-    auto plain = plain_clear_run(folder);
-    RecordProperty("plain_delay_ps", std::to_string(plain.delay / ps));
-    RecordProperty("plain_transition_ps", std::to_string(plain.transition / ps));
-    std::cout << "clear at " << kClearSlew << " ns, " << kClearLoad << " pF: bench delay " << clear.delay / ps
-              << " ps, transition " << clear.transition / ps << " ps; plain run delay " << plain.delay / ps
-              << " ps, transition " << plain.transition / ps << " ps; clock to Q rise after it "
-              << clock.delay / ps << " ps\n";
-    EXPECT_NEAR(clear.delay, plain.delay, 1 * ps);
-    EXPECT_NEAR(clear.transition, plain.transition, 1 * ps);
+    bench_.reset();
+    auto plain = plain_clear_runs(folder_, {{true, true}, {false, false}});
+    ASSERT_EQ(plain.size(), 2u);
+    RecordProperty("plain_delay_ps", std::to_string(plain[0].delay / ps));
+    RecordProperty("plain_transition_ps", std::to_string(plain[0].transition / ps));
+    RecordProperty("plain_low_delay_ps", std::to_string(plain[1].delay / ps));
+    RecordProperty("plain_low_transition_ps", std::to_string(plain[1].transition / ps));
+    std::cout << "clear at " << kClearSlew << " ns, " << kClearLoad << " pF: plain run delay " << plain[0].delay / ps
+              << " ps, transition " << plain[0].transition / ps << " ps in CLK&D, " << plain[1].delay / ps << " ps, "
+              << plain[1].transition / ps << " ps in !CLK&!D; clock to Q rise after it " << clock.delay / ps
+              << " ps\n";
+    EXPECT_NEAR(high.delay, plain[0].delay, 1 * ps);
+    EXPECT_NEAR(high.transition, plain[0].transition, 1 * ps);
+    EXPECT_NEAR(low.delay, plain[1].delay, 1 * ps);
+    EXPECT_NEAR(low.transition, plain[1].transition, 1 * ps);
 }
 
 // A missing model file. ngspice asks for a controlled exit when a .lib file is missing and

@@ -146,4 +146,66 @@ TEST(TracerLimits, TurnPastTheLimitAtMinimumStepIsTaken) {
     EXPECT_NEAR(moved, 15.1, 0.01);
 }
 
+// Polish: a contour traced on one reading, corrected on another
+
+// The line f = -(s + t) read 2 ps high, traced, then corrected on the exact line
+Contour traced_high_line(int* calls) {
+    const Criterion high = [calls](Offsets x) -> std::optional<double> {
+        ++*calls;
+        return 2 - (x.setup + x.hold);
+    };
+    TraceLimits limits = line_limits();
+    limits.max_points = 20;
+    limits.first_step = 5;
+    limits.max_step = 5;
+    return trace(high, {0, -40, 1000, 50}, limits);
+}
+
+TEST(Polish, EveryPointLandsOnTheOtherReadingFromItsGradient) {
+    int calls = 0;
+    const Contour traced = traced_high_line(&calls);
+    ASSERT_EQ(traced.status, Status::complete) << traced.reason;
+    ASSERT_EQ(traced.gradients.size(), traced.points.size());
+
+    int exact_calls = 0;
+    const Criterion exact = [&exact_calls](Offsets x) -> std::optional<double> {
+        ++exact_calls;
+        return -(x.setup + x.hold);
+    };
+    const Polished polished = polish(exact, traced);
+    ASSERT_TRUE(polished.contour) << polished.reason;
+    ASSERT_EQ(polished.contour->points.size(), traced.points.size());
+    for (const auto& point : polished.contour->points)
+        EXPECT_LT(std::abs(point.at.setup + point.at.hold), 0.2);
+
+    // one reading at the point and one after the Newton step, never a new Jacobian
+    EXPECT_EQ(exact_calls, 2 * static_cast<int>(traced.points.size()));
+    EXPECT_EQ(polished.evaluations, exact_calls);
+}
+
+TEST(Polish, PointWithoutAValueFailsNamingIt) {
+    int calls = 0;
+    const Contour traced = traced_high_line(&calls);
+    ASSERT_EQ(traced.status, Status::complete) << traced.reason;
+    const Criterion holed = [](Offsets x) -> std::optional<double> {
+        if (x.setup > 10 && x.setup < 20)
+            return std::nullopt;
+        return -(x.setup + x.hold);
+    };
+    const Polished polished = polish(holed, traced);
+    EXPECT_FALSE(polished.contour);
+    EXPECT_NE(polished.reason.find("did not converge"), std::string::npos) << polished.reason;
+}
+
+TEST(Polish, IncompleteTraceIsRefused) {
+    Contour traced;
+    traced.status = Status::incomplete;
+    traced.points.push_back({{1, 1}, 0, Kind::traced});
+    const Criterion exact = [](Offsets x) -> std::optional<double> { return -(x.setup + x.hold); };
+    const Polished polished = polish(exact, traced);
+    EXPECT_FALSE(polished.contour);
+    EXPECT_NE(polished.reason.find("incomplete"), std::string::npos);
+    EXPECT_EQ(polished.evaluations, 0);
+}
+
 }  // namespace zoset::solver

@@ -277,6 +277,9 @@ Assembled assemble(const LibrarySpec& spec)
                 if (arc_tables.size() != 1)
                     throw Error(delays_path + ": " + arc_name + " has tables other than " + driven +
                                 (arc_tables.contains(other) ? std::string(", among them ") + other : std::string()));
+                // A result read in one state only would carry no count of the slowest states
+                if (!arc.contains("slowest_states"))
+                    throw Error(delays_path + ": " + arc_name + " does not say which states were slowest");
                 bool high = description.side_pin(group.related_pin)->high;
                 group.timing_sense = high != preset ? "positive_unate" : "negative_unate";
                 edges = {driven};

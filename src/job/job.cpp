@@ -4,6 +4,7 @@
 #include <cmath>
 #include <filesystem>
 #include <iostream>
+#include <map>
 #include <regex>
 #include <sstream>
 
@@ -73,6 +74,26 @@ json step_json(const measure::StepCheck& step)
 void log(const std::string& line)
 {
     std::cerr << line << std::endl;
+}
+
+// How many entries of a clear or preset table each state gave, delay and transition apart
+json state_counts(const cell::Description& cell,
+                  const std::map<std::pair<double, double>, measure::Slowest>& picked,
+                  const std::vector<double>& slews, const std::vector<double>& loads)
+{
+    const auto& states = measure::async_states();
+    std::map<std::string, int> delay, transition;
+    for (const auto& state : states)
+        delay[measure::state_name(cell, state)] = transition[measure::state_name(cell, state)] = 0;
+    for (double slew : slews)
+        for (double load : loads) {
+            auto found = picked.find({slew, load});
+            if (found == picked.end())
+                throw Error("no state readings at " + std::to_string(slew) + " ns, " + std::to_string(load) + " pF");
+            ++delay[measure::state_name(cell, states.at(found->second.delay_state))];
+            ++transition[measure::state_name(cell, states.at(found->second.transition_state))];
+        }
+    return {{"delay", delay}, {"transition", transition}};
 }
 
 }  // namespace
@@ -344,6 +365,11 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
                     {"evaluations", result.evaluations},
                 };
                 if (result.traced) {
+                    point["trace_step_ps"] = result.trace_step * 1e12;
+                    point["trace_evaluations"] = result.trace_evaluations;
+                    point["trace_fallback"] = result.trace_fallback;
+                }
+                if (result.traced) {
                     point["status"] = solver::to_string(result.contour.status);
                     point["reason"] = result.contour.reason;
                     point["contour"] = contour_json(result.contour);
@@ -401,15 +427,25 @@ void run_delays(const Spec& spec, const std::string& out_path)
     config.extra["side_voltages"] = voltages;
     measure::DelayBench bench(config);
 
-    // Time step: the smallest slew and load, where the output edge is sharpest. The reading
-    // must lie within a quarter of the arc bound of a 1 ps run.
-    double step_error = bench.step_error({true, setup.delay_slews.front(), setup.delay_loads.front()}, 1e-12,
-                                         0.05, 2e-12);
-    if (step_error > 0.25)
-        throw Error("delay reading at the " + std::to_string(bench.max_step * 1e12) + " ps step misses a 1 ps run by " +
-                    std::to_string(step_error) + " of the arc bound, over 0.25");
+    // Time step: the smallest slew and load, where the output edge is sharpest. The step halves
+    // from the bench's own until the reading lies within a quarter of the arc bound of a 1 ps
+    // run, and past five halvings the 1 ps step itself is taken.
+    auto choose_step = [&](const measure::DelayPoint& point, const std::string& pin) {
+        for (int halvings = 0;; ++halvings) {
+            if (halvings > 5) {
+                bench.max_step = 1e-12;
+                return 0.0;
+            }
+            double error = bench.step_error(point, 1e-12, 0.05, 2e-12, pin);
+            if (error <= 0.25)
+                return error;
+            bench.max_step /= 2;
+        }
+    };
+    double step_error = choose_step({true, setup.delay_slews.front(), setup.delay_loads.front()}, "");
     log("delay time step " + std::to_string(bench.max_step * 1e12) + " ps, " + std::to_string(step_error) +
         " of the arc bound from a 1 ps run");
+    const double clock_step = bench.max_step;
 
     // Kit grid, refined where the bound between points needs it
     delay::Bound bound;
@@ -418,28 +454,35 @@ void run_delays(const Spec& spec, const std::string& out_path)
     json arcs = json::array();
     for (const auto& arc : setup.cell.delays) {
         // A clear arc drives only the output's fall and a preset arc only its rise. Its time
-        // step is checked at its own sharpest point, against the same bound.
+        // step is checked at its own sharpest point in every one of the four states, against
+        // the same bound.
         bool async = cell::is_async_arc(arc.timing_type);
         std::vector<bool> edges = {true, false};
         double arc_step_error = 0;
         if (async) {
             edges = {arc.timing_type == "preset"};
-            arc_step_error = bench.step_error({edges.front(), setup.delay_slews.front(), setup.delay_loads.front()},
-                                              1e-12, 0.05, 2e-12, arc.from);
-            if (arc_step_error > 0.25)
-                throw Error(arc.from + " to " + arc.to + " " + arc.timing_type + " reading at the " +
-                            std::to_string(bench.max_step * 1e12) + " ps step misses a 1 ps run by " +
-                            std::to_string(arc_step_error) + " of the arc bound, over 0.25");
+            arc_step_error = choose_step({edges.front(), setup.delay_slews.front(), setup.delay_loads.front()},
+                                         arc.from);
             log(arc.from + " to " + arc.to + " " + arc.timing_type + ": " + std::to_string(arc_step_error) +
                 " of the arc bound from a 1 ps run");
         }
         json tables;
+        json slowest_states;
         for (bool rise : edges) {
+            // A clear or preset entry is the slowest of its four states, delay and transition each
+            std::map<std::pair<double, double>, measure::Slowest> picked;
             delay::Measure measure = [&](double slew, double load) {
-                auto reading = async ? bench.read_async(arc.from, {rise, slew, load}) : bench.read({rise, slew, load});
-                return delay::Entry{reading.delay * 1e9, reading.transition * 1e9};
+                if (!async) {
+                    auto reading = bench.read({rise, slew, load});
+                    return delay::Entry{reading.delay * 1e9, reading.transition * 1e9};
+                }
+                auto worst = measure::slowest(bench.read_async_states(arc.from, {rise, slew, load}));
+                picked[{slew, load}] = worst;
+                return delay::Entry{worst.reading.delay * 1e9, worst.reading.transition * 1e9};
             };
             auto refined = delay::refine(measure, setup.delay_slews, setup.delay_loads, bound, 2);
+            if (async)
+                slowest_states = state_counts(setup.cell, picked, refined.delay.index_1, refined.delay.index_2);
             log(arc.from + " to " + arc.to + (rise ? " rise" : " fall") + ": " +
                 std::to_string(refined.delay.index_1.size()) + " by " + std::to_string(refined.delay.index_2.size()) +
                 " grid, worst centre miss " + std::to_string(refined.worst_share) + " of half the arc bound");
@@ -456,8 +499,11 @@ void run_delays(const Spec& spec, const std::string& out_path)
             tables[rise ? "rise" : "fall"] = entry;
         }
         json arc_json = {{"from", arc.from}, {"to", arc.to}, {"timing_type", arc.timing_type}, {"tables", tables}};
-        if (async)
+        if (async) {
+            arc_json["max_step_ps"] = bench.max_step * 1e12;
             arc_json["step_error_share"] = arc_step_error;
+            arc_json["slowest_states"] = slowest_states;
+        }
         arcs.push_back(arc_json);
     }
 
@@ -479,7 +525,7 @@ void run_delays(const Spec& spec, const std::string& out_path)
         {"library", spec.library},
         {"corner", spec.corner},
         {"cell", spec.cell},
-        {"max_step_ps", bench.max_step * 1e12},
+        {"max_step_ps", clock_step * 1e12},
         {"step_error_share", step_error},
         {"capacitance_slew_ns", slew},
         {"simulations", bench.simulations},

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <functional>
 #include <regex>
 #include <sstream>
 
@@ -372,14 +373,18 @@ DelayBench::DelayBench(BenchConfig config) : config_(std::move(config))
 }
 
 spice::Waveform DelayBench::run(bool data_rise, double clock_ramp, double data_ramp, double data_middle,
-                                double reference, double stop, double step_limit, double release)
+                                double reference, double stop, double step_limit, double release,
+                                double data_back)
 {
     ++simulations;
     auto& session = spice::Session::instance();
     const double vdd = config_.corner.vdd;
     apply_clock(config_.cell, vdd, reference, clock_ramp, stop, release);
-    session.alter_pwl("vdata", stimulus::single_edge(data_rise ? 0 : vdd, data_rise ? vdd : 0, data_ramp,
-                                                     data_middle, stop));
+    double from = data_rise ? 0 : vdd;
+    double to = vdd - from;
+    session.alter_pwl("vdata", data_back != 0
+                                   ? stimulus::data_pulse(from, to, data_ramp, data_middle, data_back, stop)
+                                   : stimulus::single_edge(from, to, data_ramp, data_middle, stop));
 
     spice::TransientSettings settings;
     settings.step = std::min(1e-12, step_limit);
@@ -395,14 +400,16 @@ spice::Waveform DelayBench::run(bool data_rise, double clock_ramp, double data_r
 }
 
 spice::Waveform DelayBench::run_twice(bool data_rise, double clock_ramp, double data_ramp,
-                                      double data_middle, double reference, double stop, double release)
+                                      double data_middle, double reference, double stop, double release,
+                                      double data_back)
 {
     try {
-        return run(data_rise, clock_ramp, data_ramp, data_middle, reference, stop, max_step, release);
+        return run(data_rise, clock_ramp, data_ramp, data_middle, reference, stop, max_step, release, data_back);
     } catch (const spice::SimulatorError& first) {
         ++reruns;
         try {
-            return run(data_rise, clock_ramp, data_ramp, data_middle, reference, stop, max_step / 2, release);
+            return run(data_rise, clock_ramp, data_ramp, data_middle, reference, stop, max_step / 2, release,
+                       data_back);
         } catch (const spice::SimulatorError& second) {
             throw spice::SimulatorError(std::string("delay run failed twice:\n") + first.what() + "\n" +
                                         second.what());
@@ -560,7 +567,7 @@ CapacitanceReading DelayBench::side_capacitance(const std::string& pin, double s
     return reading;
 }
 
-DelayReading DelayBench::read_async(const std::string& pin, const DelayPoint& point)
+DelayReading DelayBench::read_async(const std::string& pin, const DelayPoint& point, const AsyncState& state)
 {
     const cell::SidePin* side = config_.cell.side_pin(pin);
     if (!side)
@@ -570,21 +577,28 @@ DelayReading DelayBench::read_async(const std::string& pin, const DelayPoint& po
     session.alter("cload", point.load_pf * 1e-12);
     const double vdd = config_.corner.vdd;
     const auto& levels = config_.levels;
+    const auto& cell = config_.cell;
+    const std::string& data = cell.constraints.front().pin;
     double ramp = full_ramp(point.input_slew_ns, levels);
     double level = side->high ? vdd : 0;
     auto pin_direction = side->high ? Direction::fall : Direction::rise;
     auto direction = point.output_rise ? Direction::rise : Direction::fall;
     double target = point.output_rise ? vdd : 0;
+    bool stored_high = !point.output_rise;
     const std::string source = side_source(pin);
+    const std::string name = state_name(cell, state);
 
-    // The stored value: D moves to the opposite of the target at the quiet time and a fast
-    // clock edge 1 ns later stores it. The clock stays at its active level after that edge.
+    // D moves to the stored value at the quiet time and a fast clock edge 1 ns later stores
+    // it. Depending on the state, the clock then returns to its inactive level and D leaves
+    // the stored value, both well before the pin moves.
     double data_middle = quiet;
     double reference = quiet + fast_ramp + 1e-9;
+    double release = state.clock_high != cell.clock_rise ? reference + async_layout.release : 0;
+    double data_back = state.data_high != stored_high ? reference + async_layout.data_move : 0;
 
     // The output must settle at the stored value before the pin moves and at the target
     // after it, so the lead from the clock edge or the window doubles until it does
-    double lead = 1e-9;
+    double lead = async_layout.lead;
     double window = 2e-9;
     for (int attempt = 0; attempt <= 2 * window_doublings; ++attempt) {
         double start = reference + fast_ramp / 2 + lead;
@@ -594,15 +608,29 @@ DelayReading DelayBench::read_async(const std::string& pin, const DelayPoint& po
         auto restore = [&]() { session.alter_pwl(source, {0, level, stop, level}); };
         spice::Waveform wave;
         try {
-            wave = run_twice(!point.output_rise, fast_ramp, fast_ramp, data_middle, reference, stop);
+            wave = run_twice(stored_high, fast_ramp, fast_ramp, data_middle, reference, stop, release, data_back);
         } catch (...) {
             restore();
             throw;
         }
         restore();
 
-        const auto& out = wave.node(config_.cell.output);
-        bool settled_before = std::abs(value_at(wave.time, out, start) - (vdd - target)) <= settled_share * vdd;
+        // The clock and D must be at the state's levels when the pin starts to move. A miss
+        // here is a wrong timeline, which a longer lead would not mend.
+        auto at_level = [&](const std::string& node, bool high) {
+            return std::abs(value_at(wave.time, wave.node(node), start) - (high ? vdd : 0)) <= settled_share * vdd;
+        };
+        if (!at_level(cell.clock, state.clock_high) || !at_level(data, state.data_high))
+            throw Error(cell.name + ": " + cell.clock + " and " + data + " are not at " + name + " when " + pin +
+                        " starts to move");
+
+        // Q at the target before the pin moves means the stored value was lost
+        const auto& out = wave.node(cell.output);
+        double before = value_at(wave.time, out, start);
+        if (std::abs(before - target) <= settled_share * vdd)
+            throw Error(cell.name + ": " + cell.output + " does not hold the stored " + (stored_high ? "1" : "0") +
+                        " before the " + pin + " edge in state " + name);
+        bool settled_before = std::abs(before - (vdd - target)) <= settled_share * vdd;
         bool settled_after = std::abs(out.back() - target) <= settled_share * vdd;
         if (!settled_before || !settled_after) {
             if (!settled_before)
@@ -623,29 +651,81 @@ DelayReading DelayBench::read_async(const std::string& pin, const DelayPoint& po
         auto first = crossing(wave.time, out, first_level, direction, start);
         auto second = first ? crossing(wave.time, out, second_level, direction, *first) : std::nullopt;
         if (!cross || !first || !second)
-            throw Error(config_.cell.name + ": output threshold crossing missing in a " + pin + " delay run");
+            throw Error(cell.name + ": output threshold crossing missing in a " + pin + " delay run in state " + name);
         DelayReading reading;
         reading.delay = *cross - *pin_cross;
         reading.transition = (*second - *first) / levels.derate;
         return reading;
     }
-    throw Error(config_.cell.name + ": output did not settle within 2% of its rail before and after the " + pin +
-                " edge at " + std::to_string(point.input_slew_ns) + " ns, " + std::to_string(point.load_pf) + " pF");
+    throw Error(cell.name + ": output did not settle within 2% of its rail before and after the " + pin +
+                " edge in state " + name + " at " + std::to_string(point.input_slew_ns) + " ns, " +
+                std::to_string(point.load_pf) + " pF");
+}
+
+std::vector<DelayReading> DelayBench::read_async_states(const std::string& pin, const DelayPoint& point)
+{
+    std::vector<DelayReading> readings;
+    for (const auto& state : async_states())
+        readings.push_back(read_async(pin, point, state));
+    return readings;
 }
 
 double DelayBench::step_error(const DelayPoint& point, double reference_step, double share, double absolute,
                               const std::string& async_pin)
 {
-    auto read_point = [&]() { return async_pin.empty() ? read(point) : read_async(async_pin, point); };
-    double step = max_step;
-    max_step = reference_step;
-    DelayReading reference = read_point();
-    max_step = step;
-    DelayReading reading = read_point();
     auto miss = [&](double value, double against) {
         return std::abs(value - against) / std::max(share * std::abs(against), absolute);
     };
-    return std::max(miss(reading.delay, reference.delay), miss(reading.transition, reference.transition));
+    auto compare = [&](const std::function<DelayReading()>& read_point) {
+        double step = max_step;
+        max_step = reference_step;
+        DelayReading reference = read_point();
+        max_step = step;
+        DelayReading reading = read_point();
+        return std::max(miss(reading.delay, reference.delay), miss(reading.transition, reference.transition));
+    };
+    if (async_pin.empty())
+        return compare([&]() { return read(point); });
+
+    // Every state is checked, not only the slowest one. A table entry takes the largest of
+    // the states, and that entry moves by no more than the worst state does.
+    double worst = 0;
+    for (const auto& state : async_states())
+        worst = std::max(worst, compare([&]() { return read_async(async_pin, point, state); }));
+    return worst;
+}
+
+const std::vector<AsyncState>& async_states()
+{
+    static const std::vector<AsyncState> states = {{true, true}, {true, false}, {false, true}, {false, false}};
+    return states;
+}
+
+std::string state_name(const cell::Description& cell, const AsyncState& state)
+{
+    if (cell.constraints.empty())
+        throw Error(cell.name + " has no constrained pin");
+    return std::string(state.clock_high ? "" : "!") + cell.clock + "&" + (state.data_high ? "" : "!") +
+           cell.constraints.front().pin;
+}
+
+Slowest slowest(const std::vector<DelayReading>& readings)
+{
+    if (readings.empty())
+        throw Error("no state readings to take the slowest of");
+    Slowest result;
+    result.reading = readings.front();
+    for (size_t i = 1; i < readings.size(); ++i) {
+        if (readings[i].delay > result.reading.delay) {
+            result.reading.delay = readings[i].delay;
+            result.delay_state = i;
+        }
+        if (readings[i].transition > result.reading.transition) {
+            result.reading.transition = readings[i].transition;
+            result.transition_state = i;
+        }
+    }
+    return result;
 }
 
 }  // namespace zoset::measure

@@ -4,6 +4,7 @@
 #include <memory>
 #include <optional>
 #include <string>
+#include <vector>
 
 #include "cache/cache.h"
 #include "cell/description.h"
@@ -167,6 +168,36 @@ struct DelayReading {
     double transition = 0;  // s, output slew thresholds over the derate
 };
 
+// Levels of the clock and the constrained data pin while a clear or preset pin moves
+struct AsyncState {
+    bool clock_high = true;
+    bool data_high = true;
+};
+
+// CLK&D, CLK&!D, !CLK&D, !CLK&!D
+const std::vector<AsyncState>& async_states();
+
+// Condition of a state in Liberty's form, for example !CLK&D
+std::string state_name(const cell::Description& cell, const AsyncState& state);
+
+// Slowest of a clear or preset arc's states at one point. The delay and the transition are
+// each the largest of the states on their own, so they can come from different states.
+struct Slowest {
+    DelayReading reading;
+    size_t delay_state = 0;  // index of the reading that gave each
+    size_t transition_state = 0;
+};
+Slowest slowest(const std::vector<DelayReading>& readings);
+
+// Times of a clear or preset run after the 50% point of the clock edge that stores the
+// output's value (s). The clock's return and D's move are fast edges. The pin's edge starts
+// `lead` after the storing edge, and the lead doubles while the output has not settled.
+struct AsyncLayout {
+    double release = 0.5e-9;
+    double data_move = 1e-9;
+    double lead = 2e-9;
+};
+
 // Charge over swing of an input pin, for one edge
 struct CapacitanceReading {
     double rise = 0;  // pF
@@ -180,33 +211,41 @@ public:
 
     // Reading of one point at the bench's step against one at the reference step: the worst
     // of the delay and slew differences over the bound max(share of the value, absolute s).
-    // With a side pin named, the point is one of that pin's clear or preset arc (read_async).
+    // With a side pin named, the point is one of that pin's clear or preset arc, and the
+    // worst of its four states counts.
     double step_error(const DelayPoint& point, double reference_step, double share, double absolute,
                       const std::string& async_pin = "");
 
     DelayReading read(const DelayPoint& point);
 
-    // Clear or preset arc of a side pin. The output first stores the opposite of the edge
-    // asked for (D and one fast clock edge, as read does for that clock-to-output edge), then
-    // the pin leaves its side level at the point's slew and stays there. The delay runs from
-    // the pin's input threshold to the output's threshold. point.output_rise is false for a
-    // clear and true for a preset. The pin's source is back at its side level afterwards.
-    DelayReading read_async(const std::string& pin, const DelayPoint& point);
+    // Clear or preset arc of a side pin in one state. The output first stores the opposite
+    // of the edge asked for (D and one fast clock edge, as read does for that clock-to-output
+    // edge). The clock then returns and D moves where the state asks for it, and the pin
+    // leaves its side level at the point's slew and stays there. The delay runs from the
+    // pin's input threshold to the output's threshold. point.output_rise is false for a clear
+    // and true for a preset. The pin's source is back at its side level afterwards.
+    DelayReading read_async(const std::string& pin, const DelayPoint& point, const AsyncState& state);
+
+    // Every state, in the order of async_states()
+    std::vector<DelayReading> read_async_states(const std::string& pin, const DelayPoint& point);
     CapacitanceReading clock_capacitance(double slew_ns);
     CapacitanceReading data_capacitance(double slew_ns);
     CapacitanceReading side_capacitance(const std::string& pin, double slew_ns);
 
     double max_step = 50e-12;
+    AsyncLayout async_layout;
     int simulations = 0;
     int reruns = 0;
 
     const BenchConfig& config() const { return config_; }
 
 private:
+    // data_back is the 50% point of D's return to its first level, 0 for none
     spice::Waveform run(bool data_rise, double clock_ramp, double data_ramp, double data_middle,
-                        double reference, double stop, double step_limit, double release = 0);
+                        double reference, double stop, double step_limit, double release = 0,
+                        double data_back = 0);
     spice::Waveform run_twice(bool data_rise, double clock_ramp, double data_ramp, double data_middle,
-                              double reference, double stop, double release = 0);
+                              double reference, double stop, double release = 0, double data_back = 0);
 
     BenchConfig config_;
 };

@@ -194,20 +194,87 @@ void Core::prepare(const Edge& edge, PointResult& result)
     target_ = result.target;
     bench_.settle(held.offset, result.target * ps);
 
-    // Endpoints, each with the other offset held large
+    result.endpoints = bisect_endpoints(result.held, &result.setup_value, &result.hold_value);
+    result.evaluations = bench_.evaluations - before;
+}
+
+// Endpoints at the bench's step, each with the other offset held large
+solver::Endpoints Core::bisect_endpoints(double held, double* setup_value, double* hold_value)
+{
     auto predicate = [this](solver::Offsets at) { return passes(read(at)); };
-    solver::Offsets corner{result.held, result.held};
+    solver::Offsets corner{held, held};
     if (!predicate(corner))
         throw Error("held-large point fails after the window was set");
     auto setup = solver::bisect(predicate, corner, solver::Axis::setup, -1);
     auto hold = solver::bisect(predicate, corner, solver::Axis::hold, -1);
-    result.endpoints.setup = setup.passing.setup;
-    result.endpoints.hold = hold.passing.hold;
-    result.endpoints.held_setup = result.held;
-    result.endpoints.held_hold = result.held;
-    result.setup_value = read(setup.passing).tq / ps - target_;
-    result.hold_value = read(hold.passing).tq / ps - target_;
-    result.evaluations = bench_.evaluations - before;
+    solver::Endpoints endpoints;
+    endpoints.setup = setup.passing.setup;
+    endpoints.hold = hold.passing.hold;
+    endpoints.held_setup = held;
+    endpoints.held_hold = held;
+    if (setup_value)
+        *setup_value = read(setup.passing).tq / ps - target_;
+    if (hold_value)
+        *hold_value = read(hold.passing).tq / ps - target_;
+    return endpoints;
+}
+
+// A step check that picks a short step makes every evaluation dearer, so the contour is
+// traced at the longer trace step, on endpoints bisected there, and each of its points is
+// then corrected at the checked step. The trace step only moves the points by a few ps in tq,
+// so a correction takes one or two evaluations. The contour is traced again at the checked
+// step when an endpoint moves by more than the gap between the two steps, since the trace
+// would then start or end away from the asymptotes, or when the trace or a correction fails.
+solver::Contour Core::trace(const solver::Endpoints& endpoints, PointResult& result)
+{
+    solver::Criterion criterion = [this](solver::Offsets at) -> std::optional<double> {
+        Reading reading = read(at);
+        if (!reading.carried || !reading.crossed || !reading.final_ok)
+            return std::nullopt;
+        return reading.tq / ps - target_;
+    };
+    const double step = bench_.max_step;
+    result.trace_step = step;
+    if (!(settings_.trace_step > step))
+        return solver::trace(criterion, endpoints, settings_.trace);
+
+    // trace at the longer step
+    bench_.max_step = settings_.trace_step;
+    seen_.clear();
+    int before = bench_.evaluations;
+    std::string fallback;
+    solver::Contour traced;
+    try {
+        auto ends = bisect_endpoints(endpoints.held_setup);
+        double moved = std::max(std::abs(ends.setup - endpoints.setup), std::abs(ends.hold - endpoints.hold));
+        if (moved > settings_.trace_endpoint_gap)
+            fallback = "an endpoint moves " + text(moved) + " ps at the trace step, over " +
+                       text(settings_.trace_endpoint_gap) + " ps";
+        else
+            traced = solver::trace(criterion, ends, settings_.trace);
+    } catch (const Error& error) {
+        fallback = std::string("trace at the trace step: ") + error.what();
+    }
+    result.trace_evaluations = bench_.evaluations - before;
+    bench_.max_step = step;
+    seen_.clear();
+    if (fallback.empty() && traced.status != solver::Status::complete)
+        fallback = "trace at the trace step is incomplete: " + traced.reason;
+
+    // correct at the checked step
+    if (fallback.empty()) {
+        auto polished = solver::polish(criterion, traced, settings_.trace.corrector);
+        if (polished.contour) {
+            result.trace_step = settings_.trace_step;
+            polished.contour->evaluations += traced.evaluations;
+            return *polished.contour;
+        }
+        fallback = "correction at the checked step: " + polished.reason;
+    }
+    result.trace_fallback = fallback;
+    auto contour = solver::trace(criterion, endpoints, settings_.trace);
+    contour.evaluations += result.trace_evaluations;
+    return contour;
 }
 
 PointResult Core::endpoints(const Edge& edge)
@@ -224,13 +291,7 @@ PointResult Core::contour(const Edge& edge, solver::PairRule rule)
     int before = bench_.evaluations;
 
     // Pushout binds on both branches of a flip-flop
-    solver::Criterion criterion = [this](solver::Offsets at) -> std::optional<double> {
-        Reading reading = read(at);
-        if (!reading.carried || !reading.crossed || !reading.final_ok)
-            return std::nullopt;
-        return reading.tq / ps - target_;
-    };
-    result.contour = solver::trace(criterion, result.endpoints, settings_.trace);
+    result.contour = trace(result.endpoints, result);
     result.traced = true;
 
     // Disturbance is checked on every contour point; switching to it is not built yet

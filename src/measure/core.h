@@ -20,6 +20,8 @@ struct CoreSettings {
     double accuracy_limit = 0.2;  // ps, reading at the chosen step against a 1 ps step
     double reference_step = 1e-12;
     int step_halvings = 5;
+    double trace_step = 50e-12;   // s, time step of the trace that is then corrected at the checked step
+    double trace_endpoint_gap = 2;  // ps, largest move of an endpoint between the two steps
     solver::TraceLimits trace;
 };
 
@@ -55,6 +57,9 @@ struct PointResult {
     std::optional<solver::Offsets> picked;
     double worst_disturbance = 0;  // share of the swing, over the contour's points
     int evaluations = 0;
+    double trace_step = 0;          // s, the step the contour was traced at
+    int trace_evaluations = 0;      // of those, at the trace step
+    std::string trace_fallback;     // why the contour was traced again at the checked step, if it was
 };
 
 // Evaluation of the pass rule and the binding criterion on a bench
@@ -81,6 +86,8 @@ public:
 
 private:
     void prepare(const Edge& edge, PointResult& result);
+    solver::Endpoints bisect_endpoints(double held, double* setup_value = nullptr, double* hold_value = nullptr);
+    solver::Contour trace(const solver::Endpoints& endpoints, PointResult& result);
     Reading read(solver::Offsets at);
     bool passes(const Reading& reading) const;
 

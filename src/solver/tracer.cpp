@@ -176,7 +176,7 @@ public:
 private:
     Contour stop(const std::string& reason);
     Contour finish(Offsets at, double value);
-    void accept(Offsets at, double value, const Eigen::Vector2d& heading);
+    void accept(Offsets at, double value, const Eigen::Vector2d& heading, const Gradient& gradient);
 
     Contour contour_;
     Criterion f_;
@@ -195,10 +195,11 @@ Contour Trace::stop(const std::string& reason) {
     return contour_;
 }
 
-void Trace::accept(Offsets at, double value, const Eigen::Vector2d& heading) {
+void Trace::accept(Offsets at, double value, const Eigen::Vector2d& heading, const Gradient& gradient) {
     // We trace one criterion only. The corner search between the pushout and disturbance
     // branches would go here, after each corrected point, and is not built yet.
     contour_.points.push_back({at, value, Kind::traced});
+    contour_.gradients.push_back(std::make_pair(gradient(0), gradient(1)));
     current_ = at;
     heading_ = heading;
 }
@@ -210,6 +211,7 @@ Contour Trace::finish(Offsets at, double value) {
     if (!box_.contains(at))
         return stop("end point " + text(at) + " is outside the box");
     contour_.points.push_back({at, value, Kind::traced});
+    contour_.gradients.push_back(std::nullopt);
     contour_.status = Status::complete;
     return contour_;
 }
@@ -227,7 +229,7 @@ Contour Trace::run() {
     const std::optional<Gradient> first = central_jacobian(f_, start.at, limits_.corrector.difference_step);
     if (!first || first->squaredNorm() == 0)
         return stop("start point " + text(start.at) + ": no gradient");
-    accept(start.at, start.value, orient(tangent(*first), first_heading));
+    accept(start.at, start.value, orient(tangent(*first), first_heading), *first);
 
     while (true) {
         if (static_cast<int>(contour_.points.size()) >= limits_.max_points)
@@ -271,7 +273,7 @@ Contour Trace::run() {
             continue;
         }
 
-        accept(corrected.at, corrected.value, heading);
+        accept(corrected.at, corrected.value, heading, *jacobian);
         if (corrected.iterations <= limits_.quick_iterations)
             length_ = std::min(length_ * limits_.growth, limits_.max_step);
     }
@@ -301,7 +303,8 @@ Eigen::Vector2d newton_step(const Gradient& jacobian, double value) {
     return -jacobian.transpose() * value / norm;
 }
 
-Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLimits& limits) {
+Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLimits& limits,
+                   std::optional<Gradient> start) {
     check(limits);
     Correction result;
     const Criterion f = counted(criterion, result.evaluations);
@@ -320,7 +323,7 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
         return failed("no value at the guess " + text(guess));
     result.value = *first;
 
-    std::optional<Gradient> jacobian;
+    std::optional<Gradient> jacobian = start;
     while (true) {
         if (std::abs(result.value) < limits.tolerance) {
             result.converged = true;
@@ -358,6 +361,35 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
         result.at = target;
         result.value = *value;
     }
+}
+
+Polished polish(const Criterion& criterion, const Contour& traced, const CorrectorLimits& limits) {
+    Polished result;
+    if (traced.status != Status::complete || traced.points.empty()) {
+        result.reason = "the trace to correct is incomplete or empty";
+        return result;
+    }
+    Contour contour;
+    contour.status = Status::complete;
+    std::optional<Gradient> gradient;
+    for (size_t i = 0; i < traced.points.size(); ++i) {
+        const ContourPoint& point = traced.points[i];
+        if (i < traced.gradients.size() && traced.gradients[i])
+            gradient = Gradient(traced.gradients[i]->first, traced.gradients[i]->second);
+        const Correction corrected = correct(criterion, point.at, limits, gradient);
+        result.evaluations += corrected.evaluations;
+        if (!corrected.converged) {
+            result.reason = "point " + text(point.at) + " did not converge: " + corrected.reason;
+            return result;
+        }
+        contour.points.push_back({corrected.at, corrected.value, point.kind});
+        contour.gradients.push_back(corrected.jacobian ? std::make_optional(std::make_pair(
+                                                             (*corrected.jacobian)(0), (*corrected.jacobian)(1)))
+                                                       : std::nullopt);
+    }
+    contour.evaluations = result.evaluations;
+    result.contour = contour;
+    return result;
 }
 
 Eigen::Vector2d tangent(const Gradient& jacobian) {

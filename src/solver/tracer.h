@@ -39,7 +39,8 @@ std::optional<Gradient> central_jacobian(const Criterion& criterion, Offsets at,
 Eigen::Vector2d newton_step(const Gradient& jacobian, double value);
 
 // Never throws for a failed correction, only for bad limits or a non-finite reading
-Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLimits& limits = {});
+Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLimits& limits = {},
+                   std::optional<Gradient> start = std::nullopt);
 
 // Unit tangent (-J2, J1) / |J|
 Eigen::Vector2d tangent(const Gradient& jacobian);
@@ -65,7 +66,7 @@ struct TraceLimits {
     double asymptote_gap = 1.0;  // ps, start and end distance from the asymptotes
     double first_step = 10.0;    // ps
     double min_step = 0.5;
-    double max_step = 50.0;
+    double max_step = 100.0;
     double growth = 1.5;
     int quick_iterations = 2;    // a corrector this quick grows the step
     double max_turn = 15.0;      // degrees between neighbouring tangents
@@ -75,6 +76,16 @@ struct TraceLimits {
     CorrectorLimits corrector;
     BisectLimits line;           // start and end solves, halvings read as iterations
 };
+
+// Every point of a contour traced on a cheaper reading of the criterion (a longer time
+// step), corrected on this one. Each correction starts from the gradient that the trace had
+// at its point, or at the point before. Empty, with the reason, when a point does not converge.
+struct Polished {
+    std::optional<Contour> contour;
+    std::string reason;
+    int evaluations = 0;
+};
+Polished polish(const Criterion& criterion, const Contour& traced, const CorrectorLimits& limits = {});
 
 // Trace from 1 ps off the setup asymptote to the first point within 1 ps of the hold asymptote. A trace
 // that leaves the box, reaches max_points or max_evaluations or cannot go on returns incomplete with

@@ -3,6 +3,7 @@
 #include <functional>
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace zoset::solver {
@@ -43,6 +44,8 @@ struct Contour {
     Status status = Status::complete;
     std::string reason;                // why it is incomplete
     int evaluations = 0;
+    // (df/dsetup, df/dhold) of each point where the trace had one
+    std::vector<std::optional<std::pair<double, double>>> gradients;
 };
 
 std::string to_string(Kind kind);
