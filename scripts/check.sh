@@ -29,7 +29,6 @@ step build make zoset
 step inventory make inventory
 step "unit.sh cases" tests/unit_sh_test.sh
 step "left_out.py cases" tests/left_out_test.sh
-step unit scripts/unit.sh
 
 # Unit tests under the address and undefined-behaviour sanitizers. libngspice is not built
 # with them. In the run of `scripts/unit.sh build/sanitize/zoset_tests unit-sanitize` on
@@ -40,17 +39,29 @@ step unit scripts/unit.sh
 # stack, so a leak in our own code still fails the step.
 echo "leak:libngspice.so" > build/ci/leak-suppressions.txt
 
-# The sanitizer build and tests run beside the sample, which keeps every core busy to its end
-echo "=== unit sanitizer (beside the sample, log in build/ci/unit-sanitizer.log)"
-scripts/step "unit sanitizer" bash -c "make sanitize && UBSAN_OPTIONS=halt_on_error=1:print_stacktrace=1 \
-    LSAN_OPTIONS=suppressions=$PWD/build/ci/leak-suppressions.txt:print_suppressions=1 \
-    scripts/unit.sh build/sanitize/zoset_tests unit-sanitize" > build/ci/unit-sanitizer.log 2>&1 &
-sanitizer=$!
+# The unit tests, plain and under the sanitizers, run beside the sample, which keeps every core
+# busy to its end
+echo "=== unit and unit sanitizer (beside the sample, logs in build/ci/unit.log and unit-sanitizer.log)"
+{
+    scripts/step unit scripts/unit.sh > build/ci/unit.log 2>&1
+    unit_status=$?
+    scripts/step "unit sanitizer" bash -c "make sanitize && UBSAN_OPTIONS=halt_on_error=1:print_stacktrace=1 \
+        LSAN_OPTIONS=suppressions=$PWD/build/ci/leak-suppressions.txt:print_suppressions=1 \
+        scripts/unit.sh build/sanitize/zoset_tests unit-sanitize" > build/ci/unit-sanitizer.log 2>&1
+    sanitizer_status=$?
+    echo "$unit_status $sanitizer_status" > build/ci/unit-status.txt
+} &
+units=$!
 
 # signoff needs the netlist of every cell of the full set
 step netlists make SET=full netlists
 step "sample and playback" make -j "$jobs" sample playback
-wait $sanitizer || failed+=("unit sanitizer")
+wait $units
+read -r unit_status sanitizer_status < build/ci/unit-status.txt || { unit_status=1; sanitizer_status=1; }
+[ "$unit_status" = 0 ] || failed+=("unit")
+[ "$sanitizer_status" = 0 ] || failed+=("unit sanitizer")
+echo "=== unit"
+cat build/ci/unit.log
 echo "=== unit sanitizer"
 cat build/ci/unit-sanitizer.log
 step "playback rerun" tests/playback_rerun_test.sh
