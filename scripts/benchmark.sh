@@ -12,6 +12,13 @@ for needed in build/cmake/zoset "$steps" "$full"; do
 done
 ls "$results"/*/*/*.constraints-*.*-*.json > /dev/null
 
+# Table rows of a file of scripts/step lines: name, core-minutes, wall minutes, verdict
+step_rows() {
+    awk '{ k = ($NF ~ /\)$/) ? 2 : 1; verdict = (k == 2) ? $(NF-1) " " $NF : $NF;
+           name = $1; for (i = 2; i <= NF - k - 2; i++) name = name " " $i;
+           printf "| %s | %s | %s | %s |\n", name, $(NF-k-1), $(NF-k), verdict }' "$1"
+}
+
 commit=$(git rev-parse --short HEAD 2> /dev/null || echo "no commit")
 [ -z "$(git status --porcelain 2> /dev/null)" ] || commit="$commit with uncommitted changes"
 check_commit=$(cat build/ci/commit.txt 2> /dev/null || echo "an unrecorded commit")
@@ -99,16 +106,12 @@ PY
     echo
     echo "| Run | Core-minutes | Wall minutes | Verdict |"
     echo "| --- | --- | --- | --- |"
-    awk '{ k = ($NF ~ /\)$/) ? 2 : 1; verdict = (k == 2) ? $(NF-1) " " $NF : $NF;
-           name = $1; for (i = 2; i <= NF - k - 2; i++) name = name " " $i;
-           printf "| %s | %s | %s | %s |\n", name, $(NF-k-1), $(NF-k), verdict }' "$full"
+    step_rows "$full"
     echo
     echo "## Core-minutes of each CI step"
     echo
     echo "| Step | Core-minutes | Wall minutes | Verdict |"
     echo "| --- | --- | --- | --- |"
-    awk '{ k = ($NF ~ /\)$/) ? 2 : 1; verdict = (k == 2) ? $(NF-1) " " $NF : $NF;
-           name = $1; for (i = 2; i <= NF - k - 2; i++) name = name " " $i;
-           printf "| %s | %s | %s | %s |\n", name, $(NF-k-1), $(NF-k), verdict }' "$steps"
+    step_rows "$steps"
 } > "$out"
 echo "wrote $out"

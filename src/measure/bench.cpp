@@ -362,6 +362,25 @@ namespace {
 constexpr double settled_share = 0.02;
 constexpr int window_doublings = 4;
 
+// Delay from the input's 50% point and transition of the output's first edge after start
+std::optional<DelayReading> output_edge(const std::vector<double>& time, const std::vector<double>& out, bool rise,
+                                        double vdd, const Levels& levels, double start, double input_cross)
+{
+    auto direction = rise ? Direction::rise : Direction::fall;
+    double delay_level = vdd * (rise ? levels.output_rise : levels.output_fall);
+    double first_level = vdd * (rise ? levels.slew_lower : levels.slew_upper);
+    double second_level = vdd * (rise ? levels.slew_upper : levels.slew_lower);
+    auto cross = crossing(time, out, delay_level, direction, start);
+    auto first = crossing(time, out, first_level, direction, start);
+    auto second = first ? crossing(time, out, second_level, direction, *first) : std::nullopt;
+    if (!cross || !first || !second)
+        return std::nullopt;
+    DelayReading reading;
+    reading.delay = *cross - input_cross;
+    reading.transition = (*second - *first) / levels.derate;
+    return reading;
+}
+
 }  // namespace
 
 DelayBench::DelayBench(BenchConfig config) : config_(std::move(config))
@@ -426,7 +445,6 @@ DelayReading DelayBench::read(const DelayPoint& point)
     const auto& levels = config_.levels;
     double clock_ramp = full_ramp(point.input_slew_ns, levels);
     double data_middle = quiet;
-    auto direction = point.output_rise ? Direction::rise : Direction::fall;
     double target = point.output_rise ? vdd : 0;
 
     // The output must settle before the edge and after it; a heavy load at a slow corner
@@ -454,18 +472,10 @@ DelayReading DelayBench::read(const DelayPoint& point)
         if (!clock_cross || std::abs(*clock_cross - reference) > stimulus_tolerance)
             throw spice::SimulatorError("clock 50% point did not read back as applied");
 
-        double delay_level = vdd * (point.output_rise ? levels.output_rise : levels.output_fall);
-        double first_level = vdd * (point.output_rise ? levels.slew_lower : levels.slew_upper);
-        double second_level = vdd * (point.output_rise ? levels.slew_upper : levels.slew_lower);
-        auto cross = crossing(wave.time, out, delay_level, direction, start);
-        auto first = crossing(wave.time, out, first_level, direction, start);
-        auto second = first ? crossing(wave.time, out, second_level, direction, *first) : std::nullopt;
-        if (!cross || !first || !second)
+        auto reading = output_edge(wave.time, out, point.output_rise, vdd, levels, start, *clock_cross);
+        if (!reading)
             throw Error(config_.cell.name + ": output threshold crossing missing in a delay run");
-        DelayReading reading;
-        reading.delay = *cross - *clock_cross;
-        reading.transition = (*second - *first) / levels.derate;
-        return reading;
+        return *reading;
     }
     throw Error(config_.cell.name + ": output did not settle within 2% of its rail before and after the edge at " +
                 std::to_string(point.input_slew_ns) + " ns, " + std::to_string(point.load_pf) + " pF");
@@ -582,7 +592,6 @@ DelayReading DelayBench::read_async(const std::string& pin, const DelayPoint& po
     double ramp = full_ramp(point.input_slew_ns, levels);
     double level = side->high ? vdd : 0;
     auto pin_direction = side->high ? Direction::fall : Direction::rise;
-    auto direction = point.output_rise ? Direction::rise : Direction::fall;
     double target = point.output_rise ? vdd : 0;
     bool stored_high = !point.output_rise;
     const std::string source = side_source(pin);
@@ -644,18 +653,10 @@ DelayReading DelayBench::read_async(const std::string& pin, const DelayPoint& po
         if (!pin_cross || std::abs(*pin_cross - middle) > stimulus_tolerance)
             throw spice::SimulatorError(pin + " 50% point did not read back as applied");
 
-        double delay_level = vdd * (point.output_rise ? levels.output_rise : levels.output_fall);
-        double first_level = vdd * (point.output_rise ? levels.slew_lower : levels.slew_upper);
-        double second_level = vdd * (point.output_rise ? levels.slew_upper : levels.slew_lower);
-        auto cross = crossing(wave.time, out, delay_level, direction, start);
-        auto first = crossing(wave.time, out, first_level, direction, start);
-        auto second = first ? crossing(wave.time, out, second_level, direction, *first) : std::nullopt;
-        if (!cross || !first || !second)
+        auto reading = output_edge(wave.time, out, point.output_rise, vdd, levels, start, *pin_cross);
+        if (!reading)
             throw Error(cell.name + ": output threshold crossing missing in a " + pin + " delay run in state " + name);
-        DelayReading reading;
-        reading.delay = *cross - *pin_cross;
-        reading.transition = (*second - *first) / levels.derate;
-        return reading;
+        return *reading;
     }
     throw Error(cell.name + ": output did not settle within 2% of its rail before and after the " + pin +
                 " edge in state " + name + " at " + std::to_string(point.input_slew_ns) + " ns, " +
