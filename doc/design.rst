@@ -92,7 +92,9 @@ Accuracy settings are ``reltol = 1e-5`` and ``trtol = 1``, and the maximum step 
 step. A held-large reading must lie within 0.2 ps of its 1 ps run, and so must the readings at
 three points of the contour where ``tq`` is at its target: the setup endpoint, the hold
 endpoint and the point where setup equals hold. The step halves until all four do, and past
-the fifth halving (1.5625 ps) the 1 ps step itself is taken. The contour points matter because
+the fifth halving (1.5625 ps) the 1 ps step itself is taken. A worker for independent pairs
+(the kit-comparison corner) reads no contour, so it checks the held-large reading and the two
+endpoints only. The contour points matter because
 the held-large reading barely moves with the step (see Time step on the contour below). The
 worker then measures its reading noise over six points 0.01 ps apart near the setup boundary
 and stops above 0.05 ps, and it records the spread near the hold asymptote without gating on
@@ -144,7 +146,11 @@ Measurement and tracing
 For each table point the held-large offset starts at the data ramp plus 0.5 ns and doubles
 until ``tq`` moves by less than 0.5 ps, at most four times. The endpoints ``s0`` (at
 ``t = T``) and ``t0`` (at ``s = S``) are found by bisection to 0.1 ps, with at most 12
-bracket steps and 40 halvings.
+bracket steps and 40 halvings. Where the checked step is shorter than the 50 ps trace step
+(below), the endpoints are first bisected at the trace step, where an evaluation is cheap, and
+each search at the checked step then starts 2 ps above the endpoint found there, with a first
+step of 4 ps. A start that fails at the checked step is given up for the search from the
+held-large offsets.
 
 The tracer starts 1 ps right of the setup asymptote, at ``(s0 + 1 ps, t)`` solved along the
 hold axis. It ends at the first corrected point whose hold lies within 1 ps of the hold
@@ -160,8 +166,8 @@ left out of the library. The limit is checked before each step, so the last step
 trace a few evaluations past 2000.
 
 Where the step check picks a step shorter than 50 ps, the contour is traced at a 50 ps trace
-step and each of its points is then corrected at the checked step. The endpoints are bisected
-again at the trace step and the trace runs on them as above. Each point is then corrected by the
+step and each of its points is then corrected at the checked step. The trace runs as above on
+the endpoints bisected at the trace step. Each point is then corrected by the
 same corrector at the checked step, starting from the gradient that the trace had at that point
 (or at the point before, for the last one), so a correction usually takes two evaluations: one
 at the point and one after the Newton step. Every written point therefore meets the 0.2 ps stop

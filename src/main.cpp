@@ -276,6 +276,10 @@ int bench(Options options)
     zoset::measure::ConstraintBench constraint(config, nullptr);
     double load = cpu_seconds() - load_start;
     zoset::measure::Core core(constraint, {});
+    // Endpoints alone at the checked step, so that seconds per evaluation are those of that step
+    zoset::measure::CoreSettings single_step;
+    single_step.trace_step = 0;
+    zoset::measure::Core endpoint_core(constraint, single_step);
     std::cout << "library " << spec.library << "\ncorner " << spec.corner << "\ncell " << spec.cell << "\n";
     std::cout << "load_seconds " << load << "\n";
     for (double slew : slews) {
@@ -283,11 +287,11 @@ int bench(Options options)
             zoset::measure::Edge edge{rise, slew, slew};
             constraint.max_step = 50e-12;
             double check_start = cpu_seconds();
-            auto step = core.choose_step(edge);
+            auto step = endpoint_core.choose_step(edge);
             double check_seconds = cpu_seconds() - check_start;
             int before = constraint.evaluations;
             double start = cpu_seconds();
-            core.endpoints(edge);
+            endpoint_core.endpoints(edge);
             double seconds = cpu_seconds() - start;
             int count = constraint.evaluations - before;
             std::cout << "evaluation_seconds " << (rise ? "rise" : "fall") << " " << slew << " " << seconds / count

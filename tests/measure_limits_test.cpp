@@ -293,6 +293,18 @@ TEST(StepCheck, EachProbeCanDecide)
     }
 }
 
+TEST(StepCheck, EndpointsOnlySkipTheDiagonal)
+{
+    auto diagonal = [](double setup, double hold) { return setup == hold && setup < 400; };
+    FakeBench bench(step_biased(0.201 / 49, diagonal));
+    measure::Core core(bench, {});
+    auto check = core.choose_step(edge, false);
+    EXPECT_DOUBLE_EQ(check.step, 50 * ps);
+    ASSERT_EQ(check.probes.size(), 2u);
+    EXPECT_EQ(check.probes[0].name, "setup endpoint");
+    EXPECT_EQ(check.probes[1].name, "hold endpoint");
+}
+
 TEST(StepCheck, LastHalvingAndPastIt)
 {
     // five halvings reach 1.5625 ps, 0.5625 ps above the reference step
@@ -439,27 +451,65 @@ TEST(TraceStep, FailedLongTraceIsTracedAgainShort)
 }
 
 // tq read late at the trace step by a shift d moves both endpoints by 20 ln(30 / (30 - d))
-// ps: 1.96 ps for 2.8 ps, just inside the 2 ps gap, and 2.03 ps for 2.9 ps, just past it
+// ps: 1.85 ps for 2.65 ps, inside the 2 ps gap, and 2.15 ps for 3.06 ps, past it. Each
+// endpoint is bisected to 0.1 ps, so the cases stand 0.15 ps either side of the gap.
 measure::PointResult shifted_trace(double shift)
 {
     FakeBench bench(step_dependent(shift, true));
     return traced_at(bench, 3.125 * ps);
 }
 
-TEST(TraceStep, EndpointMoveJustInsideTheGapIsCorrected)
+TEST(TraceStep, EndpointMoveInsideTheGapIsCorrected)
 {
-    auto result = shifted_trace(2.8);
+    auto result = shifted_trace(2.65);
     ASSERT_EQ(result.contour.status, solver::Status::complete) << result.contour.reason;
     EXPECT_EQ(result.trace_fallback, "");
     EXPECT_DOUBLE_EQ(result.trace_step, 50 * ps);
 }
 
-TEST(TraceStep, EndpointMoveJustPastTheGapTracesAgain)
+TEST(TraceStep, EndpointMovePastTheGapTracesAgain)
 {
-    auto result = shifted_trace(2.9);
+    auto result = shifted_trace(3.06);
     ASSERT_EQ(result.contour.status, solver::Status::complete) << result.contour.reason;
     EXPECT_NE(result.trace_fallback.find("an endpoint moves"), std::string::npos) << result.trace_fallback;
     EXPECT_DOUBLE_EQ(result.trace_step, 3.125 * ps);
+}
+
+// Endpoints at the checked step, searched from a bracket about those at the trace step and
+// from the held-large corner
+std::pair<measure::PointResult, int> endpoints_at(double coarse_shift, double trace_step)
+{
+    FakeBench bench(step_dependent(coarse_shift, true));
+    bench.max_step = 3.125 * ps;
+    measure::CoreSettings settings;
+    settings.trace_step = trace_step;
+    measure::Core core(bench, settings);
+    auto result = core.endpoints(edge);
+    return {result, count_at(bench.steps, 3.125 * ps)};
+}
+
+TEST(TraceStep, BracketedEndpointsMatchTheFullSearch)
+{
+    // 1 ps late at the trace step moves the endpoints by 0.68 ps
+    auto [bracketed, bracketed_readings] = endpoints_at(1, 50 * ps);
+    auto [full, full_readings] = endpoints_at(1, 0);
+    ASSERT_TRUE(bracketed.trace_endpoints.has_value());
+    EXPECT_FALSE(full.trace_endpoints.has_value());
+    EXPECT_NEAR(bracketed.endpoints.setup, full.endpoints.setup, 0.1);
+    EXPECT_NEAR(bracketed.endpoints.hold, full.endpoints.hold, 0.1);
+    EXPECT_LT(bracketed_readings, full_readings - 10) << bracketed_readings << " against " << full_readings;
+}
+
+TEST(TraceStep, BracketStartThatFailsSearchesFromTheCorner)
+{
+    // 3.5 ps early at the trace step moves the endpoints 2.2 ps down, so a start 2 ps above
+    // them fails at the checked step
+    auto [bracketed, readings] = endpoints_at(-3.5, 50 * ps);
+    auto [full, full_readings] = endpoints_at(-3.5, 0);
+    ASSERT_TRUE(bracketed.trace_endpoints.has_value());
+    EXPECT_GT(full.endpoints.setup - bracketed.trace_endpoints->setup, 2.0);
+    EXPECT_NEAR(bracketed.endpoints.setup, full.endpoints.setup, 0.1);
+    EXPECT_NEAR(bracketed.endpoints.hold, full.endpoints.hold, 0.1);
 }
 
 TEST(TraceStep, CheckedStepAtTheTraceStepTracesOnce)

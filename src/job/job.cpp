@@ -327,7 +327,7 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
 
                 // Time step of this point, from the bench's own step
                 bench.max_step = start_step;
-                auto step = core.choose_step(edge);
+                auto step = core.choose_step(edge, trace);
                 log(where + ": time step " + std::to_string(step.step * 1e12) + " ps; on the contour tq was " +
                     std::to_string(step.worst_first()) + " ps off a 1 ps run at the held-large step and " +
                     std::to_string(step.worst()) + " ps at the chosen one");

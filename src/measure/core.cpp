@@ -60,7 +60,7 @@ double StepCheck::worst() const
     return worst;
 }
 
-StepCheck Core::choose_step(const Edge& edge)
+StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
 {
     StepCheck check;
     bench_.set_edge(edge);
@@ -101,14 +101,17 @@ StepCheck Core::choose_step(const Edge& edge)
     // Contour points, found at the step that passed so far
     PointResult point;
     prepare(edge, point);
-    auto diagonal = solver::bisect(
-        [this](solver::Offsets at) { return passes(read({at.setup, at.setup})); },
-        {point.held, point.held}, solver::Axis::setup, -1);
     check.probes = {
         {"setup endpoint", {point.endpoints.setup, point.held}},
-        {"diagonal", {diagonal.passing.setup, diagonal.passing.setup}},
         {"hold endpoint", {point.held, point.endpoints.hold}},
     };
+    if (contour_probes) {
+        auto diagonal = solver::bisect(
+            [this](solver::Offsets at) { return passes(read({at.setup, at.setup})); },
+            {point.held, point.held}, solver::Axis::setup, -1);
+        check.probes.insert(check.probes.begin() + 1,
+                            {"diagonal", {diagonal.passing.setup, diagonal.passing.setup}});
+    }
     std::vector<double> references;
     bench_.max_step = settings_.reference_step;
     for (const auto& probe : check.probes) {
@@ -194,19 +197,52 @@ void Core::prepare(const Edge& edge, PointResult& result)
     target_ = result.target;
     bench_.settle(held.offset, result.target * ps);
 
-    result.endpoints = bisect_endpoints(result.held, &result.setup_value, &result.hold_value);
+
+    // Endpoints at the trace step first, where an evaluation is cheap, then at the checked step
+    // from a bracket about them
+    if (settings_.trace_step > bench_.max_step) {
+        const double step = bench_.max_step;
+        bench_.max_step = settings_.trace_step;
+        seen_.clear();
+        int coarse_before = bench_.evaluations;
+        try {
+            result.trace_endpoints = bisect_endpoints(result.held);
+        } catch (const Error& error) {
+            result.trace_endpoint_error = error.what();
+        }
+        result.trace_evaluations = bench_.evaluations - coarse_before;
+        bench_.max_step = step;
+        seen_.clear();
+    }
+    result.endpoints = bisect_endpoints(result.held, &result.setup_value, &result.hold_value,
+                                        result.trace_endpoints ? &*result.trace_endpoints : nullptr);
     result.evaluations = bench_.evaluations - before;
 }
 
-// Endpoints at the bench's step, each with the other offset held large
-solver::Endpoints Core::bisect_endpoints(double held, double* setup_value, double* hold_value)
+// Endpoints at the bench's step, each with the other offset held large. Near endpoints from
+// another step start the search just on their passing side, and a start that fails there
+// searches from the held-large corner.
+solver::Endpoints Core::bisect_endpoints(double held, double* setup_value, double* hold_value,
+                                         const solver::Endpoints* near)
 {
     auto predicate = [this](solver::Offsets at) { return passes(read(at)); };
     solver::Offsets corner{held, held};
     if (!predicate(corner))
         throw Error("held-large point fails after the window was set");
-    auto setup = solver::bisect(predicate, corner, solver::Axis::setup, -1);
-    auto hold = solver::bisect(predicate, corner, solver::Axis::hold, -1);
+    auto search = [&](solver::Axis axis) {
+        if (near) {
+            double gap = settings_.trace_endpoint_gap;
+            double from = (axis == solver::Axis::setup ? near->setup : near->hold) + gap;
+            solver::Offsets start = solver::moved_to(corner, axis, std::min(from, held));
+            solver::BisectLimits limits;
+            limits.first_step = 2 * gap;
+            if (predicate(start))
+                return solver::bisect(predicate, start, axis, -1, limits);
+        }
+        return solver::bisect(predicate, corner, axis, -1);
+    };
+    auto setup = search(solver::Axis::setup);
+    auto hold = search(solver::Axis::hold);
     solver::Endpoints endpoints;
     endpoints.setup = setup.passing.setup;
     endpoints.hold = hold.passing.hold;
@@ -238,26 +274,31 @@ solver::Contour Core::trace(const solver::Endpoints& endpoints, PointResult& res
     if (!(settings_.trace_step > step))
         return solver::trace(criterion, endpoints, settings_.trace);
 
-    // trace at the longer step
-    bench_.max_step = settings_.trace_step;
-    seen_.clear();
-    int before = bench_.evaluations;
+    // trace at the longer step, on the endpoints that prepare bisected there
     std::string fallback;
     solver::Contour traced;
-    try {
-        auto ends = bisect_endpoints(endpoints.held_setup);
+    if (!result.trace_endpoints) {
+        fallback = "endpoints at the trace step: " + result.trace_endpoint_error;
+    } else {
+        const auto& ends = *result.trace_endpoints;
         double moved = std::max(std::abs(ends.setup - endpoints.setup), std::abs(ends.hold - endpoints.hold));
-        if (moved > settings_.trace_endpoint_gap)
+        if (moved > settings_.trace_endpoint_gap) {
             fallback = "an endpoint moves " + text(moved) + " ps at the trace step, over " +
                        text(settings_.trace_endpoint_gap) + " ps";
-        else
-            traced = solver::trace(criterion, ends, settings_.trace);
-    } catch (const Error& error) {
-        fallback = std::string("trace at the trace step: ") + error.what();
+        } else {
+            bench_.max_step = settings_.trace_step;
+            seen_.clear();
+            int before = bench_.evaluations;
+            try {
+                traced = solver::trace(criterion, ends, settings_.trace);
+            } catch (const Error& error) {
+                fallback = std::string("trace at the trace step: ") + error.what();
+            }
+            result.trace_evaluations += bench_.evaluations - before;
+            bench_.max_step = step;
+            seen_.clear();
+        }
     }
-    result.trace_evaluations = bench_.evaluations - before;
-    bench_.max_step = step;
-    seen_.clear();
     if (fallback.empty() && traced.status != solver::Status::complete)
         fallback = "trace at the trace step is incomplete: " + traced.reason;
 

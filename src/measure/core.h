@@ -60,6 +60,8 @@ struct PointResult {
     double trace_step = 0;          // s, the step the contour was traced at
     int trace_evaluations = 0;      // of those, at the trace step
     std::string trace_fallback;     // why the contour was traced again at the checked step, if it was
+    std::optional<solver::Endpoints> trace_endpoints;  // bisected at the trace step
+    std::string trace_endpoint_error;                  // why there are none
 };
 
 // Evaluation of the pass rule and the binding criterion on a bench
@@ -72,7 +74,9 @@ public:
     // three points of the contour: both endpoints and the point where setup equals hold.
     // When step_halvings halvings are not enough, the reference step is taken. Leaves the
     // bench at the step chosen.
-    StepCheck choose_step(const Edge& edge);
+    // A worker for independent pairs reads no contour, so with contour_probes false only the
+    // two endpoints are checked.
+    StepCheck choose_step(const Edge& edge, bool contour_probes = true);
 
     // Reading noise: the spread of tq about a straight line over six points 0.01 ps apart
     // along setup. measure_noise stops the job above the limit, spread only reports it.
@@ -86,7 +90,8 @@ public:
 
 private:
     void prepare(const Edge& edge, PointResult& result);
-    solver::Endpoints bisect_endpoints(double held, double* setup_value = nullptr, double* hold_value = nullptr);
+    solver::Endpoints bisect_endpoints(double held, double* setup_value = nullptr, double* hold_value = nullptr,
+                                       const solver::Endpoints* near = nullptr);
     solver::Contour trace(const solver::Endpoints& endpoints, PointResult& result);
     Reading read(solver::Offsets at);
     bool passes(const Reading& reading) const;
