@@ -140,7 +140,8 @@ TEST(Assemble, SetupAndHoldLandOnTheirEdges)
     EXPECT_NEAR(hold.rise_constraint.values[1][1], -0.025, 1e-12);
 
     // Contour rows: endpoints, traced points and the pick of each of the eighteen table points
-    EXPECT_EQ(assembled.contours.size(), 18u * 6u);
+    ASSERT_EQ(assembled.contours.size(), 1u);
+    EXPECT_EQ(assembled.contours.at("dfrtp_2").size(), 18u * 6u);
 }
 
 TEST(Assemble, WrittenTablesReadBackThroughPlayback)

@@ -239,7 +239,8 @@ Assembled assemble(const LibrarySpec& spec)
                 contour.points.push_back({{setup, hold}, picked_value, solver::Kind::picked});
                 std::vector<contour::Criterion> binding(contour.points.size(), contour::Criterion::pushout);
                 auto rows = contour::records(table_point, contour, binding);
-                out.contours.insert(out.contours.end(), rows.begin(), rows.end());
+                auto& cell_rows = out.contours[name];
+                cell_rows.insert(cell_rows.end(), rows.begin(), rows.end());
             }
         }
 

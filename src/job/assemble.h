@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -30,7 +31,7 @@ struct Omission {
 
 struct Assembled {
     model::Library library;
-    std::vector<contour::Record> contours;  // delivered corners only
+    std::map<std::string, std::vector<contour::Record>> contours;  // per cell, as in spec.cells; delivered corners only
     std::vector<Omission> omitted;
 };
 
