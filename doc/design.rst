@@ -227,8 +227,9 @@ Pin capacitance is charge over swing at the kit's middle slew, for both edges of
 input. The clock's second edge is the return of the reference edge at the same slew, not the
 fast edge of the initialising pulse.
 
-Header values and grids come from the kit inventory, and the area from the kit LEF. Libraries are ``zoset_sky130_fd_sc_hdll__CORNER.lib``, and contours of
-the delivered corners go into a CSV of the same name. Each row of the CSV gives the binding
+Header values and grids come from the kit inventory, and the area from the kit LEF. Libraries are ``zoset_sky130_fd_sc_LIB__CORNER.lib``, and the contours of
+each cell at the delivered corners go into a CSV of the same name with the cell added
+(``zoset_sky130_fd_sc_hd__tt_025C_1v60.dfxtp_1.csv``). Each row of the CSV gives the binding
 criterion's value in the column of its unit, ``value_ns`` for the pushout (the output time
 minus its target, in ns) and ``value_swing`` for a disturbance (a share of the swing).
 
@@ -268,18 +269,19 @@ Runs
 
 A job is one library, corner and cell. It runs as one worker for each constraint grid point
 and data edge (18 for a 3 by 3 table), each with its own run folder and model load, and one
-worker for the delay tables. The job list is a plain file (``sets/sample.jobs``).
-``zoset points`` writes the grid points of each of its jobs into ``build/jobs/SET.mk``, which
-the Makefile includes, and ``make -j`` expands them into workers, libraries and playback runs.
-Playback also runs once per grid point, so the longest worker is one table point and shrinks
-no further as cores are added.
+worker for the delay tables. A job list is a plain file: ``sets/sample.jobs`` is the CI sample
+and ``sets/full.jobs`` every cell built so far in both libraries. ``zoset points`` writes the
+grid points of each of its jobs into ``build/jobs/SET.mk``, which the Makefile includes, and
+``make -j`` expands them into workers, libraries and playback runs. Results land in
+``build/results/LIBRARY/CORNER`` whatever the set, so ``make full`` after ``make sample``
+repeats no worker. Playback also runs once per grid point, so the longest worker is one table
+point and shrinks no further as cores are added.
 
-The checked time step makes the CI sample far dearer than the 35 core-minutes it took at a
-50 ps step. Without the evaluation cache, ``make -j 8 sample`` took 207 core-minutes and
-29 minutes on a shared 8-core machine on 2026-12-20, and its longest worker (ss_125C_1v60,
-D falling, clock 1.5 ns, data 0.01 ns, at the 1 ps step) about 14 minutes. In ``make check``
-the same day, playback took 33 core-minutes and the sanitizer build and its tests 26, and
-every other step less than one each. So CI needs about 270 core-minutes. After the two builds
-(about 10 minutes whatever the cores), 8 cores finish it in about 45 minutes, and fewer than
-6 cores would pass the 60 minutes CI allows. The core-minutes of the last ``make check`` are
-in the Benchmark report.
+``make full`` builds the libraries of the full set, and they are committed under ``liberty/``.
+CI characterises only the sample afresh, and signs off the committed full set as it is. The
+sample is hd dfxtp_1 at all three corners and hdll dfrtp_2 at tt_025C_1v60 and at the kit's
+corner. hdll dfrtp_2 at ss_125C_1v60 runs in the full run only: the full run of 2026-12-20 (at
+commit 799d462, before the endpoint search started from the trace step's endpoints) took 621
+core-minutes for its nine jobs, and with hd dfxtp_1 at ss the sample at all six jobs would not
+have finished within the 60 minutes CI allows on 8 cores. The core-minutes of the last
+``make check`` and of the full run are in the Benchmark report.

@@ -248,8 +248,8 @@ These were found while building the hd library and the full set, each by a run.
      - Covered by
    * - HD-1
      - Both hd cells miss the kit's 10% constraint median at tt_025C_1v80 (dfxtp_1 11.05%,
-       dfrtp_2 14.57%, from the endpoints of the binary at commit 8281b53 and signoff's
-       reference check on a library of each cell alone, 2026-12-20). Left out of the
+       dfrtp_2 14.57%, from ``make full`` and signoff's reference check on a library of each
+       cell alone, 2026-12-20, as in the Kit agreement document). Left out of the
        kit-comparison library, they leave it with no cell, and signoff judges a library with
        no cell, or a corner with no lib, as errors in every check and in the locked goal.
      - high
@@ -273,9 +273,9 @@ These were found while building the hd library and the full set, each by a run.
        trace had at it. When an endpoint moves by more than 2 ps between the two steps, or
        the trace or a correction fails, the contour is traced again at the checked step.
        Playback still reads every point and midpoint at the checked step.
-     - ``TraceStep`` and ``Polish`` (an endpoint move just inside and just past 2 ps, a
-       failed trace traced again, a point without a value) and the playback of every point
-       in CI.
+     - ``TraceStep`` and ``Polish`` (an endpoint move 0.15 ps either side of 2 ps, a failed
+       trace traced again, a point without a value, endpoints from the bracket against the
+       full search) and the playback of every point in CI.
    * - HD-3
      - The clear arc RESET_B to Q carries no ``when``, so its tables must be those of the
        slowest state of CLK and D. Measured in one state (CLK and D high), the fall
@@ -285,3 +285,13 @@ These were found while building the hd library and the full set, each by a run.
      - The clear and preset readings cover the four states of CLK and D and take the
        largest delay and the largest transition of each entry.
      - The clear-arc cases of the unit tests and signoff's arcs check on every library.
+   * - HD-4
+     - The full run of 2026-12-20 took 621 core-minutes for its nine jobs (85 minutes on
+       8 cores), with the ss jobs the dearest. A sample of hdll dfrtp_2 and hd dfxtp_1 at all
+       three corners each, with its playback, the unit tests under the sanitizers and the
+       signoff runs, would not finish within CI's 60 minutes on 8 cores.
+     - high
+     - The sample keeps hd dfxtp_1 at all three corners and hdll dfrtp_2 at tt_025C_1v60 and
+       tt_025C_1v80. hdll dfrtp_2 at ss_125C_1v60 runs in the full run, and CI signs off its
+       committed library with the rest of the full set.
+     - The core-minutes per step that ``make check`` prints, and the full-set signoff runs.

@@ -90,7 +90,7 @@ for config in "${configs[@]}"; do
         tee build/ci/left-out-$config.log; [ \${PIPESTATUS[0]} -eq 0 ] && \
         grep -q '^SIGNOFF PARTIAL' build/ci/left-out-$config.log" || continue
     figures=$(python3 -c "import json, sys
-report = json.load(open('build/signoff/$config/report.json'))
+report = json.load(open('build/signoff/$config-sample-left-out/report.json'))
 figures = {k: v for k, v in report['figures'].items() if k.startswith('kit_median_error_')}
 if not figures:
     sys.exit('no kit median in the report')

@@ -1,0 +1,73 @@
+Kit agreement
+=============
+
+At the kit's own corner, tt_025C_1v80, each library gets a kit-comparison library with
+independent pairs: the setup with the hold held large, and the hold with the setup held large,
+each at 10% pushout. signoff compares it with the kit's tables at that corner. Its reference
+check bounds the median error of the delay and slew tables, and the locked goal
+``kit_median_error_tt_025C_1v80_constraints_pct`` bounds the median error of the setup and hold
+tables. An error is the difference from the kit's entry over the larger of that entry and
+20 ps, so a hold near zero does not count as a large share.
+
+==========  ======================  =========================
+Library     Netlists                Bound, both medians
+==========  ======================  =========================
+hdll        converted from CDL      25%
+hd          extracted with Magic    10%
+==========  ======================  =========================
+
+A cell whose constraint median misses its bound is left out of the kit-comparison library. It
+is listed in ``sets/left-out`` and on ``signoff/pending`` with its median, and it goes into a
+library of its own under ``build/lib/SET/left-out``, which playback reads and which is never
+delivered. The delays, slews and constraints of that cell at the delivered corners are not
+affected: they are judged there by signoff's own runs and by playback.
+
+Medians per cell
+----------------
+
+=======  ========  ===========  ================  ===============  ============
+Library  Cell      Constraints  Delays and slews  Bound            In the kit
+                   median       median                             library
+=======  ========  ===========  ================  ===============  ============
+hdll     dfrtp_2   21.97%       12.32%            25%              yes
+hd       dfxtp_1   11.05%       5.23%             10%              no
+hd       dfrtp_2   14.57%       3.60%             10%              no
+=======  ========  ===========  ================  ===============  ============
+
+Every figure comes from the results of ``make full`` on 2026-12-20 (workers at commit
+799d462, libraries and playback at commit b571cda, which only writes the contour files per
+cell) and a signoff run on the same day:
+
+* hdll dfrtp_2: ``signoff run signoff/hdll-kit.toml -D set=full`` on the committed
+  kit-comparison library, which passed (SIGNOFF PASS). The sample's library gives the same
+  figures.
+* hd dfxtp_1: ``signoff run signoff/hd-kit.toml -D set=sample-left-out --only reference`` on the
+  sample's left-out library, which holds dfxtp_1 alone. ``make check`` runs the same command.
+* hd dfrtp_2: the same command on a library of dfrtp_2 alone, written by ``zoset library
+  --library sky130_fd_sc_hd --corner tt_025C_1v80 --cells dfrtp_2 --rule independent`` from
+  the full run's results and named by a set file of one cell that was not kept.
+
+The delays and slews of the hd cells agree with the kit well inside 10%, which tells us that
+the extracted netlists and the ramps are close to what the kit was characterised on. Their
+setup and hold do not.
+
+Both hd cells miss the 10% bound, so the hd kit-comparison library holds no cell. signoff
+cannot judge a library without a cell, so ``make check`` prints the reason from
+``scripts/left_out.py`` in place of the hd-kit verdict, and runs signoff's reference check
+alone on the left-out library of the sample to measure dfxtp_1's median on every landing. Its
+verdict is PARTIAL, which signs nothing off.
+
+Drift with clock slew
+---------------------
+
+Split by the clock slew of the table (index_1, 0.01, 0.5 and 1.5 ns), our setup lies above the
+kit's by more, and our hold below it by more, as the clock slows. For hd dfxtp_1, our setup
+minus the kit's is +11 to +46 ps at 0.01 ns and +25 to +72 ps at 1.5 ns, and our hold minus the
+kit's is -3 to +21 ps at 0.01 ns and -33 to -10 ps at 1.5 ns (six entries per clock slew,
+both data edges). The clock-to-Q delays show the same drift: at the third load, our cell_rise
+is 4.9 ps above the kit's at 0.01 ns and 26.6 ps below it at 1.5 ns, and cell_fall 22.0 ps
+above and 3.9 ps below. hd dfrtp_2 moves the same way by about the same amounts. All three
+read as if the flip-flop saw our clock edge about 25 to 30 ps earlier than the kit's at a
+1.5 ns clock slew, about 0.02 of the slew. These differences come from signoff's
+``models/reference.tt_025C_1v80.csv`` of the runs above. Finding what causes the drift is the
+next piece of work (design review case DR-14).

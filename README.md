@@ -9,8 +9,8 @@ ss_125C_1v60), plus a comparison library at the kit's own tt_025C_1v80.
 
 ## Commands
 
-Run the main job on its default, the CI sample (hdll dfrtp_2 and hd dfxtp_1 at the three
-corners):
+Run the main job on its default, the CI sample (hd dfxtp_1 at the three corners, hdll dfrtp_2
+at tt_025C_1v60 and tt_025C_1v80):
 
     scripts/install.sh && make sample
 
