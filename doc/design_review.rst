@@ -295,3 +295,15 @@ These were found while building the hd library and the full set, each by a run.
        tt_025C_1v80. hdll dfrtp_2 at ss_125C_1v60 runs in the full run, and CI signs off its
        committed library with the rest of the full set.
      - The core-minutes per step that ``make check`` prints, and the full-set signoff runs.
+   * - HD-5
+     - Two CI runs of the same commit (af0c2b9) built hd sample libraries that differed at
+       4 entries at ss_125C_1v60 and 2 at tt_025C_1v60 (a setup of 1.293 against 1.275 ns),
+       so signoff's rebuilt check failed. Magic wrote the capacitors of each extraction in
+       another order, the readings then differed by 1e-12 to 1e-10 ps, the traced points moved,
+       and the min-window pick moved along a nearly flat s + t valley.
+     - high
+     - ``magic/extract.tcl`` sorts and numbers the transistors and capacitors, so every
+       extraction writes the same bytes. The pick's sensitivity on a flat valley stays, and is
+       listed.
+     - ``tests/extract_test.sh`` (two extractions equal, a missing cell refused), a step of
+       ``make check``, and the rebuilt check of the hd sample.

@@ -42,13 +42,18 @@ proc cdl_ports {path cell} {
 }
 
 # Magic's text with the schematic's port order. A '#' is dropped from net names, so that every
-# tool reads them as plain names, and a name that this would make twice is an error.
+# tool reads them as plain names, and a name that this would make twice is an error. Magic
+# writes its capacitors in an order that changes from run to run, which changes the
+# simulator's rounding and so the traced contours, so devices and capacitors are sorted and
+# numbered afresh.
 proc rewrite {path cell ports} {
     set f [open $path]
     set lines [split [read $f] "\n"]
     close $f
     set names {}
     set text {}
+    set devices {}
+    set capacitors {}
     set subckt 0
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
@@ -66,6 +71,20 @@ proc rewrite {path cell ports} {
             foreach node [lrange $fields 1 [expr {[string match C* $line] ? 2 : 4}]] {
                 dict set names [string map {# {}} $node] $node 1
             }
+            set plain [lrange [string map {# {}} $fields] 1 end]
+            if {[string match C* $line]} {
+                if {[llength $plain] != 3} { fail "$path: capacitor line '$line' is not two nets and a value" }
+                lappend capacitors [concat [lsort [lrange $plain 0 1]] [lindex $plain 2]]
+            } else {
+                lappend devices $plain
+            }
+            continue
+        }
+        if {[string match .ends* $line]} {
+            set number 0
+            foreach device [lsort $devices] { lappend text "X$number [join $device]"; incr number }
+            set number 0
+            foreach capacitor [lsort $capacitors] { lappend text "C$number [join $capacitor]"; incr number }
         }
         lappend text [string map {# {}} $line]
     }
