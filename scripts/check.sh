@@ -89,7 +89,7 @@ for config in "${configs[@]}"; do
     [ -f "signoff/sets/$config-sample-left-out.toml" ] || continue
     step "left out $config" bash -c "signoff run signoff/$config.toml -D set=sample-left-out --only reference 2>&1 | \
         tee build/ci/left-out-$config.log; [ \${PIPESTATUS[0]} -eq 0 ] && \
-        grep -q '^SIGNOFF PARTIAL' build/ci/left-out-$config.log" || continue
+        grep -q '^SIGNOFF PARTIAL' build/ci/left-out-$config.log"
     figures=$(python3 -c "import json, sys
 report = json.load(open('build/signoff/$config-sample-left-out/report.json'))
 figures = {k: v for k, v in report['figures'].items() if k.startswith('kit_median_error_')}

@@ -368,8 +368,6 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
                     point["trace_step_ps"] = result.trace_step * 1e12;
                     point["trace_evaluations"] = result.trace_evaluations;
                     point["trace_fallback"] = result.trace_fallback;
-                }
-                if (result.traced) {
                     point["status"] = solver::to_string(result.contour.status);
                     point["reason"] = result.contour.reason;
                     point["contour"] = contour_json(result.contour);

@@ -197,7 +197,6 @@ void Core::prepare(const Edge& edge, PointResult& result)
     target_ = result.target;
     bench_.settle(held.offset, result.target * ps);
 
-
     // Endpoints at the trace step first, where an evaluation is cheap, then at the checked step
     // from a bracket about them
     if (settings_.trace_step > bench_.max_step) {
