@@ -91,14 +91,20 @@ Accuracy settings are ``reltol = 1e-5`` and ``trtol = 1``, and the maximum step 
 50 ps. Each constraint worker checks the step at its own table point against runs at a 1 ps
 step. A held-large reading must lie within 0.2 ps of its 1 ps run, and so must the readings at
 three points of the contour where ``tq`` is at its target: the setup endpoint, the hold
-endpoint and the point where setup equals hold. The step halves until all four do, and past
-the fifth halving (1.5625 ps) the 1 ps step itself is taken. A worker for independent pairs
+endpoint and the point where setup equals hold. A step that passes these must also keep the
+reading noise within 0.05 ps over six points 0.01 ps apart, 2 ps past the setup endpoint. The
+step halves until all of this holds, and past the fifth halving (1.5625 ps) the 1 ps step
+itself is taken. A worker for independent pairs
 (the kit-comparison corner) reads no contour, so it checks the held-large reading and the two
 endpoints only. The contour points matter because
 the held-large reading barely moves with the step (see Time step on the contour below). The
-worker then measures its reading noise over six points 0.01 ps apart near the setup boundary
-and stops above 0.05 ps, and it records the spread near the hold asymptote without gating on
-it. Playback runs each table point at the step its characterisation chose. Each delay worker halves
+noise probe is part of the check because a step can pass the accuracy probes and still read
+noisily. hd dfrtp_2 at tt_025C_1v80, D rising, both slews 0.5 ns, passed them at 50 ps within
+0.16 ps and read 0.058 ps of noise there, so ``make full`` at commit cdda6a0 stopped on it. The
+check now takes 6.25 ps at that point, where the noise is 0.0015 ps (25 and 12.5 ps missed the
+accuracy probes). The worker then measures its reading noise again near the setup endpoint it
+found and stops above 0.05 ps, and it records the spread near the hold asymptote without
+gating on it. Playback runs each table point at the step its characterisation chose. Each delay worker halves
 its step from 50 ps until its sharpest point lies within a quarter of the arc bound of a 1 ps run,
 and past five halvings takes the 1 ps step. A clear or preset arc checks its own sharpest point
 the same way, in each of its states.

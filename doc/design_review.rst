@@ -307,3 +307,17 @@ These were found while building the hd library and the full set, each by a run.
        listed.
      - ``tests/extract_test.sh`` (two extractions equal, a missing cell refused), a step of
        ``make check``, and the rebuilt check of the hd sample.
+   * - HD-6
+     - ``make SET=full`` of the hd kit-comparison job of dfrtp_2 at commit cdda6a0 stopped on
+       its table point D rising, both slews 0.5 ns: the step check kept 50 ps, whose readings
+       were 0.16 ps off the 1 ps runs, and the reading noise near the setup endpoint was then
+       0.058 ps against 0.05 ps. The committed full set had been made before the check for
+       independent pairs dropped its diagonal probe, so ``make full`` no longer ran at HEAD.
+     - high
+     - The step check takes the reading noise near the setup endpoint as one of its
+       conditions, and halves the step while it is above 0.05 ps. That point now runs at
+       6.25 ps with 0.0015 ps of noise. The job's own noise gate stays.
+     - ``StepCheck.NoiseJustInsideKeepsTheStep``, ``StepCheck.NoiseJustPastHalvesTheStep``,
+       ``StepCheck.NoiseThatStaysTakesTheReferenceAndTheJobStops`` and
+       ``StepCheck.NoiseProbeWithoutCrossingFails``, and ``make full`` at the commit that
+       made the committed full set.

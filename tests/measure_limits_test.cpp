@@ -326,6 +326,74 @@ TEST(StepCheck, LastHalvingAndPastIt)
     EXPECT_TRUE(held.probes.empty());
 }
 
+// Step check with reading noise near the setup endpoint, where the job gates on it: a zigzag
+// over the six noise probes whose spread is `spread_at_50` ps at a 50 ps step, in proportion
+// to the step when `shrinks`
+
+Surface noisy_setup_side(double spread_at_50, bool shrinks)
+{
+    FakeBench clean([](double setup, double hold, double) { return reading_of(pushout_tq(setup, hold)); });
+    measure::Core clean_core(clean, {});
+    const double from = clean_core.endpoints(edge).endpoints.setup + 2;
+    FakeBench unit_bench(zigzag(1, 100));
+    measure::Core unit_core(unit_bench, {});
+    const double unit = unit_core.spread(edge, {100, 600});
+    return [=](double setup, double hold, double step) {
+        double tq = pushout_tq(setup, hold);
+        long k = std::lround((setup - from) / 0.01);
+        if (hold > 400 && k >= 0 && k < 6 && std::abs(setup - from - 0.01 * k) < 1e-6) {
+            double amplitude = spread_at_50 / unit * (shrinks ? step / (50 * ps) : 1);
+            tq += k % 2 ? amplitude : -amplitude;
+        }
+        return reading_of(tq);
+    };
+}
+
+TEST(StepCheck, NoiseJustInsideKeepsTheStep)
+{
+    auto check = check_step(noisy_setup_side(0.0495, true));
+    EXPECT_DOUBLE_EQ(check.step, 50 * ps);
+    EXPECT_NEAR(check.noise, 0.0495, 1e-6);
+    EXPECT_TRUE(check.noisy.empty());
+}
+
+TEST(StepCheck, NoiseJustPastHalvesTheStep)
+{
+    auto check = check_step(noisy_setup_side(0.0505, true));
+    EXPECT_DOUBLE_EQ(check.step, 25 * ps);
+    EXPECT_NEAR(check.noise, 0.02525, 1e-6);
+    ASSERT_EQ(check.noisy.size(), 1u);
+    EXPECT_DOUBLE_EQ(check.noisy[0].first, 50 * ps);
+    EXPECT_NEAR(check.noisy[0].second, 0.0505, 1e-6);
+}
+
+TEST(StepCheck, NoiseThatStaysTakesTheReferenceAndTheJobStops)
+{
+    FakeBench bench(noisy_setup_side(0.0505, false));
+    measure::Core core(bench, {});
+    auto check = core.choose_step(edge);
+    EXPECT_DOUBLE_EQ(check.step, 1 * ps);
+    EXPECT_TRUE(check.at_reference);
+    EXPECT_EQ(check.noisy.size(), 6u);
+    EXPECT_DOUBLE_EQ(check.noise, -1);
+
+    // the job's own gate, at the endpoints found at the reference step, still stops it
+    auto result = core.endpoints(edge);
+    EXPECT_THROW(core.measure_noise(edge, {result.endpoints.setup + 2, result.endpoints.held_hold}), Error);
+}
+
+TEST(StepCheck, NoiseProbeWithoutCrossingFails)
+{
+    FakeBench clean([](double setup, double hold, double) { return reading_of(pushout_tq(setup, hold)); });
+    measure::Core clean_core(clean, {});
+    const double from = clean_core.endpoints(edge).endpoints.setup + 2;
+    FakeBench bench([from](double setup, double hold, double) {
+        return reading_of(hold > 400 && std::abs(setup - from - 0.03) < 1e-6 ? NAN : pushout_tq(setup, hold));
+    });
+    measure::Core core(bench, {});
+    EXPECT_THROW(core.choose_step(edge), Error);
+}
+
 TEST(StepCheck, WorstInBothOrders)
 {
     measure::StepCheck check;

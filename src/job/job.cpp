@@ -68,7 +68,11 @@ json step_json(const measure::StepCheck& step)
                           {"hold_ps", probe.at.hold},
                           {"first_error_ps", probe.first_error},
                           {"error_ps", probe.error}});
-    return {{"held_error_ps", step.held_error}, {"at_reference", step.at_reference}, {"probes", probes}};
+    json noisy = json::array();
+    for (const auto& [rejected, spread] : step.noisy)
+        noisy.push_back({{"step_ps", rejected * 1e12}, {"noise_ps", spread}});
+    return {{"held_error_ps", step.held_error}, {"at_reference", step.at_reference}, {"probes", probes},
+            {"noise_ps", step.noise}, {"noisy_steps", noisy}};
 }
 
 void log(const std::string& line)

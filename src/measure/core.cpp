@@ -121,6 +121,7 @@ StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
                         " ps has no output crossing at the reference step");
         references.push_back(reading.tq);
     }
+    const solver::Offsets near{point.endpoints.setup + 2, point.endpoints.held_hold};
     for (bool first = true; !check.at_reference; first = false) {
         bench_.max_step = candidate;
         for (size_t k = 0; k < check.probes.size(); ++k) {
@@ -129,8 +130,13 @@ StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
             if (first)
                 probe.first_error = probe.error;
         }
-        if (check.worst() <= settings_.accuracy_limit)
-            break;
+        if (check.worst() <= settings_.accuracy_limit) {
+            check.noise = spread(edge, near);
+            if (check.noise <= settings_.noise_limit)
+                break;
+            check.noisy.push_back({candidate, check.noise});
+            check.noise = -1;
+        }
         next();
     }
     if (check.at_reference)

@@ -39,6 +39,8 @@ struct StepCheck {
     bool at_reference = false;  // no halving passed, so the reference step was taken
     double held_error = 0;  // ps, held-large reading against the reference step
     std::vector<StepProbe> probes;
+    double noise = -1;      // ps, spread near the setup endpoint at the step chosen; -1 when not read
+    std::vector<std::pair<double, double>> noisy;  // steps (s) whose readings passed but whose spread (ps) did not
     double worst_first() const;
     double worst() const;
 };
@@ -76,6 +78,9 @@ public:
     // bench at the step chosen.
     // A worker for independent pairs reads no contour, so with contour_probes false only the
     // two endpoints are checked.
+    // A step must also keep the reading noise near the setup endpoint, where the job gates on
+    // it, within noise_limit. A coarse step can pass the accuracy probes and still read 0.06 ps
+    // of spread there, and the job would then stop.
     StepCheck choose_step(const Edge& edge, bool contour_probes = true);
 
     // Reading noise: the spread of tq about a straight line over six points 0.01 ps apart
