@@ -286,8 +286,8 @@ point and shrinks no further as cores are added.
 ``make full`` builds the libraries of the full set, and they are committed under ``liberty/``.
 CI characterises only the sample afresh, and signs off the committed full set as it is. The
 sample is hd dfxtp_1 at all three corners and hdll dfrtp_2 at tt_025C_1v60 and at the kit's
-corner. hdll dfrtp_2 at ss_125C_1v60 runs in the full run only: the full run of 2026-12-20 (at
-commit 799d462, before the endpoint search started from the trace step's endpoints) took 621
-core-minutes for its nine jobs, and with hd dfxtp_1 at ss the sample at all six jobs would not
-have finished within the 60 minutes CI allows on 8 cores. The core-minutes of the last
-``make check`` and of the full run are in the Benchmark report.
+corner. hdll dfrtp_2 at ss_125C_1v60 runs in the full run only. ``make -j 8 full`` at commit
+b6f7147 took 650.8 core-minutes (83.8 minutes) for its nine jobs with their playback, and
+``make check`` at commit cdda6a0, with the sample as it is, took 52 minutes on 8 cores, so the
+sample at all six jobs would not finish within the 60 minutes CI allows. The Benchmark report
+gives the core-minutes of that full run and of each step of that ``make check``.

@@ -248,8 +248,8 @@ These were found while building the hd library and the full set, each by a run.
      - Covered by
    * - HD-1
      - Both hd cells miss the kit's 10% constraint median at tt_025C_1v80 (dfxtp_1 11.05%,
-       dfrtp_2 14.57%, from ``make full`` and signoff's reference check on a library of each
-       cell alone, 2026-12-20, as in the Kit agreement document). Left out of the
+       dfrtp_2 14.58%, from ``make full`` at commit b6f7147 and signoff's reference check,
+       as the Kit agreement notes give them). Left out of the
        kit-comparison library, they leave it with no cell, and signoff judges a library with
        no cell, or a corner with no lib, as errors in every check and in the locked goal.
      - high
@@ -286,8 +286,8 @@ These were found while building the hd library and the full set, each by a run.
        largest delay and the largest transition of each entry.
      - The clear-arc cases of the unit tests and signoff's arcs check on every library.
    * - HD-4
-     - The full run of 2026-12-20 took 621 core-minutes for its nine jobs (85 minutes on
-       8 cores), with the ss jobs the dearest. A sample of hdll dfrtp_2 and hd dfxtp_1 at all
+     - The workers of ``make full`` at commit 799d462 took 621 core-minutes for its nine jobs
+       (85 minutes on 8 cores), with the ss jobs the dearest. A sample of hdll dfrtp_2 and hd dfxtp_1 at all
        three corners each, with its playback, the unit tests under the sanitizers and the
        signoff runs, would not finish within CI's 60 minutes on 8 cores.
      - high

@@ -29,23 +29,24 @@ Medians per cell
 Library  Cell      Constraints  Delays and slews  Bound            In the kit
                    median       median                             library
 =======  ========  ===========  ================  ===============  ============
-hdll     dfrtp_2   21.97%       12.32%            25%              yes
+hdll     dfrtp_2   21.96%       12.32%            25%              yes
 hd       dfxtp_1   11.05%       5.23%             10%              no
-hd       dfrtp_2   14.57%       3.60%             10%              no
+hd       dfrtp_2   14.58%       3.60%             10%              no
 =======  ========  ===========  ================  ===============  ============
 
-Every figure comes from the results of ``make full`` on 2026-12-20 (workers at commit
-799d462, libraries and playback at commit b571cda, which only writes the contour files per
-cell) and a signoff run on the same day:
+Every figure comes from ``make -j 8 full`` at commit b6f7147 on a clean clone, on
+2026-12-20, and signoff runs on its libraries:
 
-* hdll dfrtp_2: ``signoff run signoff/hdll-kit.toml -D set=full`` on the committed
-  kit-comparison library, which passed (SIGNOFF PASS). The sample's library gives the same
-  figures.
-* hd dfxtp_1: ``signoff run signoff/hd-kit.toml -D set=sample-left-out --only reference`` on the
-  sample's left-out library, which holds dfxtp_1 alone. ``make check`` runs the same command.
-* hd dfrtp_2: the same command on a library of dfrtp_2 alone, written by ``zoset library
-  --library sky130_fd_sc_hd --corner tt_025C_1v80 --cells dfrtp_2 --rule independent`` from
-  the full run's results and named by a set file of one cell that was not kept.
+* hdll dfrtp_2: ``signoff run signoff/hdll-kit.toml -D set=full`` on the full set's
+  kit-comparison library, which passed (SIGNOFF PASS). That library equals the sample's, so
+  ``make check`` measures the same figures on every landing.
+* hd dfxtp_1 and dfrtp_2: ``signoff run signoff/hd-kit.toml -D set=full-left-out --only
+  reference`` on the full set's left-out library, which holds both cells. signoff gives one
+  median over both cells (11.25% for constraints, 4.41% for delays and slews). The figure of
+  each cell is the median of that cell's rows of signoff's ``models/reference.tt_025C_1v80.csv``
+  of that run, with signoff's error as defined above. For dfxtp_1 this split gives exactly
+  signoff's own figures for the sample's left-out library, which holds dfxtp_1 alone and which
+  ``make check`` measures on every landing.
 
 The delays and slews of the hd cells agree with the kit well inside 10%, which tells us that
 the extracted netlists and the ramps are close to what the kit was characterised on. Their
@@ -66,8 +67,12 @@ minus the kit's is +11 to +46 ps at 0.01 ns and +25 to +72 ps at 1.5 ns, and our
 kit's is -3 to +21 ps at 0.01 ns and -33 to -10 ps at 1.5 ns (six entries per clock slew,
 both data edges). The clock-to-Q delays show the same drift: at the third load, our cell_rise
 is 4.9 ps above the kit's at 0.01 ns and 26.6 ps below it at 1.5 ns, and cell_fall 22.0 ps
-above and 3.9 ps below. hd dfrtp_2 moves the same way by about the same amounts. All three
+above and 3.9 ps below. hd dfrtp_2 moves the same way: its setup lies +4 to +38 ps above the
+kit's at 0.01 ns and +32 to +66 ps at 1.5 ns, its hold -5 to +14 ps and -39 to -16 ps, and at
+the third load its cell_rise moves from 17.3 ps above to 13.2 ps below and its cell_fall from
+30.6 ps to 4.6 ps above. Its clear arc, RESET_B to Q, which has no clock edge in it, shows no
+such drift (1.6 ps above and 1.8 ps below at the same points). All three
 read as if the flip-flop saw our clock edge about 25 to 30 ps earlier than the kit's at a
 1.5 ns clock slew, about 0.02 of the slew. These differences come from signoff's
-``models/reference.tt_025C_1v80.csv`` of the runs above. Finding what causes the drift is the
+``models/reference.tt_025C_1v80.csv`` of the hd run above. Finding what causes the drift is the
 next piece of work (design review case DR-14).

@@ -4,8 +4,10 @@ Zoset characterises the setup/hold trade-off of sky130 sequential cells. For eve
 table point it traces the whole contour of (setup, hold) pairs that give the same clock-to-Q
 pushout, with the Euler-Newton method of Srivastava and Roychowdhury (DAC 2007), picks one pair
 from it for Liberty and writes the contour beside the library. Every number comes from our own
-ngspice runs. The libraries are for corners that the kits do not ship (tt_025C_1v60 and
-ss_125C_1v60), plus a comparison library at the kit's own tt_025C_1v80.
+ngspice runs (the header values and index grids are the kit's). The libraries are for corners
+that the kits do not ship (tt_025C_1v60 and ss_125C_1v60). A comparison library at the kit's own
+tt_025C_1v80 holds the cells whose setup and hold agree with the kit's tables within the
+specification's bound, which today is hdll dfrtp_2 alone (see the Kit agreement notes).
 
 ## Commands
 
