@@ -330,11 +330,17 @@ TEST(StepCheck, LastHalvingAndPastIt)
 // over the six noise probes whose spread is `spread_at_50` ps at a 50 ps step, in proportion
 // to the step when `shrinks`
 
-Surface noisy_setup_side(double spread_at_50, bool shrinks)
+// First setup of the noise probe on the noise-free surface at the 50 ps step
+double noise_probe_start()
 {
     FakeBench clean([](double setup, double hold, double) { return reading_of(pushout_tq(setup, hold)); });
     measure::Core clean_core(clean, {});
-    const double from = clean_core.endpoints(edge).endpoints.setup + 2;
+    return measure::Core::noise_point(clean_core.endpoints(edge).endpoints).setup;
+}
+
+Surface noisy_setup_side(double spread_at_50, bool shrinks)
+{
+    const double from = noise_probe_start();
     FakeBench unit_bench(zigzag(1, 100));
     measure::Core unit_core(unit_bench, {});
     const double unit = unit_core.spread(edge, {100, 600});
@@ -379,14 +385,12 @@ TEST(StepCheck, NoiseThatStaysTakesTheReferenceAndTheJobStops)
 
     // the job's own gate, at the endpoints found at the reference step, still stops it
     auto result = core.endpoints(edge);
-    EXPECT_THROW(core.measure_noise(edge, {result.endpoints.setup + 2, result.endpoints.held_hold}), Error);
+    EXPECT_THROW(core.measure_noise(edge, measure::Core::noise_point(result.endpoints)), Error);
 }
 
 TEST(StepCheck, NoiseProbeWithoutCrossingFails)
 {
-    FakeBench clean([](double setup, double hold, double) { return reading_of(pushout_tq(setup, hold)); });
-    measure::Core clean_core(clean, {});
-    const double from = clean_core.endpoints(edge).endpoints.setup + 2;
+    const double from = noise_probe_start();
     FakeBench bench([from](double setup, double hold, double) {
         return reading_of(hold > 400 && std::abs(setup - from - 0.03) < 1e-6 ? NAN : pushout_tq(setup, hold));
     });

@@ -341,8 +341,7 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
                 // Reading noise near the setup asymptote stops the job above its limit. Near the
                 // hold asymptote readings can jump between simulator step sequences, so the
                 // spread there is recorded, not gated.
-                solver::Offsets near{result.endpoints.setup + 2, result.endpoints.held_hold};
-                double noise = core.measure_noise(edge, near);
+                double noise = core.measure_noise(edge, measure::Core::noise_point(result.endpoints));
                 double hold_end_spread = -1;
                 if (result.traced && !result.contour.points.empty())
                     hold_end_spread = core.spread(edge, result.contour.points.back().at);

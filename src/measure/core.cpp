@@ -121,7 +121,7 @@ StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
                         " ps has no output crossing at the reference step");
         references.push_back(reading.tq);
     }
-    const solver::Offsets near{point.endpoints.setup + 2, point.endpoints.held_hold};
+    const solver::Offsets near = noise_point(point.endpoints);
     for (bool first = true; !check.at_reference; first = false) {
         bench_.max_step = candidate;
         for (size_t k = 0; k < check.probes.size(); ++k) {
@@ -145,6 +145,11 @@ StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
     bench_.max_step = candidate;
     check.step = candidate;
     return check;
+}
+
+solver::Offsets Core::noise_point(const solver::Endpoints& endpoints)
+{
+    return {endpoints.setup + 2, endpoints.held_hold};
 }
 
 double Core::measure_noise(const Edge& edge, solver::Offsets near)

@@ -88,6 +88,9 @@ public:
     double measure_noise(const Edge& edge, solver::Offsets near);
     double spread(const Edge& edge, solver::Offsets near);
 
+    // Where the noise is read: 2 ps past the setup endpoint, at the held-large hold
+    static solver::Offsets noise_point(const solver::Endpoints& endpoints);
+
     PointResult endpoints(const Edge& edge);
     PointResult contour(const Edge& edge, solver::PairRule rule);
 
