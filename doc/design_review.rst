@@ -311,8 +311,10 @@ These were found while building the hd library and the full set, each by a run.
      - ``make SET=full`` of the hd kit-comparison job of dfrtp_2 at commit cdda6a0 stopped on
        its table point D rising, both slews 0.5 ns: the step check kept 50 ps, whose readings
        were 0.16 ps off the 1 ps runs, and the reading noise near the setup endpoint was then
-       0.058 ps against 0.05 ps. The committed full set had been made before the check for
-       independent pairs dropped its diagonal probe, so ``make full`` no longer ran at HEAD.
+       0.058 ps against 0.05 ps. The committed full set had been made at commit 799d462,
+       before independent-pair workers dropped their diagonal probe and before the extraction
+       was sorted, and ``make full`` had not been run since. Which change moved this point
+       was not isolated.
      - high
      - The step check takes the reading noise near the setup endpoint as one of its
        conditions, and halves the step while it is above 0.05 ps. That point now runs at
