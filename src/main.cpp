@@ -255,6 +255,7 @@ int playback(Options options)
         throw zoset::Error("playback of a delivered library needs --contours");
     auto result = zoset::check::playback(spec, liberty, contours, results);
     std::string text = zoset::check::report(result, spec);
+    text += "# cpu_seconds " + std::to_string(cpu_seconds()) + ", model load included\n";
     zoset::deck::write_file(out, text);
     std::cout << spec.library << " " << spec.corner << " " << spec.cell << ": " << result.checks.size()
               << " points played back, " << result.failures << " failed, worst error "

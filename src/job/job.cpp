@@ -75,6 +75,17 @@ json step_json(const measure::StepCheck& step)
             {"noise_ps", step.noise}, {"noisy_steps", noisy}};
 }
 
+// Evaluations, transients and CPU seconds of a worker by purpose
+json split_json(const std::map<std::string, measure::Tally>& split)
+{
+    json out = json::object();
+    for (const auto& [purpose, tally] : split)
+        out[purpose] = {{"evaluations", tally.evaluations},
+                        {"simulations", tally.simulations},
+                        {"cpu_seconds", tally.cpu_seconds}};
+    return out;
+}
+
 void log(const std::string& line)
 {
     std::cerr << line << std::endl;
@@ -406,6 +417,8 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
         {"cache_hits", bench.cache_hits},
         {"reruns", bench.reruns},
         {"points", points},
+        {"split", split_json(bench.split)},
+        {"cpu_seconds", measure::cpu_now()},
     };
     if (spec.grid_point)
         out["grid_point"] = {spec.grid_point->first, spec.grid_point->second};
@@ -531,6 +544,7 @@ void run_delays(const Spec& spec, const std::string& out_path)
         {"capacitance_slew_ns", slew},
         {"simulations", bench.simulations},
         {"reruns", bench.reruns},
+        {"cpu_seconds", measure::cpu_now()},
         {"arcs", arcs},
         {"capacitance", capacitance},
         {"max_transition_ns", setup.delay_slews.back()},

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <filesystem>
 #include <functional>
 #include <regex>
@@ -177,7 +178,17 @@ ConstraintBench::ConstraintBench(BenchConfig config, std::shared_ptr<cache::Stor
     deck::write_file(deck_path, deck_text);
     identity_ = bench_identity(reading_code(), deck_text, deck::read_file(config_.netlist),
                                deck::read_file(config_.models), config_.corner.process);
+    double start = cpu_now();
     spice::Session::instance().load(deck_path);
+    split["model load"].cpu_seconds += cpu_now() - start;
+}
+
+double cpu_now()
+{
+    timespec now{};
+    if (clock_gettime(CLOCK_PROCESS_CPUTIME_ID, &now) != 0)
+        throw Error("cannot read the process CPU clock");
+    return now.tv_sec + 1e-9 * now.tv_nsec;
 }
 
 bool ConstraintBench::output_rises() const { return edge_.data_rise; }
@@ -228,6 +239,8 @@ std::string ConstraintBench::key(double setup, double hold) const
 Reading ConstraintBench::read(double setup, double hold)
 {
     ++evaluations;
+    Tally& tally = split[purpose];
+    ++tally.evaluations;
     if (!(setup + hold > 0)) {
         Reading reading;
         reading.carried = false;
@@ -244,6 +257,19 @@ Reading ConstraintBench::read(double setup, double hold)
     }
 
     Reading reading;
+    const double start = cpu_now();
+    const int simulations_before = simulations;
+    struct Count {
+        Tally& tally;
+        double start;
+        const int& simulations;
+        int before;
+        ~Count()
+        {
+            tally.cpu_seconds += cpu_now() - start;
+            tally.simulations += simulations - before;
+        }
+    } count{tally, start, simulations, simulations_before};
     try {
         reading = simulate(setup, hold, max_step);
     } catch (const spice::SimulatorError& first) {

@@ -77,6 +77,17 @@ std::string bench_identity(const std::string& reading_code, const std::string& d
 std::string encode(const Reading& reading);
 Reading decode(const std::string& text);
 
+// Evaluations and CPU seconds spent for one purpose of a worker (held-large search, step
+// check, trace-step predictor and so on), so that the benchmark can say where the time goes
+struct Tally {
+    int evaluations = 0;   // readings asked for, cache hits included
+    int simulations = 0;   // transients run, reruns included
+    double cpu_seconds = 0;
+};
+
+// CPU seconds of this process so far, every thread counted
+double cpu_now();
+
 // Constraint evaluations on one loaded deck. The deck and models are loaded once; every
 // evaluation rewrites the clock and data sources with alter.
 class ConstraintBench {
@@ -106,6 +117,11 @@ public:
     int reruns = 0;
     int cache_hits = 0;
 
+    // What the evaluations are for, and what each purpose has spent; the deck and model load
+    // is "model load"
+    std::string purpose = "other";
+    std::map<std::string, Tally> split;
+
     const BenchConfig& config() const { return config_; }
     bool output_rises() const;
     double data_ramp() const;
@@ -129,6 +145,22 @@ private:
     double window_ = 4e-9;
     double span_setup_ = 0;
     double span_hold_ = 0;
+};
+
+// Sets a bench's purpose for the life of the guard and restores the one before
+class Purpose {
+public:
+    Purpose(ConstraintBench& bench, std::string purpose) : bench_(bench), before_(std::move(bench.purpose))
+    {
+        bench_.purpose = std::move(purpose);
+    }
+    ~Purpose() { bench_.purpose = std::move(before_); }
+    Purpose(const Purpose&) = delete;
+    Purpose& operator=(const Purpose&) = delete;
+
+private:
+    ConstraintBench& bench_;
+    std::string before_;
 };
 
 // Read-back tolerance of the stimulus 50% points

@@ -63,6 +63,12 @@ double StepCheck::worst() const
 StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
 {
     StepCheck check;
+    Purpose purpose(bench_, "step check");
+    in_step_check_ = true;
+    struct Leave {
+        bool& flag;
+        ~Leave() { flag = false; }
+    } leave{in_step_check_};
     bench_.set_edge(edge);
     double candidate = bench_.max_step;
     int halvings = 0;
@@ -162,6 +168,7 @@ double Core::measure_noise(const Edge& edge, solver::Offsets near)
 
 double Core::spread(const Edge& edge, solver::Offsets near)
 {
+    Purpose purpose(bench_, "noise probes");
     bench_.set_edge(edge);
     constexpr int count = 6;
     constexpr double spacing = 0.01;  // ps
@@ -200,7 +207,11 @@ void Core::prepare(const Edge& edge, PointResult& result)
     seen_.clear();
     bench_.set_edge(edge);
     int before = bench_.evaluations;
-    HeldLarge held = find_held_large(bench_);
+    HeldLarge held = [&] {
+        Purpose purpose(bench_, in_step_check_ ? bench_.purpose : "held-large search");
+        return find_held_large(bench_);
+    }();
+    Purpose purpose(bench_, in_step_check_ ? bench_.purpose : "endpoints");
     result.edge = edge;
     result.held = held.offset / ps;
     result.tq_nominal = held.tq / ps;
@@ -281,8 +292,49 @@ solver::Contour Core::trace(const solver::Endpoints& endpoints, PointResult& res
     };
     const double step = bench_.max_step;
     result.trace_step = step;
+
+    // Evaluations of the trace by purpose; those of a step that is given up move to "rejected steps"
+    solver::TraceLimits limits = settings_.trace;
+    limits.corrector.noise = settings_.noise_limit;
+    std::map<std::string, Tally> at_step_begin;
+    Purpose trace_purpose(bench_, "corrector and Jacobian");
+    limits.corrector.account = [&](solver::Phase phase) {
+        switch (phase) {
+        case solver::Phase::predictor:
+            bench_.purpose = "trace-step predictor";
+            break;
+        case solver::Phase::start:
+        case solver::Phase::corrector:
+        case solver::Phase::jacobian:
+            bench_.purpose = "corrector and Jacobian";
+            break;
+        case solver::Phase::step_begin:
+            at_step_begin = bench_.split;
+            break;
+        case solver::Phase::step_rejected: {
+            Tally moved;
+            for (auto& [name, now] : bench_.split) {
+                if (name == "rejected steps" || name == "model load")
+                    continue;
+                const Tally before = at_step_begin.count(name) ? at_step_begin.at(name) : Tally{};
+                moved.evaluations += now.evaluations - before.evaluations;
+                moved.simulations += now.simulations - before.simulations;
+                moved.cpu_seconds += now.cpu_seconds - before.cpu_seconds;
+                now = before;
+            }
+            Tally& rejected = bench_.split["rejected steps"];
+            rejected.evaluations += moved.evaluations;
+            rejected.simulations += moved.simulations;
+            rejected.cpu_seconds += moved.cpu_seconds;
+            at_step_begin = bench_.split;
+            break;
+        }
+        }
+    };
+    solver::CorrectorLimits polish_limits = settings_.trace.corrector;
+    polish_limits.noise = settings_.noise_limit;
     if (!(settings_.trace_step > step))
-        return solver::trace(criterion, endpoints, settings_.trace);
+        return solver::trace(criterion, endpoints, limits);
 
     // trace at the longer step, on the endpoints that prepare bisected there
     std::string fallback;
@@ -300,7 +352,7 @@ solver::Contour Core::trace(const solver::Endpoints& endpoints, PointResult& res
             seen_.clear();
             int before = bench_.evaluations;
             try {
-                traced = solver::trace(criterion, ends, settings_.trace);
+                traced = solver::trace(criterion, ends, limits);
             } catch (const Error& error) {
                 fallback = std::string("trace at the trace step: ") + error.what();
             }
@@ -314,7 +366,8 @@ solver::Contour Core::trace(const solver::Endpoints& endpoints, PointResult& res
 
     // correct at the checked step
     if (fallback.empty()) {
-        auto polished = solver::polish(criterion, traced, settings_.trace.corrector);
+        Purpose purpose(bench_, "checked-step correction");
+        auto polished = solver::polish(criterion, traced, polish_limits);
         if (polished.contour) {
             result.trace_step = settings_.trace_step;
             polished.contour->evaluations += traced.evaluations;
@@ -323,7 +376,7 @@ solver::Contour Core::trace(const solver::Endpoints& endpoints, PointResult& res
         fallback = "correction at the checked step: " + polished.reason;
     }
     result.trace_fallback = fallback;
-    auto contour = solver::trace(criterion, endpoints, settings_.trace);
+    auto contour = solver::trace(criterion, endpoints, limits);
     contour.evaluations += result.trace_evaluations;
     return contour;
 }

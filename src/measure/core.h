@@ -107,6 +107,7 @@ private:
     ConstraintBench& bench_;
     CoreSettings settings_;
     double target_ = 0;  // ps
+    bool in_step_check_ = false;  // every evaluation then counts as the step check's
     std::map<std::pair<double, double>, Reading> seen_;
 };
 

@@ -217,7 +217,12 @@ Contour Trace::finish(Offsets at, double value) {
 }
 
 Contour Trace::run() {
+    const auto tell = [this](Phase phase) {
+        if (limits_.corrector.account)
+            limits_.corrector.account(phase);
+    };
     // first point
+    tell(Phase::start);
     const Offsets from{endpoints_.setup + limits_.asymptote_gap, endpoints_.held_hold};
     const LineSolve start = solve_on_axis(f_, from, Axis::hold, -1, limits_.line.first_step, box_.low.hold,
                                           limits_.corrector.tolerance, limits_.line);
@@ -226,6 +231,7 @@ Contour Trace::run() {
     if (start.at.hold <= end_hold_)
         return finish(start.at, start.value);
 
+    tell(Phase::jacobian);
     const std::optional<Gradient> first = central_jacobian(f_, start.at, limits_.corrector.difference_step);
     if (!first || first->squaredNorm() == 0)
         return stop("start point " + text(start.at) + ": no gradient");
@@ -238,11 +244,12 @@ Contour Trace::run() {
             return stop("spent " + std::to_string(contour_.evaluations) + " evaluations by " + text(current_));
 
         // predictor
+        tell(Phase::step_begin);
         const Eigen::Vector2d step = length_ * heading_;
         const Offsets predicted = shifted(current_, step);
 
         // corrector
-        const Correction corrected = correct(f_, predicted, limits_.corrector);
+        const Correction corrected = correct(f_, predicted, limits_.corrector, std::nullopt, Anchor{current_, 0});
         std::optional<Gradient> jacobian = corrected.jacobian;
         std::string failure = corrected.reason;
         if (corrected.converged) {
@@ -252,8 +259,10 @@ Contour Trace::run() {
             if (!box_.contains(corrected.at))
                 return stop("left the box at " + text(corrected.at) + ", box " + text(box_.low) + " to " +
                             text(box_.high));
-            if (!jacobian)
+            if (!jacobian) {
+                tell(Phase::jacobian);
                 jacobian = central_jacobian(f_, corrected.at, limits_.corrector.difference_step);
+            }
             if (!jacobian || jacobian->squaredNorm() == 0)
                 failure = "no gradient at " + text(corrected.at);
         }
@@ -262,6 +271,7 @@ Contour Trace::run() {
         if (!failure.empty()) {
             if (length_ <= limits_.min_step)
                 return stop("corrector failed at the minimum step from " + text(current_) + ": " + failure);
+            tell(Phase::step_rejected);
             length_ = std::max(length_ / 2, limits_.min_step);
             continue;
         }
@@ -269,6 +279,7 @@ Contour Trace::run() {
         // sharp turn, retry shorter
         const Eigen::Vector2d heading = orient(tangent(*jacobian), heading_);
         if (turn_degrees(heading_, heading) > limits_.max_turn && length_ > limits_.min_step) {
+            tell(Phase::step_rejected);
             length_ = std::max(length_ / 2, limits_.min_step);
             continue;
         }
@@ -303,11 +314,18 @@ Eigen::Vector2d newton_step(const Gradient& jacobian, double value) {
     return -jacobian.transpose() * value / norm;
 }
 
+Gradient broyden(const Gradient& jacobian, const Eigen::Vector2d&, double) { return jacobian; }
+bool secant_long_enough(const Gradient&, double, const CorrectorLimits&) { return true; }
+
 Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLimits& limits,
-                   std::optional<Gradient> start) {
+                   std::optional<Gradient> start, std::optional<Anchor> anchor) {
     check(limits);
     Correction result;
     const Criterion f = counted(criterion, result.evaluations);
+    const auto tell = [&](Phase phase) {
+        if (limits.account)
+            limits.account(phase);
+    };
     const auto failed = [&](const std::string& why) {
         result.converged = false;
         result.jacobian.reset();
@@ -318,6 +336,7 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
     result.at = guess;
     if (!finite(guess))
         return failed("guess is not a number");
+    tell(anchor ? Phase::predictor : Phase::corrector);
     const std::optional<double> first = f(guess);
     if (!first)
         return failed("no value at the guess " + text(guess));
@@ -334,14 +353,17 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
             return failed("|f| = " + text(std::abs(result.value)) + " after " +
                           std::to_string(limits.iterations) + " iterations, at " + text(result.at));
 
-        if (!jacobian)
+        if (!jacobian) {
+            tell(Phase::jacobian);
             jacobian = central_jacobian(f, result.at, limits.difference_step);
+        }
         if (!jacobian)
             return failed("no value within " + text(limits.difference_step) + " ps of " + text(result.at));
         if (jacobian->squaredNorm() == 0)
             return failed("zero gradient at " + text(result.at));
 
         // Newton step
+        tell(Phase::corrector);
         Eigen::Vector2d step = newton_step(*jacobian, result.value);
         Offsets target = shifted(result.at, step);
         std::optional<double> value = f(target);
