@@ -15,6 +15,8 @@ SHELL := /bin/bash
 # Job list: library:corner:cell:rule
 JOB_LINES := $(shell awk '!/^\#/ && NF == 4 { print $$1 ":" $$2 ":" $$3 ":" $$4 }' $(JOBS))
 field = $(word $(2),$(subst :, ,$(1)))
+comma := ,
+space := $(eval) $(eval)
 
 # Results are the same whichever set asks for them, so the sets share them
 RESULTS := $(BUILD)/results
@@ -26,7 +28,7 @@ INVENTORY := $(BUILD)/inventory/inventory.json
 POINTS_FILE := $(BUILD)/jobs/$(SET).mk
 LOCKED := signoff/hd.limits.toml signoff/hdll.limits.toml signoff/hd-kit.limits.toml signoff/hdll-kit.limits.toml
 
-.PHONY: all sample full netlists check zoset unit playback benchmark inventory sanitize clean
+.PHONY: all sample full netlists check zoset unit playback benchmark inventory sanitize clean reference-check
 all: sample
 
 # A step that fails leaves no target, so the next run repeats it
@@ -85,10 +87,26 @@ $(call job_name,$(1)).$(2)$(if $(3),.$(3)).json: $(BUILD)/netlists/$(call field,
 		--out $$@ 2> $$(@:.json=.txt) || { tail -20 $$(@:.json=.txt); exit 1; }
 RESULT_FILES += $(call job_name,$(1)).$(2)$(if $(3),.$(3)).json
 endef
-# The falling edge and the slow grid points take longest, so make starts them first
+# The constraint grid points of one clock slew (a row of the grid) and one data edge share a
+# worker, so that they share one model and deck load; each still writes its own result file
+row_of = $(firstword $(subst -, ,$(1)))
+job_rows = $(sort $(foreach point,$(call job_points,$(1)),$(call row_of,$(point))))
+row_points = $(strip $(foreach point,$(call job_points,$(1)),$(if $(filter $(2),$(call row_of,$(point))),$(point))))
+define group_worker
+$(foreach point,$(call row_points,$(1),$(3)),$(call job_name,$(1)).$(2).$(point).json) &: \
+		$(BUILD)/netlists/$(call field,$(1),1)/$(call field,$(1),1)__$(call field,$(1),3).spice \
+		cells/$(call field,$(1),3).cell decks/constraint.sp $(INVENTORY) $(STAMP)
+	@mkdir -p $$(@D)
+	$(ZOSET) characterise --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
+		--rule $(call field,$(1),4) --part $(2) --group $(subst $(space),$(comma),$(call row_points,$(1),$(3))) \
+		--cache $(CACHE) --out $$(@D) 2> $(call job_name,$(1)).$(2).row-$(3).txt || \
+		{ tail -20 $(call job_name,$(1)).$(2).row-$(3).txt; exit 1; }
+RESULT_FILES += $(foreach point,$(call row_points,$(1),$(3)),$(call job_name,$(1)).$(2).$(point).json)
+endef
+# The falling edge and the slow rows take longest, so make starts them first
 reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 define job
-$(foreach edge,constraints-fall constraints-rise,$(foreach point,$(call reverse,$(call job_points,$(1))),$(eval $(call worker,$(1),$(edge),$(point)))))
+$(foreach edge,constraints-fall constraints-rise,$(foreach row,$(call reverse,$(call job_rows,$(1))),$(eval $(call group_worker,$(1),$(edge),$(row)))))
 $(eval $(call worker,$(1),delays,))
 endef
 $(foreach line,$(JOB_LINES),$(eval $(call job,$(line))))
@@ -101,8 +119,6 @@ LEFT_OUT := $(shell awk '!/^\#/ && NF == 3 { print $$1 ":" $$2 ":" $$3 }' sets/l
 left_out = $(filter $(1):$(2):$(3),$(LEFT_OUT))
 LIBRARY_KEYS := $(sort $(foreach line,$(JOB_LINES),$(call field,$(line),1):$(call field,$(line),2):$(call field,$(line),4)))
 cells_of = $(strip $(foreach line,$(JOB_LINES),$(if $(and $(filter $(call field,$(line),1),$(1)),$(filter $(call field,$(line),2),$(2)),$(if $(call left_out,$(1),$(2),$(call field,$(line),3)),$(3),$(if $(3),,yes))),$(call field,$(line),3))))
-comma := ,
-space := $(eval) $(eval)
 library_file = $(LIBS)/$(if $(2),left-out/)zoset_$(1).lib
 job_library = $(call library_file,$(call field,$(1),1)__$(call field,$(1),2),$(call left_out,$(call field,$(1),1),$(call field,$(1),2),$(call field,$(1),3)))
 
@@ -131,6 +147,22 @@ $(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).
 PLAYBACK_FILES += $(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).txt
 endef
 $(foreach line,$(JOB_LINES),$(foreach point,$(call job_points,$(line)),$(eval $(call playback_point,$(line),$(point)))))
+
+# Convergence of the step check's reference step: one grid point (the slowest clock, the fastest
+# data) of each job of the set, both data edges, read at 1, 0.5 and 0.25 ps
+REFERENCE := $(BUILD)/reference
+define reference_point
+$(REFERENCE)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).json: \
+		$(BUILD)/netlists/$(call field,$(1),1)/$(call field,$(1),1)__$(call field,$(1),3).spice \
+		cells/$(call field,$(1),3).cell decks/constraint.sp $(INVENTORY) $(STAMP)
+	@mkdir -p $$(@D)
+	$(ZOSET) characterise --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
+		--rule $(call field,$(1),4) --part reference-check --point $(2) --out $$@ 2> $$(@:.json=.txt) || { tail -20 $$(@:.json=.txt); exit 1; }
+REFERENCE_FILES += $(REFERENCE)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).json
+endef
+$(foreach line,$(JOB_LINES),$(eval $(call reference_point,$(line),2-0)))
+
+reference-check: $(REFERENCE_FILES)
 
 sample: $(LIBRARY_FILES)
 

@@ -19,6 +19,7 @@
 #include "kit/header.h"
 #include "liberty/writer.h"
 #include "netlist/cdl.h"
+#include "spice/session.h"
 
 namespace {
 
@@ -26,15 +27,19 @@ const char* usage = R"(usage: zoset COMMAND [--option value ...]
 
   netlist       --library L --cell C [--out FILE]
   characterise  --library L --corner K --cell C --rule min-window|independent
-                --part constraints|constraints-rise|constraints-fall|delays
+                --part constraints|constraints-rise|constraints-fall|delays|reference-check
                 [--out FILE] [--cache DIR] [--pushout 0.10] [--glitch 0.10] [--inventory FILE]
                 [--points CLOCK:DATA,...]   slews in ns instead of the kit's constraint grid
                 [--point I-J]               one point of the kit's constraint grid, by index
+                [--group I-J,I-J,...]       several grid points in one worker, one data edge;
+                                            --out is then the folder of their result files
   library       --library L --corner K --cells C1,C2 --rule R --results DIR --out FILE
                 [--contours FILE] [--run NAME] [--inventory FILE]   FILE holds {cell}, one file per cell
   playback      --library L --corner K --cell C --rule R --liberty FILE [--contours FILE] --out FILE
                 --results DIR [--inventory FILE] [--point I-J]
   bench         --library L --corner K --cell C [--slews 0.01,1.5] [--inventory FILE]
+  bench --window yes --library L --corner K --cell C [--slew 1.5] [--edge fall]
+                the windowed fine step candidate against the checked step, at one table point
   points        --jobs FILE --out FILE [--inventory FILE]   make variables of every grid point
   inventory     [--out build/inventory/inventory.json] [--doc FILE] [--plan cells/plan.txt]
                 [--delivered signoff/hd.limits.toml,signoff/hdll.limits.toml]
@@ -170,9 +175,18 @@ int characterise(Options options)
     std::string point = take(options, "point", "");
     if (!point.empty())
         spec.grid_point = zoset::job::parse_grid_point(point);
+    std::vector<std::pair<size_t, size_t>> group;
+    for (const auto& item : split(take(options, "group", "")))
+        group.push_back(zoset::job::parse_grid_point(item));
     std::string out = absolute(take(options, "out", "build/results/" + spec.library + "/" + spec.corner + "/" +
                                                         spec.cell + "." + part + ".json"));
     finish(options);
+    if (!group.empty()) {
+        if (part != "constraints-rise" && part != "constraints-fall")
+            throw zoset::Error("--group takes --part constraints-rise or constraints-fall, not '" + part + "'");
+        zoset::job::run_constraint_group(spec, {part == "constraints-rise"}, group, out);
+        return 0;
+    }
     if (part == "constraints")
         zoset::job::run_constraints(spec, {true, false}, out);
     else if (part == "constraints-rise")
@@ -181,8 +195,11 @@ int characterise(Options options)
         zoset::job::run_constraints(spec, {false}, out);
     else if (part == "delays")
         zoset::job::run_delays(spec, out);
+    else if (part == "reference-check")
+        zoset::job::run_reference_check(spec, out);
     else
-        throw zoset::Error("--part is constraints, constraints-rise, constraints-fall or delays, not '" + part + "'");
+        throw zoset::Error("--part is constraints, constraints-rise, constraints-fall, delays or reference-check, not '" +
+                           part + "'");
     return 0;
 }
 
@@ -261,6 +278,100 @@ int playback(Options options)
               << " points played back, " << result.failures << " failed, worst error "
               << result.worst_share * 100 << "% of its bound\n";
     return result.failures == 0 ? 0 : 1;
+}
+
+// The windowed fine step candidate (DR-21): the constraint deck with a source whose PWL has a
+// corner every `fine` seconds from the start of the reference edge to the output's target time,
+// each corner a breakpoint, and the coarse step outside. Without a window the source is flat.
+class WindowBench : public zoset::measure::ConstraintBench {
+public:
+    WindowBench(zoset::measure::BenchConfig config) : ConstraintBench(std::move(config), nullptr) {}
+    double fine = 0;        // s, breakpoint spacing; 0 for no window
+    double window_end = 0;  // s after the reference edge
+
+protected:
+    zoset::measure::Reading simulate(double setup, double hold, double step_limit) override
+    {
+        std::vector<double> points = {0, 0};
+        if (fine > 0) {
+            const double reference = reference_time(setup);
+            const double from = reference - clock_ramp() / 2;
+            const double to = reference + window_end;
+            int corners = static_cast<int>(std::ceil((to - from) / fine));
+            for (int k = 0; k <= corners; ++k)
+                points.insert(points.end(), {from + k * fine, k % 2 ? 1e-6 : 0.0});
+        }
+        points.insert(points.end(), {1, 0});
+        zoset::spice::Session::instance().alter_pwl("vwindow", points);
+        return ConstraintBench::simulate(setup, hold, step_limit);
+    }
+};
+
+// At one table point and data edge: CPU seconds per evaluation at the checked step against the
+// windowed candidate, and the periodic error of the candidate, read at offsets an eighth of a
+// breakpoint period apart over two periods near the setup endpoint
+int window_bench(Options options)
+{
+    zoset::job::Spec spec;
+    spec.root = absolute(".");
+    spec.library = take(options, "library");
+    spec.corner = take(options, "corner");
+    spec.cell = take(options, "cell");
+    spec.rule = "independent";
+    spec.inventory = absolute(take(options, "inventory", ""));
+    const double slew = number(take(options, "slew", "1.5"), "slew");
+    const bool rise = take(options, "edge", "fall") == "rise";
+    take(options, "window");
+    finish(options);
+
+    auto setup = zoset::job::prepare(spec);
+    auto config = setup.bench;
+    config.deck = spec.root + "/decks/constraint-window.sp";
+    config.run_folder += "/window";
+    zoset::job::enter(config.run_folder);
+    WindowBench bench(config);
+    zoset::measure::CoreSettings settings;
+    settings.trace_step = 0;
+    zoset::measure::Core core(bench, settings);
+    zoset::measure::Edge edge{rise, slew, slew};
+    const double coarse = bench.max_step;
+    auto step = core.choose_step(edge, false);
+    auto point = core.endpoints(edge);
+    const double fine = step.step;
+    bench.window_end = point.target * 1e-12;
+
+    const double ps = 1e-12;
+    std::vector<double> offsets;
+    for (int k = 0; k <= 16; ++k)
+        offsets.push_back(point.endpoints.setup + 2 + k * fine / ps / 8);
+    auto read_all = [&](bool windowed, std::vector<double>& tq) {
+        bench.fine = windowed ? fine : 0;
+        bench.max_step = windowed ? coarse : fine;
+        const double start = cpu_seconds();
+        for (double offset : offsets) {
+            auto reading = bench.read(offset * ps, point.held * ps);
+            if (!reading.crossed)
+                throw zoset::Error("window bench: no output crossing at setup " + std::to_string(offset) + " ps");
+            tq.push_back(reading.tq / ps);
+        }
+        return (cpu_seconds() - start) / offsets.size();
+    };
+    std::vector<double> fixed_tq, window_tq;
+    const double fixed_seconds = read_all(false, fixed_tq);
+    const double window_seconds = read_all(true, window_tq);
+    double mean = 0;
+    for (size_t k = 0; k < offsets.size(); ++k)
+        mean += (window_tq[k] - fixed_tq[k]) / offsets.size();
+    double spread = 0, largest = 0;
+    for (size_t k = 0; k < offsets.size(); ++k) {
+        spread = std::max(spread, std::abs(window_tq[k] - fixed_tq[k] - mean));
+        largest = std::max(largest, std::abs(window_tq[k] - fixed_tq[k]));
+    }
+    std::cout << "window " << spec.library << " " << spec.corner << " " << spec.cell << " " << (rise ? "rise" : "fall")
+              << " slew " << slew << " step_ps " << fine / ps << " window_ps " << (bench.window_end + bench.clock_ramp() / 2) / ps
+              << " fixed_seconds " << fixed_seconds << " window_seconds " << window_seconds << " readings "
+              << offsets.size() << " periodic_ps " << spread << " largest_ps " << largest << "\n";
+    return 0;
 }
 
 // Seconds per evaluation at table points, from the endpoint searches of each at the step its
@@ -400,6 +511,8 @@ int main(int argc, char** argv)
             return library(options);
         if (command == "playback")
             return playback(options);
+        if (command == "bench" && argc > 2 && std::string(argv[2]) == "--window")
+            return window_bench(parse(argc, argv, 2));
         if (command == "bench")
             return bench(options);
         if (command == "inventory")

@@ -122,25 +122,41 @@ TEST(BenchRerun, FailedTransientStopsTheEndpointSearch)
 
 TEST(StimulusReadBack, JustInsideAndJustPastEachPoint)
 {
-    const double reference = 3e-9, setup = 80 * ps, hold = 40 * ps;
+    const double reference = 3e-9, setup = 80 * ps, hold = 40 * ps, stop = 5e-9;
     const double inside = 0.0099 * ps, past = 0.0101 * ps;
-    EXPECT_TRUE(measure::reads_back(reference, reference - setup, reference + hold, reference, setup, hold));
+    EXPECT_TRUE(measure::reads_back(reference, reference - setup, reference + hold, reference, setup, hold, stop));
     for (double sign : {1.0, -1.0}) {
-        EXPECT_TRUE(measure::reads_back(reference + sign * inside, reference - setup, reference + hold, reference, setup, hold));
-        EXPECT_FALSE(measure::reads_back(reference + sign * past, reference - setup, reference + hold, reference, setup, hold));
-        EXPECT_TRUE(measure::reads_back(reference, reference - setup + sign * inside, reference + hold, reference, setup, hold));
-        EXPECT_FALSE(measure::reads_back(reference, reference - setup + sign * past, reference + hold, reference, setup, hold));
-        EXPECT_TRUE(measure::reads_back(reference, reference - setup, reference + hold + sign * inside, reference, setup, hold));
-        EXPECT_FALSE(measure::reads_back(reference, reference - setup, reference + hold + sign * past, reference, setup, hold));
+        EXPECT_TRUE(measure::reads_back(reference + sign * inside, reference - setup, reference + hold, reference, setup, hold, stop));
+        EXPECT_FALSE(measure::reads_back(reference + sign * past, reference - setup, reference + hold, reference, setup, hold, stop));
+        EXPECT_TRUE(measure::reads_back(reference, reference - setup + sign * inside, reference + hold, reference, setup, hold, stop));
+        EXPECT_FALSE(measure::reads_back(reference, reference - setup + sign * past, reference + hold, reference, setup, hold, stop));
+        EXPECT_TRUE(measure::reads_back(reference, reference - setup, reference + hold + sign * inside, reference, setup, hold, stop));
+        EXPECT_FALSE(measure::reads_back(reference, reference - setup, reference + hold + sign * past, reference, setup, hold, stop));
     }
+}
+
+// DR-24: with the stop before the returning edge, the return is not simulated and must not be
+// read; a second point then means the stop was not where it was fixed. Just before the stop
+// the return is read back as before.
+TEST(StimulusReadBack, StopBeforeTheReturningEdge)
+{
+    const double reference = 3e-9, setup = 80 * ps, stop = 4e-9;
+    const double after = stop - reference + 0.001 * ps, before = stop - reference - 0.001 * ps;
+    EXPECT_TRUE(measure::reads_back(reference, reference - setup, std::nullopt, reference, setup, after, stop));
+    EXPECT_FALSE(measure::reads_back(reference, reference - setup, reference + after, reference, setup, after, stop));
+    EXPECT_TRUE(measure::reads_back(reference, reference - setup, reference + before, reference, setup, before, stop));
+    EXPECT_FALSE(measure::reads_back(reference, reference - setup, std::nullopt, reference, setup, before, stop));
+    // the first edge and the clock are still needed
+    EXPECT_FALSE(measure::reads_back(reference, std::nullopt, std::nullopt, reference, setup, after, stop));
+    EXPECT_FALSE(measure::reads_back(std::nullopt, reference - setup, std::nullopt, reference, setup, after, stop));
 }
 
 TEST(StimulusReadBack, MissingPointFails)
 {
-    const double reference = 3e-9, setup = 80 * ps, hold = 40 * ps;
-    EXPECT_FALSE(measure::reads_back(std::nullopt, reference - setup, reference + hold, reference, setup, hold));
-    EXPECT_FALSE(measure::reads_back(reference, std::nullopt, reference + hold, reference, setup, hold));
-    EXPECT_FALSE(measure::reads_back(reference, reference - setup, std::nullopt, reference, setup, hold));
+    const double reference = 3e-9, setup = 80 * ps, hold = 40 * ps, stop = 5e-9;
+    EXPECT_FALSE(measure::reads_back(std::nullopt, reference - setup, reference + hold, reference, setup, hold, stop));
+    EXPECT_FALSE(measure::reads_back(reference, std::nullopt, reference + hold, reference, setup, hold, stop));
+    EXPECT_FALSE(measure::reads_back(reference, reference - setup, std::nullopt, reference, setup, hold, stop));
 }
 
 // Held-large settle: tq of the k-th doubling of the first offset

@@ -556,6 +556,71 @@ TEST(SolverTracer, NoValueLeftOfTheStartIsIncomplete) {
     EXPECT_NE(contour.reason.find("no gradient"), std::string::npos) << contour.reason;
 }
 
+// Two straight branches that meet at a right angle: the contour runs down the line s = 100
+// and on along t = 100, passing where both offsets exceed 100 ps. One step of 150 ps from the
+// start crosses the corner, so the tangent turns 90 degrees between two points. Broyden's
+// update from the predictor's secant turns J by only part of that, so J must be taken
+// afresh by central differences at the new point, and the trace then runs along t = 100.
+TEST(SolverTracer, RightAngleTakesFreshDifferences) {
+    const Criterion corner = [](Offsets x) -> std::optional<double> {
+        return std::max(100 - x.setup, 100 - x.hold);
+    };
+    TraceLimits limits;
+    limits.first_step = limits.min_step = limits.max_step = 150;
+    limits.max_points = 3;
+    std::vector<Phase> phases;
+    limits.corrector.account = [&](Phase phase) { phases.push_back(phase); };
+
+    const Contour contour = trace(corner, {99, -1000, 1000, 200}, limits);
+    ASSERT_EQ(contour.points.size(), 3u) << contour.reason;
+    EXPECT_NE(contour.reason.find("3 points"), std::string::npos) << contour.reason;
+    EXPECT_NEAR(contour.points[0].at.setup, 100, 1e-9);
+    EXPECT_NEAR(contour.points[0].at.hold, 200, 1e-9);
+
+    // the corner step: central differences after its predictor
+    const auto first_step = std::find(phases.begin(), phases.end(), Phase::step_begin);
+    const auto second_step = std::find(first_step + 1, phases.end(), Phase::step_begin);
+    ASSERT_NE(second_step, phases.end());
+    EXPECT_NE(std::find(first_step, second_step, Phase::jacobian), second_step);
+
+    // the gradient kept at the point past the corner is the horizontal branch's own
+    ASSERT_TRUE(contour.gradients[1]);
+    EXPECT_NEAR(contour.gradients[1]->first, 0, 1e-9);
+    EXPECT_NEAR(contour.gradients[1]->second, -1, 1e-9);
+    EXPECT_NEAR(contour.points[1].at.hold, 100, 0.2);
+    EXPECT_NEAR(contour.points[2].at.hold, 100, 0.2);
+    EXPECT_NEAR(contour.points[2].at.setup - contour.points[1].at.setup, 150, 0.2);
+}
+
+// DR-23: readings with 0.4 ps of noise (uniform, from a fixed seed) on the hold tail of the
+// hyperbola, where t < 0. Short secants there turn J on noise, and a corrector that counted a
+// reduction only when |f| halved would keep taking fresh differences and halving the step. With
+// the noise rules the trace must finish complete.
+TEST(SolverTracer, NoisyHoldTailFinishesComplete) {
+    const Hyperbola curve;
+    std::mt19937 engine{4242};
+    const double spread = 0.4;
+    const Criterion f = [&](Offsets x) -> std::optional<double> {
+        const std::optional<double> value = curve(x);
+        if (!value || x.hold >= 0)
+            return value;
+        const double unit = static_cast<double>(engine()) / 4294967295.0;
+        return *value + spread * std::sqrt(3.0) * (2 * unit - 1);
+    };
+    TraceLimits limits;
+    limits.corrector.noise = spread;
+    int noisy_points = 0;
+
+    const Contour contour = trace(f, curve.endpoints(1000, 1000), limits);
+    ASSERT_EQ(contour.status, Status::complete) << contour.reason;
+    for (const ContourPoint& point : contour.points) {
+        noisy_points += point.at.hold < 0;
+        EXPECT_LT(std::abs(*curve(point.at)), 0.2 + spread * std::sqrt(3.0));
+    }
+    EXPECT_GE(noisy_points, 3);
+    EXPECT_LT(contour.points.size(), 60u);
+}
+
 TEST(SolverTracer, GarbledInputThrows) {
     const Hyperbola curve;
     const Endpoints ends = curve.endpoints(1000, 1000);

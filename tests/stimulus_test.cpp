@@ -145,10 +145,21 @@ TEST(DataPulse, StartBeforeZeroThrows) {
     EXPECT_NO_THROW(stimulus::data_pulse(0, vdd, 1 * ns, 0.5 * ns + 1 * fs, 3 * ns, 10 * ns));
 }
 
-TEST(DataPulse, EndAfterStopThrows) {
-    EXPECT_THROW(stimulus::data_pulse(0, vdd, 1 * ns, 3 * ns, 9.5 * ns + 1 * fs, 10 * ns), Error);
-    EXPECT_THROW(stimulus::data_pulse(0, vdd, 1 * ns, 3 * ns, 9.5 * ns, 10 * ns), Error);
-    EXPECT_NO_THROW(stimulus::data_pulse(0, vdd, 1 * ns, 3 * ns, 9.5 * ns - 1 * fs, 10 * ns));
+// DR-24: the stop is fixed from the stimulus before the run, and a pulse that returns after it
+// keeps all its points (the transient ends before the return). A pulse that would start
+// after the stop has nothing to apply and throws.
+TEST(DataPulse, ReturnAfterStopKeepsItsPoints) {
+    for (double second : {9.5 * ns - 1 * fs, 9.5 * ns, 9.5 * ns + 1 * fs, 20 * ns}) {
+        auto wave = split(stimulus::data_pulse(0, vdd, 1 * ns, 3 * ns, second, 10 * ns));
+        const bool before_stop = second + 0.5 * ns < 10 * ns;
+        ASSERT_EQ(wave.time.size(), before_stop ? 6u : 5u) << second;
+        EXPECT_NEAR(wave.time[4], second + 0.5 * ns, 1e-21);
+        EXPECT_DOUBLE_EQ(wave.value[4], 0);
+        if (before_stop)
+            EXPECT_DOUBLE_EQ(wave.time[5], 10 * ns);
+    }
+    EXPECT_NO_THROW(stimulus::data_pulse(0, vdd, 1 * ns, 10.5 * ns - 1 * fs, 20 * ns, 10 * ns));
+    EXPECT_THROW(stimulus::data_pulse(0, vdd, 1 * ns, 10.5 * ns, 20 * ns, 10 * ns), Error);
 }
 
 TEST(DataPulse, BadRampThrows) {

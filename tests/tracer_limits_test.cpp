@@ -13,7 +13,8 @@ double radians(double degrees) { return degrees * pi / 180; }
 
 // f = -(s + t), zero on the line t = -s. With a step of sqrt(2) ps every point lands on
 // (k + 1, -k - 1), the corrector converges on its first reading and the tangent never turns.
-// Each step then costs 1 reading plus 4 for the next Jacobian, and the last one costs 1.
+// J is carried from point to point, and the predictor's secant along the line leaves it as it
+// is, so each step after the first point costs 1 reading.
 struct Line {
     int* calls = nullptr;
 
@@ -23,17 +24,17 @@ struct Line {
     }
 };
 
-// 399 steps after the start at (1, -1), the 399th within 1 ps of t0 = -400.5. Above the
+// 1991 steps after the start at (1, -1), the 1991st within 1 ps of t0 = -1992.5. Above the
 // line, the start solve from (1, T) needs 3 bracket probes for T = 50 and 4 for T = 100,
-// and one regula falsi step lands on the line. The whole trace then takes 2000 or 2001
-// readings.
-Endpoints line_ends(double held_hold) { return {0, -400.5, 1000, held_hold}; }
+// and one regula falsi step lands on the line; with the start's reading and its 4-reading
+// Jacobian the first point costs 9 or 10. The whole trace then takes 2000 or 2001 readings.
+Endpoints line_ends(double held_hold) { return {0, -1992.5, 3000, held_hold}; }
 
 TraceLimits line_limits() {
     TraceLimits limits;
     limits.first_step = std::sqrt(2.0);
     limits.max_step = std::sqrt(2.0);
-    limits.max_points = 1000;
+    limits.max_points = 3000;
     return limits;
 }
 
@@ -70,11 +71,11 @@ TEST(TracerLimits, LineCostsKnownReadings) {
         limits.max_evaluations = 100000;
         const Contour contour = trace(Line{&calls}, line_ends(held_hold), limits);
         ASSERT_EQ(contour.status, Status::complete) << contour.reason;
-        EXPECT_EQ(contour.points.size(), 400u);
+        EXPECT_EQ(contour.points.size(), 1992u);
         EXPECT_EQ(contour.evaluations, expected);
         EXPECT_EQ(calls, expected);
-        EXPECT_NEAR(contour.points.back().at.setup, 400, 1e-9);
-        EXPECT_NEAR(contour.points.back().at.hold, -400, 1e-9);
+        EXPECT_NEAR(contour.points.back().at.setup, 1992, 1e-9);
+        EXPECT_NEAR(contour.points.back().at.hold, -1992, 1e-9);
     }
 }
 
@@ -86,7 +87,7 @@ TEST(TracerLimits, TraceOf2000ReadingsCompletes) {
     const Contour contour = trace(Line{&calls}, line_ends(50), limits);
     EXPECT_EQ(contour.status, Status::complete) << contour.reason;
     EXPECT_EQ(contour.evaluations, 2000);
-    EXPECT_EQ(contour.points.size(), 400u);
+    EXPECT_EQ(contour.points.size(), 1992u);
 }
 
 // The limit is read before each step, so the last step is not taken after 2000 readings
@@ -95,43 +96,87 @@ TEST(TracerLimits, TraceOf2001ReadingsIsIncomplete) {
     const Contour contour = trace(Line{&calls}, line_ends(100), line_limits());
     EXPECT_EQ(contour.status, Status::incomplete);
     EXPECT_EQ(contour.evaluations, 2000);
-    EXPECT_EQ(contour.points.size(), 399u);
+    EXPECT_EQ(contour.points.size(), 1991u);
     EXPECT_NE(contour.reason.find("spent 2000 evaluations"), std::string::npos) << contour.reason;
 }
 
 // turn limit
 
+// Where the first step of a circle's trace lands. J is carried from the first point, turned by
+// Broyden's update with the predictor's secant, and the corrector's own updates lie along its
+// Newton steps, so they keep its direction: the point moves from the predicted one along that
+// J to where the line meets the circle. With J turned by the half-step angle, a step of
+// L = R tan(a) lands a little past a. Also gives the bound on the landing's angle that the
+// corrector's tolerance leaves: 0.2 ps along a line tilted off the radius.
+struct Landing {
+    double angle;  // degrees from the first point
+    double bound;  // degrees
+};
+
+Landing landing(const Circle& circle, const Contour& contour, double length) {
+    const Offsets first = contour.points.at(0).at;
+    const auto [ds, dh] = *contour.gradients.at(0);
+    const Gradient start(ds, dh);
+    const Eigen::Vector2d heading = orient(tangent(start), first_heading);
+    const Eigen::Vector2d guess = Eigen::Vector2d(first.setup, first.hold) + length * heading;
+    const double df = *circle({guess.x(), guess.y()}) - contour.points.at(0).value;
+    const Eigen::Vector2d normal = broyden(start, length * heading, df).transpose().normalized();
+    // |guess + s normal| = R, nearest root
+    const double b = guess.dot(normal);
+    const double c = guess.squaredNorm() - circle.radius * circle.radius;
+    const double root = std::sqrt(b * b - c);
+    const double s = std::abs(-b + root) < std::abs(-b - root) ? -b + root : -b - root;
+    const Eigen::Vector2d at = guess + s * normal;
+    const double tilt = std::acos(std::abs(normal.dot(at.normalized())));
+    return {circle.angle_at({at.x(), at.y()}) - circle.angle_at(first),
+            0.2 * std::tan(tilt) / circle.radius * 180 / pi};
+}
+
 TEST(TracerLimits, CircleTurnsByStepOverRadius) {
     const Circle circle;
-    for (double turn : {5.0, 10.0, 14.9}) {
-        const Contour contour = trace(std::cref(circle), circle_ends, first_step_limits(turn, circle));
+    for (double turn : {5.0, 10.0, 14.0}) {
+        const TraceLimits limits = first_step_limits(turn, circle);
+        const Contour contour = trace(std::cref(circle), circle_ends, limits);
         ASSERT_EQ(contour.points.size(), 2u) << contour.reason;
         EXPECT_NEAR(circle.angle_at(contour.points[0].at), 135, 0.5);
         const double moved = circle.angle_at(contour.points[1].at) - circle.angle_at(contour.points[0].at);
-        EXPECT_NEAR(moved, turn, 0.01);
+        const Landing expected = landing(circle, contour, limits.first_step);
+        EXPECT_NEAR(moved, expected.angle, expected.bound + 1e-9);
+        EXPECT_GT(expected.angle, turn);
+        EXPECT_LT(expected.angle, turn + 0.3);
     }
 }
 
+// A predictor step of 14.7 degrees lands 14.95 degrees on, inside the limit
 TEST(TracerLimits, TurnJustInsideKeepsTheStep) {
     const Circle circle;
-    const TraceLimits limits = first_step_limits(14.9, circle);
+    const TraceLimits limits = first_step_limits(14.7, circle);
     ASSERT_EQ(limits.max_turn, 15.0);
 
     const Contour contour = trace(std::cref(circle), circle_ends, limits);
     ASSERT_EQ(contour.points.size(), 2u) << contour.reason;
     const double moved = circle.angle_at(contour.points[1].at) - circle.angle_at(contour.points[0].at);
-    EXPECT_NEAR(moved, 14.9, 0.01);
+    const Landing expected = landing(circle, contour, limits.first_step);
+    EXPECT_LT(expected.angle + expected.bound, 15.0);
+    EXPECT_GT(expected.angle, 14.9);
+    EXPECT_NEAR(moved, expected.angle, expected.bound + 1e-9);
     EXPECT_NE(contour.reason.find("2 points"), std::string::npos) << contour.reason;
 }
 
+// A predictor step of 14.8 degrees lands 15.05 degrees on, past the limit, which the fresh J
+// there confirms, so the step is halved
 TEST(TracerLimits, TurnJustPastHalvesTheStep) {
     const Circle circle;
-    const TraceLimits limits = first_step_limits(15.1, circle);
+    const TraceLimits limits = first_step_limits(14.8, circle);
 
     const Contour contour = trace(std::cref(circle), circle_ends, limits);
     ASSERT_EQ(contour.points.size(), 2u) << contour.reason;
+    const Landing full = landing(circle, contour, limits.first_step);
+    EXPECT_GT(full.angle - full.bound, 15.0);
     const double moved = circle.angle_at(contour.points[1].at) - circle.angle_at(contour.points[0].at);
-    EXPECT_NEAR(moved, std::atan(std::tan(radians(15.1)) / 2) * 180 / pi, 0.01);
+    const Landing half = landing(circle, contour, limits.first_step / 2);
+    EXPECT_NEAR(moved, half.angle, half.bound + 1e-9);
+    EXPECT_LT(moved, 8.0);
 }
 
 // At the minimum step a sharp turn is taken, since no shorter step is allowed
@@ -143,7 +188,9 @@ TEST(TracerLimits, TurnPastTheLimitAtMinimumStepIsTaken) {
     const Contour contour = trace(std::cref(circle), circle_ends, limits);
     ASSERT_EQ(contour.points.size(), 2u) << contour.reason;
     const double moved = circle.angle_at(contour.points[1].at) - circle.angle_at(contour.points[0].at);
-    EXPECT_NEAR(moved, 15.1, 0.01);
+    const Landing expected = landing(circle, contour, limits.first_step);
+    EXPECT_GT(expected.angle, 15.1);
+    EXPECT_NEAR(moved, expected.angle, expected.bound + 1e-9);
 }
 
 // Polish: a contour traced on one reading, corrected on another
@@ -178,8 +225,43 @@ TEST(Polish, EveryPointLandsOnTheOtherReadingFromItsGradient) {
     for (const auto& point : polished.contour->points)
         EXPECT_LT(std::abs(point.at.setup + point.at.hold), 0.2);
 
-    // one reading at the point and one after the Newton step, never a new Jacobian
-    EXPECT_EQ(exact_calls, 2 * static_cast<int>(traced.points.size()));
+    // The first point takes one reading where it was traced and one after the Newton step,
+    // never a new Jacobian. Every later point starts moved as the first one moved, which puts
+    // it on the exact line, so it takes one reading.
+    EXPECT_EQ(exact_calls, 2 + static_cast<int>(traced.points.size()) - 1);
+    EXPECT_EQ(polished.evaluations, exact_calls);
+}
+
+// The exact reading steps up by 48 ps at setup 12 ps and has no value below s + t = 1 there,
+// so the first point past the step gets no value where the move of the point before would
+// start it. It starts again from its traced place and converges; the points after it start
+// moved as it moved.
+TEST(Polish, StartWithoutAValueStartsAgainFromTheTracedPoint) {
+    int calls = 0;
+    const Contour traced = traced_high_line(&calls);
+    ASSERT_EQ(traced.status, Status::complete) << traced.reason;
+    int past = 0;
+    for (const auto& point : traced.points)
+        past += point.at.setup >= 12;
+    ASSERT_GE(past, 2);
+
+    int exact_calls = 0;
+    const Criterion stepped = [&exact_calls](Offsets x) -> std::optional<double> {
+        ++exact_calls;
+        if (x.setup < 12)
+            return -(x.setup + x.hold);
+        if (x.setup + x.hold < 1)
+            return std::nullopt;
+        return 48 - (x.setup + x.hold);
+    };
+    const Polished polished = polish(stepped, traced);
+    ASSERT_TRUE(polished.contour) << polished.reason;
+    for (const auto& point : polished.contour->points)
+        EXPECT_NEAR(point.at.setup + point.at.hold, point.at.setup < 12 ? 0 : 48, 0.2);
+
+    // one reading a point, one more for the first point's Newton step, and for the first point
+    // past the step its start without a value and its Newton step from the traced place
+    EXPECT_EQ(exact_calls, static_cast<int>(traced.points.size()) + 1 + 2);
     EXPECT_EQ(polished.evaluations, exact_calls);
 }
 

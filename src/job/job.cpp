@@ -307,10 +307,17 @@ std::vector<std::pair<double, double>> constraint_points(const Spec& spec, const
 
 void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, const std::string& out_path)
 {
+    run_constraint_group(spec, rising_edges, {}, out_path);
+}
+
+void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edges,
+                          const std::vector<std::pair<size_t, size_t>>& group, const std::string& out)
+{
     if (rising_edges.empty())
         throw Error("no data edge to characterise");
+    if (!group.empty() && (spec.grid_point || !spec.points.empty()))
+        throw Error("a group of grid points is given with another point or list of slews");
     Setup setup = prepare(spec);
-    auto slews = constraint_points(spec, setup);
 
     // One run folder per worker
     auto config = setup.bench;
@@ -318,6 +325,8 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
     config.run_folder += rising_edges.size() == 1 ? (rising_edges.front() ? "/rise" : "/fall") : "/both";
     if (spec.grid_point)
         config.run_folder += "-" + grid_point_name(*spec.grid_point);
+    else if (!group.empty())
+        config.run_folder += "-" + grid_point_name(group.front()) + "-group";
     enter(config.run_folder);
     std::shared_ptr<cache::Store> store;
     if (!spec.cache_folder.empty())
@@ -332,6 +341,12 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
     bool trace = spec.rule == "min-window";
     auto rule = solver::pair_rule(spec.rule);
 
+    // Each file of the worker: its table points, and the evaluations and CPU seconds spent on
+    // them, the model load counted in the first
+    std::map<std::string, measure::Tally> split_before;
+    double cpu_before = 0;
+    auto characterise = [&](const std::vector<std::pair<double, double>>& slews,
+                            std::optional<std::pair<size_t, size_t>> grid_point, const std::string& out_path) {
     json points = json::array();
     for (const auto& arc : setup.cell.constraints) {
         for (bool rise : rising_edges) {
@@ -352,7 +367,11 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
                 // Reading noise near the setup asymptote stops the job above its limit. Near the
                 // hold asymptote readings can jump between simulator step sequences, so the
                 // spread there is recorded, not gated.
-                double noise = core.measure_noise(edge, measure::Core::noise_point(result.endpoints));
+                // The step check read the spread at its chosen step, which is this point's step,
+                // 2 ps past the setup endpoint that it bisected; only a step check that fell to
+                // the reference step has not read it.
+                double noise = step.noise >= 0 ? step.noise
+                                               : core.measure_noise(edge, measure::Core::noise_point(result.endpoints));
                 double hold_end_spread = -1;
                 if (result.traced && !result.contour.points.empty())
                     hold_end_spread = core.spread(edge, result.contour.points.back().at);
@@ -402,6 +421,14 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
         }
     }
 
+    std::map<std::string, measure::Tally> spent = bench.split;
+    for (auto& [purpose, tally] : spent) {
+        const measure::Tally before = split_before.count(purpose) ? split_before.at(purpose) : measure::Tally{};
+        tally.evaluations -= before.evaluations;
+        tally.simulations -= before.simulations;
+        tally.cpu_seconds -= before.cpu_seconds;
+    }
+    const double cpu_now = measure::cpu_now();
     json out = {
         {"generator", "zoset characterise --part constraints"},
         {"reading_code", measure::reading_code()},
@@ -417,11 +444,76 @@ void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, co
         {"cache_hits", bench.cache_hits},
         {"reruns", bench.reruns},
         {"points", points},
+        {"split", split_json(spent)},
+        {"cpu_seconds", cpu_now - cpu_before},
+    };
+    if (grid_point)
+        out["grid_point"] = {grid_point->first, grid_point->second};
+    deck::write_file(out_path, out.dump(1) + "\n");
+    split_before = bench.split;
+    cpu_before = cpu_now;
+    };
+
+    if (group.empty()) {
+        characterise(constraint_points(spec, setup), spec.grid_point, out);
+        return;
+    }
+    if (rising_edges.size() != 1)
+        throw Error("a group of grid points is characterised for one data edge");
+    for (auto point : group) {
+        Spec one = spec;
+        one.grid_point = point;
+        characterise(constraint_points(one, setup), point,
+                     point_result_path(out, spec.cell, rising_edges.front(), point));
+    }
+}
+
+void run_reference_check(const Spec& spec, const std::string& out_path)
+{
+    if (!spec.grid_point)
+        throw Error("the reference check reads one grid point; give --point");
+    Setup setup = prepare(spec);
+    auto slews = constraint_points(spec, setup);
+    auto config = setup.bench;
+    config.deck = spec.root + "/decks/constraint.sp";
+    config.run_folder += "/reference-" + grid_point_name(*spec.grid_point);
+    enter(config.run_folder);
+    measure::ConstraintBench bench(config, nullptr);
+    const double start_step = bench.max_step;
+    measure::CoreSettings settings;
+    measure::Core core(bench, settings);
+    const std::vector<double> steps = {1e-12, 0.5e-12, 0.25e-12};
+    json edges = json::array();
+    for (bool rise : {true, false}) {
+        const auto& [clock_slew, data_slew] = slews.front();
+        measure::Edge edge{rise, clock_slew, data_slew};
+        bench.max_step = start_step;
+        json probes = json::array();
+        for (const auto& reading : core.reference_check(edge, steps))
+            probes.push_back({{"name", reading.name},
+                              {"setup_ps", reading.at.setup},
+                              {"hold_ps", reading.at.hold},
+                              {"tq_ps", reading.tq}});
+        edges.push_back({{"edge", rise ? "rise" : "fall"},
+                         {"clock_slew_ns", clock_slew},
+                         {"data_slew_ns", data_slew},
+                         {"probes", probes}});
+        log(std::string(rise ? "rise" : "fall") + ": read " + std::to_string(probes.size()) + " points");
+    }
+    json steps_ps = json::array();
+    for (double step : steps)
+        steps_ps.push_back(step * 1e12);
+    json out = {
+        {"generator", "zoset characterise --part reference-check"},
+        {"library", spec.library},
+        {"corner", spec.corner},
+        {"cell", spec.cell},
+        {"grid_point", {spec.grid_point->first, spec.grid_point->second}},
+        {"steps_ps", steps_ps},
+        {"edges", edges},
         {"split", split_json(bench.split)},
         {"cpu_seconds", measure::cpu_now()},
     };
-    if (spec.grid_point)
-        out["grid_point"] = {spec.grid_point->first, spec.grid_point->second};
     deck::write_file(out_path, out.dump(1) + "\n");
 }
 

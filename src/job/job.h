@@ -72,6 +72,16 @@ std::vector<std::pair<double, double>> constraint_points(const Spec& spec, const
 
 void run_constraints(const Spec& spec, const std::vector<bool>& rising_edges, const std::string& out_path);
 
+// Several grid points of one data edge in one worker, which loads its models and deck once;
+// each point's result goes to its own file in FOLDER, as point_result_path names it, with the
+// evaluations and CPU seconds spent on it (the model load in the first)
+void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edges,
+                          const std::vector<std::pair<size_t, size_t>>& group, const std::string& folder);
+
+// Convergence of the step check's reference step at one grid point, both data edges: tq at the
+// step check's points read at 1, 0.5 and 0.25 ps, written to PATH as JSON
+void run_reference_check(const Spec& spec, const std::string& out_path);
+
 // Runs the delay tables and pin capacitances and writes PATH as JSON
 void run_delays(const Spec& spec, const std::string& out_path);
 

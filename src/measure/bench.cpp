@@ -154,11 +154,13 @@ Reading decode(const std::string& text)
 }
 
 bool reads_back(std::optional<double> clock, std::optional<double> data_first, std::optional<double> data_second,
-                double reference, double setup, double hold)
+                double reference, double setup, double hold, double stop)
 {
+    const bool returned = reference + hold < stop;
     return clock && std::abs(*clock - reference) <= stimulus_tolerance && data_first &&
-           std::abs(*data_first - (reference - setup)) <= stimulus_tolerance && data_second &&
-           std::abs(*data_second - (reference + hold)) <= stimulus_tolerance;
+           std::abs(*data_first - (reference - setup)) <= stimulus_tolerance &&
+           (returned ? data_second && std::abs(*data_second - (reference + hold)) <= stimulus_tolerance
+                     : !data_second);
 }
 
 ConstraintBench::ConstraintBench(BenchConfig config, NoDeck) : config_(std::move(config)) {}
@@ -192,6 +194,16 @@ double cpu_now()
 }
 
 bool ConstraintBench::output_rises() const { return edge_.data_rise; }
+
+double ConstraintBench::stop_time(double setup) const
+{
+    return reference_time(setup) + clock_ramp() / 2 + window_;
+}
+
+double ConstraintBench::reference_time(double setup) const
+{
+    return quiet + std::max({std::max(setup, span_setup_) + data_ramp() / 2, clock_ramp() / 2, 0.0});
+}
 
 double ConstraintBench::data_ramp() const { return full_ramp(edge_.data_slew_ns, config_.levels); }
 
@@ -241,7 +253,9 @@ Reading ConstraintBench::read(double setup, double hold)
     ++evaluations;
     Tally& tally = split[purpose];
     ++tally.evaluations;
-    if (!(setup + hold > 0)) {
+    // A pulse whose 50% points cross never carries the new value, nor does one that arrives
+    // after the stop
+    if (!(setup + hold > 0) || !(reference_time(setup) - setup < stop_time(setup))) {
         Reading reading;
         reading.carried = false;
         return reading;
@@ -297,8 +311,12 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
     const double clock_ramp_s = clock_ramp();
 
     // timeline
-    double reference = quiet + std::max({std::max(setup, span_setup_) + data_ramp_s / 2, clock_ramp_s / 2, 0.0});
-    double stop = reference + std::max(std::max(hold, span_hold_) + data_ramp_s / 2, clock_ramp_s / 2) + window_;
+    double reference = reference_time(setup);
+    // The stop is fixed from the stimulus before the run (DR-22, DR-24): the end of the reference
+    // edge and the window for the output's target time, its settling and its disturbance. A data
+    // return after it is not simulated and not read back, and reaching the stop is still what
+    // makes an evaluation count.
+    double stop = stop_time(setup);
 
     const bool rise = edge_.data_rise;
     double data_from = rise ? 0 : vdd;
@@ -325,7 +343,7 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
     std::optional<double> data_second;
     if (data_first)
         data_second = crossing(wave.time, wave.node(data), vdd * config_.levels.input, back_direction, *data_first);
-    if (!reads_back(clock_cross, data_first, data_second, reference, setup, hold))
+    if (!reads_back(clock_cross, data_first, data_second, reference, setup, hold, stop))
         throw spice::SimulatorError("stimulus 50% points did not read back as applied");
 
     // output before the edge

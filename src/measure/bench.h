@@ -123,6 +123,11 @@ public:
     std::map<std::string, Tally> split;
 
     const BenchConfig& config() const { return config_; }
+    // Time of the reference edge's 50% point for a data edge `setup` before it, within the span
+    double reference_time(double setup) const;
+    // Stop of that run, fixed from the stimulus before it (DR-22, DR-24): the end of the
+    // reference edge and the window for the output's target time, settling and disturbance
+    double stop_time(double setup) const;
     bool output_rises() const;
     double data_ramp() const;
     double clock_ramp() const;
@@ -167,9 +172,11 @@ private:
 constexpr double stimulus_tolerance = 0.01e-12;  // s
 
 // Whether the clock and both data 50% points read back within stimulus_tolerance of the
-// times applied: the reference edge, data arriving `setup` before it and leaving `hold` after
+// times applied: the reference edge, data arriving `setup` before it and leaving `hold` after.
+// A return whose 50% point falls at or after the stop was never simulated, so there must be
+// no second point then (DR-24).
 bool reads_back(std::optional<double> clock, std::optional<double> data_first, std::optional<double> data_second,
-                double reference, double setup, double hold);
+                double reference, double setup, double hold, double stop);
 
 // Settled nominal output time and the offset that holds it
 struct HeldLarge {

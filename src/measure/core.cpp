@@ -87,9 +87,16 @@ StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
         }
     };
 
-    // Held large
-    bench_.max_step = settings_.reference_step;
+    // Held large: the offset is searched at the bench's own step, and the reference step reads
+    // that one offset
     HeldLarge reference = find_held_large(bench_);
+    bench_.max_step = settings_.reference_step;
+    check.held_offset = reference.offset / ps;
+    const Reading held_reference = bench_.read(reference.offset, reference.offset);
+    if (!held_reference.crossed)
+        throw Error("held-large offsets of " + text(reference.offset / ps) +
+                    " ps have no output crossing at the reference step");
+    reference.tq = held_reference.tq;
     while (!check.at_reference) {
         bench_.max_step = candidate;
         check.held_error = error({reference.offset / ps, reference.offset / ps}, reference.tq);
@@ -151,6 +158,29 @@ StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
     bench_.max_step = candidate;
     check.step = candidate;
     return check;
+}
+
+std::vector<Core::ReferenceReading> Core::reference_check(const Edge& edge, const std::vector<double>& steps)
+{
+    const double own = bench_.max_step;
+    StepCheck check = choose_step(edge, true);
+    Purpose purpose(bench_, "reference check");
+    std::vector<ReferenceReading> readings = {{"held large", {check.held_offset, check.held_offset}, {}}};
+    for (const auto& probe : check.probes)
+        readings.push_back({probe.name, probe.at, {}});
+    for (double step : steps) {
+        bench_.max_step = step;
+        for (auto& reading : readings) {
+            Reading at = bench_.read(reading.at.setup * ps, reading.at.hold * ps);
+            if (!at.crossed)
+                throw Error(reading.name + " at setup " + text(reading.at.setup) + " ps, hold " +
+                            text(reading.at.hold) + " ps has no output crossing at a " + text(step / ps) +
+                            " ps step");
+            reading.tq.push_back(at.tq / ps);
+        }
+    }
+    bench_.max_step = own;
+    return readings;
 }
 
 solver::Offsets Core::noise_point(const solver::Endpoints& endpoints)

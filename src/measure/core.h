@@ -36,6 +36,7 @@ struct StepProbe {
 // Time step of one table point, checked at held-large offsets and on the contour
 struct StepCheck {
     double step = 0;        // s, the largest step that passed every check
+    double held_offset = 0; // ps, the held-large offset it read
     bool at_reference = false;  // no halving passed, so the reference step was taken
     double held_error = 0;  // ps, held-large reading against the reference step
     std::vector<StepProbe> probes;
@@ -87,6 +88,16 @@ public:
     // along setup. measure_noise stops the job above the limit, spread only reports it.
     double measure_noise(const Edge& edge, solver::Offsets near);
     double spread(const Edge& edge, solver::Offsets near);
+
+    // Convergence of the reference step: tq at the step check's points (held large, then its
+    // contour probes) read at each of the given steps (s), after a step check from the bench's
+    // own step has found them. Throws where a reading has no output crossing.
+    struct ReferenceReading {
+        std::string name;
+        solver::Offsets at;
+        std::vector<double> tq;  // ps, one per step
+    };
+    std::vector<ReferenceReading> reference_check(const Edge& edge, const std::vector<double>& steps);
 
     // Where the noise is read: 2 ps past the setup endpoint, at the held-large hold
     static solver::Offsets noise_point(const solver::Endpoints& endpoints);

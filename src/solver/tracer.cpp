@@ -186,6 +186,8 @@ private:
     double end_hold_;
     double length_;
     Offsets current_;
+    double value_ = 0;            // criterion at current_
+    Gradient jacobian_;           // carried J at current_
     Eigen::Vector2d heading_ = first_heading;
 };
 
@@ -201,6 +203,8 @@ void Trace::accept(Offsets at, double value, const Eigen::Vector2d& heading, con
     contour_.points.push_back({at, value, Kind::traced});
     contour_.gradients.push_back(std::make_pair(gradient(0), gradient(1)));
     current_ = at;
+    value_ = value;
+    jacobian_ = gradient;
     heading_ = heading;
 }
 
@@ -221,6 +225,7 @@ Contour Trace::run() {
         if (limits_.corrector.account)
             limits_.corrector.account(phase);
     };
+
     // first point
     tell(Phase::start);
     const Offsets from{endpoints_.setup + limits_.asymptote_gap, endpoints_.held_hold};
@@ -243,14 +248,16 @@ Contour Trace::run() {
         if (contour_.evaluations >= limits_.max_evaluations)
             return stop("spent " + std::to_string(contour_.evaluations) + " evaluations by " + text(current_));
 
-        // predictor
+        // predictor, along the tangent of the carried J
         tell(Phase::step_begin);
         const Eigen::Vector2d step = length_ * heading_;
         const Offsets predicted = shifted(current_, step);
 
-        // corrector
-        const Correction corrected = correct(f_, predicted, limits_.corrector, std::nullopt, Anchor{current_, 0});
+        // corrector, from the carried J turned by the predictor's secant
+        const Correction corrected =
+            correct(f_, predicted, limits_.corrector, jacobian_, Anchor{current_, value_});
         std::optional<Gradient> jacobian = corrected.jacobian;
+        bool fresh = false;
         std::string failure = corrected.reason;
         if (corrected.converged) {
             // last point
@@ -262,6 +269,7 @@ Contour Trace::run() {
             if (!jacobian) {
                 tell(Phase::jacobian);
                 jacobian = central_jacobian(f_, corrected.at, limits_.corrector.difference_step);
+                fresh = true;
             }
             if (!jacobian || jacobian->squaredNorm() == 0)
                 failure = "no gradient at " + text(corrected.at);
@@ -276,8 +284,32 @@ Contour Trace::run() {
             continue;
         }
 
-        // sharp turn, retry shorter
-        const Eigen::Vector2d heading = orient(tangent(*jacobian), heading_);
+        // Sharp turn. A secant J lags the curve: on a circle its tangent turns by about half
+        // the turn between the true tangents, as does the chord. So a turn past the limit on
+        // the carried J, or on twice the chord's angle, is judged again on central differences
+        // at the new point, and only a turn that stays past the limit halves the step.
+        Eigen::Vector2d heading = orient(tangent(*jacobian), heading_);
+        const Eigen::Vector2d chord(corrected.at.setup - current_.setup, corrected.at.hold - current_.hold);
+        // Each end of the chord lies |f| / |J| off the curve, and the noise may hide as much
+        // again, which moves the chord's direction by up to atan(offsets / |chord|) and the turn
+        // by twice that
+        double chord_turn = 0, chord_margin = 0;
+        if (chord.norm() > 0) {
+            const double offsets = (std::abs(value_) + std::abs(corrected.value) + 2 * limits_.corrector.noise) /
+                                   jacobian->norm();
+            chord_turn = 2 * turn_degrees(heading_, chord.normalized());
+            chord_margin = 2 * std::atan(offsets / chord.norm()) * 180.0 / 3.14159265358979323846;
+        }
+        if (!fresh && (turn_degrees(heading_, heading) > limits_.max_turn ||
+                       chord_turn + chord_margin > limits_.max_turn)) {
+            tell(Phase::jacobian);
+            const std::optional<Gradient> refreshed =
+                central_jacobian(f_, corrected.at, limits_.corrector.difference_step);
+            if (refreshed && refreshed->squaredNorm() > 0) {
+                jacobian = refreshed;
+                heading = orient(tangent(*jacobian), heading_);
+            }
+        }
         if (turn_degrees(heading_, heading) > limits_.max_turn && length_ > limits_.min_step) {
             tell(Phase::step_rejected);
             length_ = std::max(length_ / 2, limits_.min_step);
@@ -314,8 +346,20 @@ Eigen::Vector2d newton_step(const Gradient& jacobian, double value) {
     return -jacobian.transpose() * value / norm;
 }
 
-Gradient broyden(const Gradient& jacobian, const Eigen::Vector2d&, double) { return jacobian; }
-bool secant_long_enough(const Gradient&, double, const CorrectorLimits&) { return true; }
+Gradient broyden(const Gradient& jacobian, const Eigen::Vector2d& dx, double df) {
+    const double length = dx.squaredNorm();
+    if (!(length > 0))
+        return jacobian;
+    const double miss = df - (jacobian * dx)(0);
+    return jacobian + (miss / length) * dx.transpose();
+}
+
+bool secant_long_enough(const Gradient& jacobian, double length, const CorrectorLimits& limits) {
+    if (!(limits.noise > 0))
+        return true;
+    const double tangent_of_angle = std::tan(limits.secant_angle * 3.14159265358979323846 / 180.0);
+    return length * jacobian.norm() * tangent_of_angle >= limits.noise;
+}
 
 Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLimits& limits,
                    std::optional<Gradient> start, std::optional<Anchor> anchor) {
@@ -342,7 +386,16 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
         return failed("no value at the guess " + text(guess));
     result.value = *first;
 
+    // the predictor's secant turns J, when it is long enough for the noise
     std::optional<Gradient> jacobian = start;
+    if (jacobian && anchor) {
+        const Eigen::Vector2d dx(guess.setup - anchor->at.setup, guess.hold - anchor->at.hold);
+        if (secant_long_enough(*jacobian, dx.norm(), limits))
+            jacobian = broyden(*jacobian, dx, *first - anchor->value);
+        else
+            jacobian.reset();
+    }
+
     while (true) {
         if (std::abs(result.value) < limits.tolerance) {
             result.converged = true;
@@ -377,9 +430,13 @@ Correction correct(const Criterion& criterion, Offsets guess, const CorrectorLim
                           " halvings of the Newton step from " + text(result.at));
         ++result.iterations;
 
-        // keep J if |f| halved
-        if (!(std::abs(*value) <= 0.5 * std::abs(result.value)))
+        // A step that reduced |f| updates J by its secant; one that did not takes J afresh
+        if (std::abs(*value) <= std::max(0.5 * std::abs(result.value), limits.noise)) {
+            if (secant_long_enough(*jacobian, step.norm(), limits))
+                jacobian = broyden(*jacobian, step, *value - result.value);
+        } else {
             jacobian.reset();
+        }
         result.at = target;
         result.value = *value;
     }
@@ -394,12 +451,21 @@ Polished polish(const Criterion& criterion, const Contour& traced, const Correct
     Contour contour;
     contour.status = Status::complete;
     std::optional<Gradient> gradient;
+    Eigen::Vector2d shift(0, 0);  // how far the point before moved
     for (size_t i = 0; i < traced.points.size(); ++i) {
         const ContourPoint& point = traced.points[i];
         if (i < traced.gradients.size() && traced.gradients[i])
             gradient = Gradient(traced.gradients[i]->first, traced.gradients[i]->second);
-        const Correction corrected = correct(criterion, point.at, limits, gradient);
+        // The two readings differ smoothly along the contour, so each point starts where the
+        // move of the point before would take it; a start that does not converge from there
+        // starts again from the traced point itself
+        Correction corrected = correct(criterion, shifted(point.at, shift), limits, gradient);
         result.evaluations += corrected.evaluations;
+        if (!corrected.converged && shift.norm() > 0) {
+            corrected = correct(criterion, point.at, limits, gradient);
+            result.evaluations += corrected.evaluations;
+        }
+        shift = Eigen::Vector2d(corrected.at.setup - point.at.setup, corrected.at.hold - point.at.hold);
         if (!corrected.converged) {
             result.reason = "point " + text(point.at) + " did not converge: " + corrected.reason;
             return result;

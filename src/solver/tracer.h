@@ -108,8 +108,10 @@ struct TraceLimits {
 
 // Every point of a contour traced on a cheaper reading of the criterion (a longer time
 // step), corrected on this one. Each correction starts from the gradient that the trace had
-// at its point, or at the point before, and carries its Broyden updates to the next point
-// only through the trace's gradients. Empty, with the reason, when a point does not converge.
+// at its point, or at the point before. Each point after the first starts moved as the point
+// before moved, since the two readings differ smoothly along the contour, and starts again
+// from its traced place when it does not converge from there. Empty, with the reason, when a
+// point does not converge.
 struct Polished {
     std::optional<Contour> contour;
     std::string reason;

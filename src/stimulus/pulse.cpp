@@ -37,8 +37,8 @@ Pwl data_pulse(double from, double to, double ramp, double first, double second,
     double end = second + ramp / 2;
     if (!(start > 0))
         throw Error("data pulse starts before time 0");
-    if (!(end < stop))
-        throw Error("data pulse ends after the stop time");
+    if (!(start < stop))
+        throw Error("data pulse starts after the stop time");
 
     Pwl points;
     append(points, 0, from);
@@ -54,7 +54,9 @@ Pwl data_pulse(double from, double to, double ramp, double first, double second,
         append(points, apex, from + (to - from) * share);
     }
     append(points, end, from);
-    append(points, stop, from);
+    // A pulse that returns after the stop keeps its points; the transient ends before them
+    if (stop > end)
+        append(points, stop, from);
     return points;
 }
 

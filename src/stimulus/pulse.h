@@ -10,7 +10,8 @@ using Pwl = std::vector<double>;
 // Data pulse from `from` to `to` and back. Both edges are full-swing ramps of `ramp` s
 // whose 50% points lie at `first` and `second`. When the ramps overlap, the pulse is the
 // triangle where they meet, so both 50% points and both slopes stay where they were asked
-// for. Throws unless first < second and the pulse starts after 0 and ends before `stop`.
+// for. Throws unless first < second and the pulse starts after 0 and before `stop`. A pulse
+// that returns after `stop` keeps its points, and the transient ends before them.
 Pwl data_pulse(double from, double to, double ramp, double first, double second, double stop);
 
 // One edge from `from` to `to` with its 50% point at `middle`
