@@ -25,6 +25,14 @@ commit=$(git rev-parse --short HEAD 2> /dev/null || echo "no commit")
 [ -z "$(git status --porcelain 2> /dev/null)" ] || commit="$commit with uncommitted changes"
 check_commit=$(cat build/ci/commit.txt 2> /dev/null || echo "an unrecorded commit")
 bench=$("$zoset" bench --library sky130_fd_sc_hdll --corner tt_025C_1v80 --cell dfrtp_2 --slews 0.01,1.5)
+window=$("$zoset" bench --window yes --library sky130_fd_sc_hd --corner ss_125C_1v60 --cell dfxtp_1 --slew 1.5 --edge fall)
+
+# The split of one job by purpose: before, from the committed summary of an earlier run, and
+# after, from this build's results of the same job
+split_job=sky130_fd_sc_hdll/ss_125C_1v60
+split_before=reports/split-before.tsv
+after_split=$(python3 scripts/split.py "$results/$split_job" dfrtp_2 build/playback/full/$split_job)
+[ -e "$split_before" ] || { echo "benchmark.sh: $split_before is missing" >&2; exit 1; }
 
 {
     echo "# Benchmark"
@@ -53,6 +61,73 @@ bench=$("$zoset" bench --library sky130_fd_sc_hdll --corner tt_025C_1v80 --cell 
     echo
     awk '$1 == "load_seconds" { printf "Model and deck load: %.1f s. ", $2 } $1 == "peak_memory_mb" { printf "Peak memory of the worker: %.0f MB.\n", $2 }' <<< "$bench"
     echo
+    echo "## Where the time goes"
+    echo
+    echo "CPU seconds and evaluations of one job, hdll dfrtp_2 at ss_125C_1v60 (18 delivered contours: 9 table points"
+    echo "and two data edges), by purpose, from the split that each worker writes into its results, the delay"
+    echo "worker's CPU seconds and the CPU seconds at the end of each playback report (scripts/split.py). Evaluations"
+    echo "count cache hits too; a hit costs no simulation. A step given up by the tracer moves its evaluations"
+    echo "to rejected steps."
+    echo
+    python3 - "$split_before" <(printf '%s\n' "$after_split") << 'PY'
+import sys
+
+def load(path):
+    rows, contours, run = {}, None, None
+    for line in open(path):
+        line = line.rstrip("\n")
+        if line.startswith("# run: "):
+            run = line[len("# run: "):]
+            continue
+        if not line or line.startswith("#"):
+            continue
+        fields = line.split("\t")
+        if fields[0] == "contours":
+            contours = int(fields[1])
+        else:
+            rows[fields[0]] = (int(fields[1]), float(fields[2]))
+    if not rows or not contours:
+        sys.exit(f"benchmark.sh: no split or no contour count in {path}")
+    return rows, contours, run
+
+before, before_contours, before_run = load(sys.argv[1])
+after, after_contours, _ = load(sys.argv[2])
+order = ["model load", "held-large search", "endpoints", "step check", "noise probes", "trace-step predictor",
+         "corrector and Jacobian", "rejected steps", "checked-step correction", "delay tables", "playback"]
+names = order + sorted((set(before) | set(after)) - set(order))
+total_before = sum(seconds for _, seconds in before.values())
+total_after = sum(seconds for _, seconds in after.values())
+print(f"Before: {before_run}. After: the job results and playback reports of the run in the Full run section.")
+print()
+print("| Purpose | Before: CPU s | share | evaluations | After: CPU s | share | evaluations |")
+print("| --- | --- | --- | --- | --- | --- | --- |")
+for name in names:
+    b = before.get(name, (0, 0.0))
+    a = after.get(name, (0, 0.0))
+    print(f"| {name} | {b[1]:.0f} | {100 * b[1] / total_before:.1f}% | {b[0]} | {a[1]:.0f} | "
+          f"{100 * a[1] / total_after:.1f}% | {a[0]} |")
+print(f"| job, core-minutes | {total_before / 60:.1f} | | {sum(e for e, _ in before.values())} | "
+      f"{total_after / 60:.1f} | | {sum(e for e, _ in after.values())} |")
+print(f"| per delivered contour, CPU s | {total_before / before_contours:.0f} | | "
+      f"{sum(e for e, _ in before.values()) / before_contours:.0f} | {total_after / after_contours:.0f} | | "
+      f"{sum(e for e, _ in after.values()) / after_contours:.0f} |")
+print()
+PY
+    echo "## Windowed fine step"
+    echo
+    echo "The candidate of DR-21 at hd dfxtp_1 ss_125C_1v60, D falling, clock and data slews 1.5 ns: the constraint deck"
+    echo "with one more source whose PWL has a corner, so a breakpoint, every checked step from the start of the earlier"
+    echo "of the clock and data edges to the output's target time, and the 50 ps step outside (decks/constraint-window.sp,"
+    echo "zoset bench --window). It is kept only if it is cheaper and its periodic error is within the step check's 0.2 ps."
+    echo "Both read the same 17 points an eighth of a breakpoint period apart over two periods, 2 ps past the setup"
+    echo "endpoint at the held-large hold. The periodic error is the largest difference from the fixed step after its mean"
+    echo "over the 17 points is taken off."
+    echo
+    echo "| Step (ps) | Window (ps) | Fixed step, s per evaluation | Windowed, s per evaluation | Periodic error (ps) | Largest difference (ps) | Kept |"
+    echo "| --- | --- | --- | --- | --- | --- | --- |"
+    awk '$1 == "window" { kept = ($15 < $13 && $19 <= 0.2) ? "yes" : "no";
+                          printf "| %g | %.0f | %.3f | %.3f | %.3f | %.3f | %s |\n", $9, $11, $13, $15, $19, $21, kept }' <<< "$window"
+    echo
     python3 - "$results" << 'PY'
 import glob, json, os, sys
 from collections import defaultdict
@@ -68,9 +143,9 @@ if not rows:
 
 print("## Time step of each table point")
 print()
-print("Chosen by each worker's step check against 1 ps runs, from the job results of that run. The first error is the")
+print("Chosen by each worker's step check against runs at the 0.5 ps reference step, from the job results of that run. The first error is the")
 print("worst of the three contour points at the step that passed the held-large check, the last at the step chosen.")
-print("A point that no halving passed runs at the 1 ps reference step, and its errors count as 0.")
+print("A point that no halving passed runs at the reference step, and its errors count as 0.")
 print()
 print("| Library | Cell | Corner | Data edge | Points | Steps chosen (ps) | Worst first error (ps) | Worst error at the chosen step (ps) | Worst held-large error (ps) |")
 print("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")

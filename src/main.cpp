@@ -281,7 +281,8 @@ int playback(Options options)
 }
 
 // The windowed fine step candidate (DR-21): the constraint deck with a source whose PWL has a
-// corner every `fine` seconds from the start of the reference edge to the output's target time,
+// corner every `fine` seconds from the start of the earlier of the reference edge and the data
+// edge to the output's target time,
 // each corner a breakpoint, and the coarse step outside. Without a window the source is flat.
 class WindowBench : public zoset::measure::ConstraintBench {
 public:
@@ -295,7 +296,7 @@ protected:
         std::vector<double> points = {0, 0};
         if (fine > 0) {
             const double reference = reference_time(setup);
-            const double from = reference - clock_ramp() / 2;
+            const double from = reference - std::max(clock_ramp() / 2, setup + data_ramp() / 2);
             const double to = reference + window_end;
             int corners = static_cast<int>(std::ceil((to - from) / fine));
             for (int k = 0; k <= corners; ++k)
@@ -368,7 +369,8 @@ int window_bench(Options options)
         largest = std::max(largest, std::abs(window_tq[k] - fixed_tq[k]));
     }
     std::cout << "window " << spec.library << " " << spec.corner << " " << spec.cell << " " << (rise ? "rise" : "fall")
-              << " slew " << slew << " step_ps " << fine / ps << " window_ps " << (bench.window_end + bench.clock_ramp() / 2) / ps
+              << " slew " << slew << " step_ps " << fine / ps << " window_ps "
+              << (bench.window_end + std::max(bench.clock_ramp() / 2, offsets.front() * ps + bench.data_ramp() / 2)) / ps
               << " fixed_seconds " << fixed_seconds << " window_seconds " << window_seconds << " readings "
               << offsets.size() << " periodic_ps " << spread << " largest_ps " << largest << "\n";
     return 0;

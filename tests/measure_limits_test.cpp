@@ -248,12 +248,16 @@ TEST(ReadingNoise, StraightLineHasNoSpread)
 
 // Step check: tq moves by `bias` ps per ps of step over the reference step where `where` holds
 
+const double reference_ps = measure::CoreSettings{}.reference_step / ps;
+const double span_50 = 50 - reference_ps;  // ps of step from the reference to 50 ps
+const double span_25 = 25 - reference_ps;
+
 Surface step_biased(double bias, std::function<bool(double, double)> where)
 {
     return [bias, where](double setup, double hold, double step) {
         double tq = pushout_tq(setup, hold);
         if (where(setup, hold))
-            tq += bias * (step / ps - 1);
+            tq += bias * (step / ps - reference_ps);
         return reading_of(tq);
     };
 }
@@ -272,7 +276,7 @@ measure::StepCheck check_step(const Surface& surface)
 
 TEST(StepCheck, ContourJustInsideKeepsTheStep)
 {
-    auto check = check_step(step_biased(0.199 / 49, on_contour));
+    auto check = check_step(step_biased(0.199 / span_50, on_contour));
     EXPECT_DOUBLE_EQ(check.step, 50 * ps);
     ASSERT_EQ(check.probes.size(), 3u);
     EXPECT_NEAR(check.worst(), 0.199, 1e-6);
@@ -281,19 +285,19 @@ TEST(StepCheck, ContourJustInsideKeepsTheStep)
 
 TEST(StepCheck, ContourJustPastHalvesTheStep)
 {
-    auto check = check_step(step_biased(0.201 / 49, on_contour));
+    auto check = check_step(step_biased(0.201 / span_50, on_contour));
     EXPECT_DOUBLE_EQ(check.step, 25 * ps);
     EXPECT_NEAR(check.worst_first(), 0.201, 1e-6);
-    EXPECT_NEAR(check.worst(), 0.201 * 24 / 49, 1e-6);
+    EXPECT_NEAR(check.worst(), 0.201 * span_25 / span_50, 1e-6);
 }
 
 TEST(StepCheck, HeldLargeJustPastHalvesTheStep)
 {
-    auto inside = check_step(step_biased(0.199 / 49, held_large));
+    auto inside = check_step(step_biased(0.199 / span_50, held_large));
     EXPECT_DOUBLE_EQ(inside.step, 50 * ps);
-    auto past = check_step(step_biased(0.201 / 49, held_large));
+    auto past = check_step(step_biased(0.201 / span_50, held_large));
     EXPECT_DOUBLE_EQ(past.step, 25 * ps);
-    EXPECT_NEAR(past.held_error, 0.201 * 24 / 49, 1e-6);
+    EXPECT_NEAR(past.held_error, 0.201 * span_25 / span_50, 1e-6);
 }
 
 TEST(StepCheck, EachProbeCanDecide)
@@ -304,7 +308,7 @@ TEST(StepCheck, EachProbeCanDecide)
     auto diagonal = [](double setup, double hold) { return setup == hold && setup < 400; };
     for (const auto& where : {std::function<bool(double, double)>(near_setup), std::function<bool(double, double)>(near_hold),
                               std::function<bool(double, double)>(diagonal)}) {
-        auto check = check_step(step_biased(0.201 / 49, where));
+        auto check = check_step(step_biased(0.201 / span_50, where));
         EXPECT_DOUBLE_EQ(check.step, 25 * ps);
     }
 }
@@ -312,7 +316,7 @@ TEST(StepCheck, EachProbeCanDecide)
 TEST(StepCheck, EndpointsOnlySkipTheDiagonal)
 {
     auto diagonal = [](double setup, double hold) { return setup == hold && setup < 400; };
-    FakeBench bench(step_biased(0.201 / 49, diagonal));
+    FakeBench bench(step_biased(0.201 / span_50, diagonal));
     measure::Core core(bench, {});
     auto check = core.choose_step(edge, false);
     EXPECT_DOUBLE_EQ(check.step, 50 * ps);
@@ -323,21 +327,23 @@ TEST(StepCheck, EndpointsOnlySkipTheDiagonal)
 
 TEST(StepCheck, LastHalvingAndPastIt)
 {
-    // five halvings reach 1.5625 ps, 0.5625 ps above the reference step
-    auto last = check_step(step_biased(0.3, on_contour));
+    // five halvings reach 1.5625 ps, 1.0625 ps above the 0.5 ps reference step: 0.159 ps off
+    // there and 0.394 ps at 3.125 ps
+    ASSERT_DOUBLE_EQ(reference_ps, 0.5);
+    auto last = check_step(step_biased(0.15, on_contour));
     EXPECT_DOUBLE_EQ(last.step, 1.5625 * ps);
     EXPECT_FALSE(last.at_reference);
-    EXPECT_NEAR(last.worst(), 0.3 * 0.5625, 1e-6);
+    EXPECT_NEAR(last.worst(), 0.15 * (1.5625 - reference_ps), 1e-6);
 
-    // past it the reference step is taken
+    // past it (0.425 ps off at 1.5625 ps) the reference step is taken
     auto past = check_step(step_biased(0.4, on_contour));
-    EXPECT_DOUBLE_EQ(past.step, 1 * ps);
+    EXPECT_DOUBLE_EQ(past.step, reference_ps * ps);
     EXPECT_TRUE(past.at_reference);
-    EXPECT_NEAR(past.worst_first(), 0.4 * 49, 1e-6);
+    EXPECT_NEAR(past.worst_first(), 0.4 * span_50, 1e-6);
     EXPECT_DOUBLE_EQ(past.worst(), 0);
 
     auto held = check_step(step_biased(0.4, held_large));
-    EXPECT_DOUBLE_EQ(held.step, 1 * ps);
+    EXPECT_DOUBLE_EQ(held.step, reference_ps * ps);
     EXPECT_TRUE(held.at_reference);
     EXPECT_TRUE(held.probes.empty());
 }
@@ -394,7 +400,7 @@ TEST(StepCheck, NoiseThatStaysTakesTheReferenceAndTheJobStops)
     FakeBench bench(noisy_setup_side(0.0505, false));
     measure::Core core(bench, {});
     auto check = core.choose_step(edge);
-    EXPECT_DOUBLE_EQ(check.step, 1 * ps);
+    EXPECT_DOUBLE_EQ(check.step, reference_ps * ps);
     EXPECT_TRUE(check.at_reference);
     EXPECT_EQ(check.noisy.size(), 6u);
     EXPECT_DOUBLE_EQ(check.noise, -1);

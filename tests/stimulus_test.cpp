@@ -155,8 +155,9 @@ TEST(DataPulse, ReturnAfterStopKeepsItsPoints) {
         ASSERT_EQ(wave.time.size(), before_stop ? 6u : 5u) << second;
         EXPECT_NEAR(wave.time[4], second + 0.5 * ns, 1e-21);
         EXPECT_DOUBLE_EQ(wave.value[4], 0);
-        if (before_stop)
+        if (before_stop) {
             EXPECT_DOUBLE_EQ(wave.time[5], 10 * ns);
+        }
     }
     EXPECT_NO_THROW(stimulus::data_pulse(0, vdd, 1 * ns, 10.5 * ns - 1 * fs, 20 * ns, 10 * ns));
     EXPECT_THROW(stimulus::data_pulse(0, vdd, 1 * ns, 10.5 * ns, 20 * ns, 10 * ns), Error);

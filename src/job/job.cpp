@@ -359,7 +359,7 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
                 bench.max_step = start_step;
                 auto step = core.choose_step(edge, trace);
                 log(where + ": time step " + std::to_string(step.step * 1e12) + " ps; on the contour tq was " +
-                    std::to_string(step.worst_first()) + " ps off a 1 ps run at the held-large step and " +
+                    std::to_string(step.worst_first()) + " ps off a reference-step run at the held-large step and " +
                     std::to_string(step.worst()) + " ps at the chosen one");
 
                 auto result = trace ? core.contour(edge, rule) : core.endpoints(edge);

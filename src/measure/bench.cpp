@@ -253,9 +253,8 @@ Reading ConstraintBench::read(double setup, double hold)
     ++evaluations;
     Tally& tally = split[purpose];
     ++tally.evaluations;
-    // A pulse whose 50% points cross never carries the new value, nor does one that arrives
-    // after the stop
-    if (!(setup + hold > 0) || !(reference_time(setup) - setup < stop_time(setup))) {
+    // A pulse whose 50% points cross never carries the new value
+    if (!(setup + hold > 0)) {
         Reading reading;
         reading.carried = false;
         return reading;
@@ -304,6 +303,12 @@ Reading ConstraintBench::read(double setup, double hold)
 
 Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
 {
+    // Nor does a pulse that arrives after the stop, which is not run
+    if (!(reference_time(setup) - setup < stop_time(setup))) {
+        Reading reading;
+        reading.carried = false;
+        return reading;
+    }
     ++simulations;
     auto& session = spice::Session::instance();
     const double vdd = config_.corner.vdd;
