@@ -327,15 +327,15 @@ TEST(StepCheck, EndpointsOnlySkipTheDiagonal)
 
 TEST(StepCheck, LastHalvingAndPastIt)
 {
-    // five halvings reach 1.5625 ps, 1.0625 ps above the 0.5 ps reference step: 0.159 ps off
-    // there and 0.394 ps at 3.125 ps
-    ASSERT_DOUBLE_EQ(reference_ps, 0.5);
-    auto last = check_step(step_biased(0.15, on_contour));
+    // five halvings reach 1.5625 ps, 0.5625 ps above the 1 ps reference step: 0.169 ps off
+    // there and 0.638 ps at 3.125 ps
+    ASSERT_DOUBLE_EQ(reference_ps, 1.0);
+    auto last = check_step(step_biased(0.3, on_contour));
     EXPECT_DOUBLE_EQ(last.step, 1.5625 * ps);
     EXPECT_FALSE(last.at_reference);
-    EXPECT_NEAR(last.worst(), 0.15 * (1.5625 - reference_ps), 1e-6);
+    EXPECT_NEAR(last.worst(), 0.3 * (1.5625 - reference_ps), 1e-6);
 
-    // past it (0.425 ps off at 1.5625 ps) the reference step is taken
+    // past it (0.225 ps off at 1.5625 ps) the reference step is taken
     auto past = check_step(step_biased(0.4, on_contour));
     EXPECT_DOUBLE_EQ(past.step, reference_ps * ps);
     EXPECT_TRUE(past.at_reference);

@@ -390,6 +390,25 @@ TEST_F(ConstraintDeck, ReadingRepeats) {
     EXPECT_EQ(first.disturbance, second.disturbance);
 }
 
+// The stop is fixed from the stimulus before the run: the end of the reference edge plus the
+// window (2 * 1 ns + 0.5 ns here). A data pulse that would arrive after it is not run and
+// carries nothing; one that arrives just before it runs, its return after the stop unread.
+TEST_F(ConstraintDeck, PulseArrivingAfterTheStopIsNotRun) {
+    bench_->set_edge({true, 0.01, 0.01});
+    bench_->set_span(0, 0);
+    bench_->set_window(1 * ns);
+    const double stop_after_reference = bench_->stop_time(0) - bench_->reference_time(0);
+    const int simulations = bench_->simulations;
+    auto late = bench_->read(-(stop_after_reference + 1 * ps), 6 * ns);
+    EXPECT_FALSE(late.carried);
+    EXPECT_EQ(bench_->simulations, simulations);
+    const int reruns = bench_->reruns;
+    auto early = bench_->read(-(stop_after_reference - 100 * ps), 6 * ns);
+    EXPECT_TRUE(early.carried);
+    EXPECT_EQ(bench_->simulations, simulations + 1);
+    EXPECT_EQ(bench_->reruns, reruns);
+}
+
 // Reading noise at both ends of one traced contour (D falling, clock slew 0.5 ns, data slew
 // 0.01 ns), on the span and window that a job sets after its held-large search. The end point
 // near the hold asymptote comes from a trace of this corner. In scripts/unit.sh on 2026-12-20

@@ -18,10 +18,12 @@ struct CoreSettings {
     double glitch = 0.10;         // share of the swing
     double noise_limit = 0.05;    // ps
     double accuracy_limit = 0.2;  // ps, reading at the chosen step against the reference step
-    // s. Within 0.044 ps of 0.25 ps runs at the step check's points of one table point per corner
-    // and data edge of the CI sample, where 1 ps runs were up to 0.266 ps off (make
-    // reference-check, the Benchmark report)
-    double reference_step = 0.5e-12;
+    // s. 1 ps runs lay up to 0.266 ps from 0.25 ps runs at the step check's points of one table
+    // point per corner and data edge of the CI sample, and 0.5 ps runs within 0.044 ps (make
+    // reference-check, the Benchmark report). The 0.5 ps step is not taken: at hdll dfrtp_2
+    // ss_125C_1v60, D rising, clock 0.5 ns, data 0.01 ns, its run of the setup endpoint failed
+    // in ngspice (timestep too small) at 0.5 and again at 0.25 ps, which stops the job.
+    double reference_step = 1e-12;
     int step_halvings = 5;
     double trace_step = 50e-12;   // s, time step of the trace that is then corrected at the checked step
     double trace_endpoint_gap = 2;  // ps, largest move of an endpoint between the two steps
