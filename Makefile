@@ -163,6 +163,7 @@ endef
 $(foreach line,$(JOB_LINES),$(eval $(call reference_point,$(line),2-0)))
 
 reference-check: $(REFERENCE_FILES)
+	git rev-parse --short HEAD > $(REFERENCE)/commit.txt 2> /dev/null || echo "no commit" > $(REFERENCE)/commit.txt
 
 sample: $(LIBRARY_FILES)
 

@@ -62,12 +62,15 @@ because ngspice's device loop runs OpenMP threads otherwise). It loads the model
 once, then changes the clock and data sources with ``alter`` before every transient and reads
 Q, CLK and D back through the SendData callback.
 
-=======================  ===========================================================================
-Template                 Use
-=======================  ===========================================================================
-``decks/constraint.sp``  Data pulse around the clock edge, for ``tq`` and the excursion
-``decks/delay.sp``       One clock or side-pin edge into a load, for delay, slew and pin capacitance
-=======================  ===========================================================================
+==============================  ====================================================================
+Template                        Use
+==============================  ====================================================================
+``decks/constraint.sp``         Data pulse around the clock edge, for ``tq`` and the excursion
+``decks/delay.sp``              One clock or side-pin edge into a load, for delay, slew and pin
+                                capacitance
+``decks/constraint-window.sp``  The constraint deck with a source of breakpoints, for the windowed
+                                fine step that the benchmark measures and the method does not use
+==============================  ====================================================================
 
 The clock first pulses once with 20 ps edges to store the old value, then makes the
 reference edge. A Liberty transition ``T`` is applied as a straight full-swing ramp of
@@ -75,6 +78,14 @@ reference edge. A Liberty transition ``T`` is applied as a straight full-swing r
 the two data ramps overlap, the pulse is the triangle where they meet, which keeps both 50%
 points and both slopes. Every evaluation reads the clock and both data 50% points back and
 requires them within 0.01 ps of what was asked.
+
+Each transient's stop is fixed from the stimulus before it starts: the end of the reference
+edge plus a window of twice the target time plus 0.5 ns, which covers the output's crossing,
+its settling and the excursion read after it (DR-22, DR-24). The clock edge and the stop stay
+where the table point's span puts them whatever the offsets. A data return whose 50% point
+falls after the stop is not simulated and not read back, and a pulse that would arrive after
+the stop is not run at all and carries nothing. Before this the stop followed the data's
+return at the held-large hold, so every run simulated the held-large offset twice.
 
 An evaluation counts only when the transient reached its stop time and ngspice printed no
 error, warning, "aborted" or "too small" text and asked for no exit. Otherwise it is rerun once
@@ -88,13 +99,23 @@ run to an operating point with ``ngspice -b`` on 2026-12-20, which printed the n
 (-40, 25 and 125 C) and ff (-40 and 125 C) and not at tt (25 and 125 C), sf or fs (125 C).
 
 Accuracy settings are ``reltol = 1e-5`` and ``trtol = 1``, and the maximum step starts at
-50 ps. Each constraint worker checks the step at its own table point against runs at a 1 ps
-step. A held-large reading must lie within 0.2 ps of its 1 ps run, and so must the readings at
+50 ps. Each constraint worker checks the step at each of its table points against runs at a
+1 ps step. The held-large offset is searched at the step being checked and read once at 1 ps. A
+held-large reading must lie within 0.2 ps of its 1 ps run, and so must the readings at
 three points of the contour where ``tq`` is at its target: the setup endpoint, the hold
 endpoint and the point where setup equals hold. A step that passes these must also keep the
 reading noise within 0.05 ps over six points 0.01 ps apart, 2 ps past the setup endpoint. The
 step halves until all of this holds, and past the fifth halving (1.5625 ps) the 1 ps step
-itself is taken. A worker for independent pairs
+itself is taken. The 1 ps reference is not converged: ``make reference-check`` read the check's
+points of one table point per job of the CI sample and data edge (clock 1.5 ns, data 0.01 ns)
+at 1, 0.5 and 0.25 ps, and the 1 ps runs lay up to 0.266 ps from the 0.25 ps ones, past the
+0.05 ps a converged reference may move, while the 0.5 ps runs lay within 0.044 ps (the
+Benchmark report, at commit 24d5e5b). A 0.5 ps reference was tried and given up: at hdll
+dfrtp_2 ss_125C_1v60, D rising, clock 0.5 ns, data 0.01 ns, its run of the setup-endpoint probe
+failed in ngspice ("timestep too small", at the start of the data's return ramp) and failed
+again at 0.25 ps, which stops the job (``make -j 8 full`` at commit 97a40be on a clean clone
+stopped there), where the same probe runs clean at 1 ps. The reference
+stays at 1 ps and stands on ``signoff/pending`` with these figures. A worker for independent pairs
 (the kit-comparison corner) reads no contour, so it checks the held-large reading and the two
 endpoints only. The contour points matter because
 the held-large reading barely moves with the step (see Time step on the contour below). The
@@ -102,9 +123,10 @@ noise probe is part of the check because a step can pass the accuracy probes and
 noisily. hd dfrtp_2 at tt_025C_1v80, D rising, both slews 0.5 ns, passed them at 50 ps within
 0.16 ps and read 0.058 ps of noise there, so ``make full`` at commit cdda6a0 stopped on it. The
 check now takes 6.25 ps at that point, where the noise is 0.0015 ps (25 and 12.5 ps missed the
-accuracy probes). The worker then measures its reading noise again near the setup endpoint it
-found and stops above 0.05 ps, and it records the spread near the hold asymptote without
-gating on it. Playback runs each table point at the step its characterisation chose. Each delay worker halves
+accuracy probes). The worker's noise gate takes the spread that the step check read at the
+step it chose, 2 ps past the setup endpoint it bisected, and stops above 0.05 ps; only a check
+that fell to the reference step, which reads no spread, has the spread read again there. The
+worker records the spread near the hold asymptote without gating on it. Playback runs each table point at the step its characterisation chose. Each delay worker halves
 its step from 50 ps until its sharpest point lies within a quarter of the arc bound of a 1 ps run,
 and past five halvings takes the 1 ps step. A clear or preset arc checks its own sharpest point
 the same way, in each of its states.
@@ -163,8 +185,18 @@ hold axis. It ends at the first corrected point whose hold lies within 1 ps of t
 asymptote (``t <= t0 + 1 ps``), which is kept where the corrector left it. That point is not
 solved again along the setup axis, because the contour runs nearly flat there and a solve
 along setup would chase reading noise. A start point that already lies that close is also the
-end. The corrector takes central differences over 2 ps, reuses a Jacobian that halved
-``|h|``, and stops below 0.2 ps within 8 iterations. The step lies between 0.5 and 100 ps,
+end. The first point's Jacobian comes from central differences over 2 ps. After that it is
+carried from point to point and updated by Broyden's rank-one formula, first with the
+predictor's secant from the last point to the predicted one and then with each Newton step's
+secant, under the noise rules of DR-23: a secant of length ``a`` turns ``J`` only when
+``a >= sigma / (|J| tan 15 deg)``, with ``sigma`` the 0.05 ps noise limit, and central
+differences are taken otherwise; an iteration counts as reducing ``|h|`` when
+``|h_new| <= max(|h| / 2, sigma)``, and central differences are taken afresh after one that
+does not. The corrector stops below 0.2 ps within 8 iterations. A secant ``J`` lags the curve:
+on a circle both it and the chord turn by about half the turn between the true tangents. So a
+turn past 15 degrees on the carried ``J``, or on twice the chord's angle plus what the points'
+distance off the curve can hide, is judged again on central differences at the new point
+before the step is halved. The step lies between 0.5 and 100 ps,
 grows by 1.5 after a quick corrector and halves after a failure or a turn over 15 degrees. A
 trace that leaves the box from ``(s0 - 50, t0 - 50)`` to ``(S, T)``, reaches 200 points or
 has spent 2000 evaluations when its next step would start ends as incomplete, and its cell is
@@ -175,8 +207,10 @@ Where the step check picks a step shorter than 50 ps, the contour is traced at a
 step and each of its points is then corrected at the checked step. The trace runs as above on
 the endpoints bisected at the trace step. Each point is then corrected by the
 same corrector at the checked step, starting from the gradient that the trace had at that point
-(or at the point before, for the last one), so a correction usually takes two evaluations: one
-at the point and one after the Newton step. Every written point therefore meets the 0.2 ps stop
+(or at the point before, for the last one). Each point after the first starts moved as the point
+before it moved, since the two readings differ smoothly along the contour, and starts again from
+its traced place if it does not converge from there, so a correction often takes one
+evaluation. Every written point therefore meets the 0.2 ps stop
 rule at the checked step, which is also the step that playback uses. When an endpoint moves by
 more than 2 ps between the two steps, the trace would start or end away from the asymptotes of
 the checked step, so the contour is traced again at the checked step. The same happens when the
@@ -273,15 +307,16 @@ These rules hold for parts that are not built yet, and each part stands on
 Runs
 ----
 
-A job is one library, corner and cell. It runs as one worker for each constraint grid point
-and data edge (18 for a 3 by 3 table), each with its own run folder and model load, and one
-worker for the delay tables. A job list is a plain file: ``sets/sample.jobs`` is the CI sample
+A job is one library, corner and cell. It runs as one worker for each clock slew of the
+constraint grid and data edge (6 for a 3 by 3 table), each with its own run folder and one model
+load for its three table points, which still write a result file each, and one worker for the
+delay tables (DR-20). A job list is a plain file: ``sets/sample.jobs`` is the CI sample
 and ``sets/full.jobs`` every cell built so far in both libraries. ``zoset points`` writes the
 grid points of each of its jobs into ``build/jobs/SET.mk``, which the Makefile includes, and
 ``make -j`` expands them into workers, libraries and playback runs. Results land in
 ``build/results/LIBRARY/CORNER`` whatever the set, so ``make full`` after ``make sample``
-repeats no worker. Playback also runs once per grid point, so the longest worker is one table
-point and shrinks no further as cores are added.
+repeats no worker. Playback runs once per grid point. The longest worker is one row of three
+table points and shrinks no further as cores are added.
 
 ``make full`` builds the libraries of the full set, and they are committed under ``liberty/``.
 CI characterises only the sample afresh, and signs off the committed full set as it is. The

@@ -172,7 +172,9 @@ described in Design.
      - medium
      - Constraint workers and playback run once per grid point, each with its own run folder
        and model load, and playback takes each point's step from its results. The CI budget
-       is restated from the measured run in the Benchmark report.
+       is restated from the measured run in the Benchmark report. Since DR-20 a constraint
+       worker runs the three table points of one clock slew, so that they share one model
+       load; the longest worker is then one such row.
      - The core-minutes and wall minutes per step that ``make check`` prints.
    * - DR-18
      - ``signoff run signoff/hdll.toml -D set=full`` reads the netlists in ``build/netlists``,
@@ -184,6 +186,85 @@ described in Design.
        signoff run.
      - The ``netlists`` step of ``make check`` on a clean clone, and the full-set signoff runs
        after it.
+
+Cases from the third review of the plan: cost
+---------------------------------------------
+
+The third review read the cost part of the plan. Its cases are kept here with what the cost
+work built and measured; the figures are in the Benchmark report, made by ``make benchmark``
+from the full run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-20
+     - The CI sample has 108 constraint workers, each with its own model load (9.8 s) and step
+       check (20.8 to 50.3 s a table point), and neither was in the 92 core-minute total.
+     - high
+     - Every worker writes the evaluations and CPU seconds it spent by purpose into its
+       results, and ``make benchmark`` gives the split of one job before and after the cost
+       work (``scripts/split.py``). The three table points of one clock slew share a worker
+       and its model load. The step check is not shared between table points: the report
+       counts, from each point's own check, the rows where the point of the fastest data
+       slew has the finest step, and where that does not hold in every row a shared check
+       would be coarser than some point's own (the ``zoset:cost:shared-step-check`` row).
+     - The Where the time goes and A shared step check tables of the Benchmark report, the
+       core-minutes that CI prints per step, and ``tests/split_test.sh``.
+   * - DR-21
+     - A windowed fine step made of breakpoints costs more than it saves and gives an error
+       that repeats with the data edges.
+     - high
+     - Measured and not kept. ``zoset bench --window`` runs hd dfxtp_1 at ss_125C_1v60, D
+       falling, both slews 1.5 ns, on ``decks/constraint-window.sp`` with a breakpoint every
+       checked step from the earlier of the clock and data edges to the target time and the
+       50 ps step outside, over 17 points an eighth of a breakpoint period apart. It was
+       cheaper a reading, but its readings moved from the fixed step's by up to about 2 ps
+       and by more than 0.2 ps from one point to the next over the period, past the step
+       check's 0.2 ps. A window from the clock's start only did no better: 0.20 ps periodic and 1.8 ps
+       largest in ``zoset bench --window`` at commit 24d5e5b, 4.4 times cheaper a reading.
+     - The Windowed fine step table of the Benchmark report.
+   * - DR-22
+     - Disturbance readings fall outside a window or stop anchored on the output's crossing:
+       on a latch's hold branch the returning data edge comes after Q's crossing.
+     - high
+     - The stop is fixed from the stimulus, anchored on the reference edge with a window for
+       the target time, the settling and the excursion, never on Q's crossing. No window is
+       used (DR-21). The step check of a disturbance point in units of the swing (0.002) is
+       not built yet, since no built cell binds on the disturbance; it waits for the
+       latches and stands on ``signoff/pending``.
+     - ``ConstraintDeck.PulseArrivingAfterTheStopIsNotRun``; the disturbance step check is
+       the ``zoset:check:disturbance-step`` row.
+   * - DR-23
+     - With 0.4 ps of reading spread near the hold asymptote, Broyden secants turn ``J`` on
+       noise, the step halves again and again and the trace runs into the 200-point limit.
+     - medium
+     - ``J`` is carried by Broyden's update, and a secant turns it only when
+       ``a >= sigma / (|J| tan 15 deg)``; a reduction counts when
+       ``|f_new| <= max(|f| / 2, sigma)``; a turn is judged again on central differences at
+       the new point before the step halves.
+     - ``SolverTracer.NoisyHoldTailFinishesComplete`` (0.4 ps of noise on the hold tail of the
+       hyperbola, complete), ``SolverTracer.RightAngleTakesFreshDifferences`` (a 90 degree
+       turn between two points takes central differences), and the ``TracerLimits`` turn
+       cases just inside and just past 15 degrees.
+   * - DR-24
+     - A stop at Q's crossing ends before D returns on the setup branch, the read-back of
+       both data 50% points fails twice and the job ends.
+     - medium
+     - The stop is computed from the stimulus before the run, a return after it is not
+       simulated and must not be read back, and reaching the stop is still what makes an
+       evaluation count. A pulse that would arrive after the stop is not run and reads as
+       carrying nothing: the first version of the fixed stop ran it, and a bracket probe at
+       setup -4.23 ns of hd dfxtp_1 at ss_125C_1v60 failed its read-back twice and stopped
+       ``zoset bench --window``.
+     - ``StimulusReadBack.StopBeforeTheReturningEdge`` (just before and just after the stop,
+       with and without a second point), ``DataPulse.ReturnAfterStopKeepsItsPoints`` and
+       ``ConstraintDeck.PulseArrivingAfterTheStopIsNotRun``.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -42,6 +42,69 @@ after_split=$(python3 scripts/split.py "$results/$split_job" dfrtp_2 build/playb
     echo "from the job results in build/results, made by the run in the Full run section."
     echo "Times are CPU seconds of one worker process (one ngspice thread), without the evaluation cache."
     echo
+    echo "## Targets"
+    echo
+    echo "The targets of the cost work. Before: the figures of the runs named, made before it. After: this report's runs."
+    echo
+    python3 - "$results" build/benchmark/old-results sets/sample.jobs "$full" "$steps" "$check_commit" "$commit" \
+        <(printf '%s\n' "$bench") << 'PY'
+import glob, json, os, sys
+
+results, old_results, sample_jobs, full_run, steps, check_commit, commit, bench = sys.argv[1:]
+
+def mean_evaluations(root):
+    counts = []
+    for line in open(sample_jobs):
+        fields = line.split()
+        if line.startswith("#") or len(fields) != 4 or fields[3] != "min-window":
+            continue
+        library, corner, cell, _ = fields
+        paths = glob.glob(os.path.join(root, library, corner, f"{cell}.constraints-*.*-*.json"))
+        if not paths:
+            sys.exit(f"benchmark.sh: no results of {library} {corner} {cell} in {root}")
+        for path in paths:
+            counts += [p["evaluations"] for p in json.load(open(path))["points"]]
+    return sum(counts) / len(counts), len(counts)
+
+def step_total(path):
+    cpu = wall = 0.0
+    for line in open(path):
+        fields = line.split()
+        if fields and fields[0] != "step":
+            k = 2 if fields[-1].endswith(")") else 1
+            cpu += float(fields[-k - 2])
+            wall += float(fields[-k - 1])
+    return cpu, wall
+
+after_mean, after_count = mean_evaluations(results)
+before_mean, before_count = mean_evaluations(old_results)
+full_cpu, full_wall = step_total(full_run)
+load = next(float(line.split()[1]) for line in open(bench) if line.startswith("load_seconds"))
+rows = [
+    ("make full of the 9 jobs, core-minutes", "at most 180", "650.8 (make -j 8 full at b6f7147)",
+     f"{full_cpu:.1f} ({full_wall:.1f} minutes on 8 cores; the Full run section)"),
+]
+if os.path.exists(steps):
+    check_cpu, check_wall = step_total(steps)
+    rows.append(("make check on a clean clone, core-minutes and minutes on 8 cores", "at most 90, and 30",
+                 "387.2 and 52 (cdda6a0); 322.2 and 43.5 (883e47e), both without hdll ss_125C_1v60",
+                 f"{check_cpu:.1f} and {check_wall:.1f} (make check at {check_commit}, with hdll ss_125C_1v60)"))
+else:
+    rows.append(("make check on a clean clone", "at most 90 core-minutes, and 30 minutes", "387.2 and 52 (cdda6a0)",
+                 "not given: no make check has run in this build folder"))
+rows += [
+    ("evaluations a delivered contour, mean over the sample", "at most 120",
+     f"{before_mean:.0f} over {before_count} contours (make -j 8 full at b6f7147)",
+     f"{after_mean:.0f} over {after_count} contours (the Full run section)"),
+    ("model and deck load, seconds", "at most 8", "8.2 (make benchmark at b6f7147)",
+     f"{load:.1f} (this report's bench at {commit})"),
+]
+print("| Figure | Target | Before | After |")
+print("| --- | --- | --- | --- |")
+for row in rows:
+    print("| " + " | ".join(row) + " |")
+print()
+PY
     echo "## Seconds per evaluation"
     echo
     echo "hdll dfrtp_2 at tt_025C_1v80, from the endpoint searches of one table point per edge (clock and data slews equal),"
@@ -113,6 +176,42 @@ print(f"| per delivered contour, CPU s | {total_before / before_contours:.0f} | 
       f"{sum(e for e, _ in after.values()) / after_contours:.0f} |")
 print()
 PY
+    echo "## Reference step"
+    echo
+    echo "\`make reference-check\` at commit $(cat build/reference/commit.txt 2> /dev/null || echo 'an unrecorded commit'): at one table point of each"
+    echo "job of the CI sample (clock slew 1.5 ns, data slew 0.01 ns) and both data edges, the step check's points (held"
+    echo "large, both endpoints and the point where setup equals hold) read at 1, 0.5 and 0.25 ps. The move is the"
+    echo "largest difference from the 0.25 ps reading over the four points. A reference is taken finer when it moves by more"
+    echo "than 0.05 ps."
+    echo
+    python3 - build/reference << 'PY'
+import glob, json, os, sys
+
+files = sorted(glob.glob(os.path.join(sys.argv[1], "*", "*", "*.json")))
+if not files:
+    sys.exit("benchmark.sh: no reference check results in " + sys.argv[1])
+print("| Library | Cell | Corner | Data edge | Move of 1 ps (ps) | Move of 0.5 ps (ps) | Worker CPU s |")
+print("| --- | --- | --- | --- | --- | --- | --- |")
+worst = {1.0: 0.0, 0.5: 0.0}
+for path in files:
+    data = json.load(open(path))
+    steps = data["steps_ps"]
+    if steps != [1, 0.5, 0.25]:
+        sys.exit(f"benchmark.sh: {path} read at {steps} ps, not 1, 0.5 and 0.25")
+    for edge in data["edges"]:
+        moves = [max(abs(p["tq_ps"][k] - p["tq_ps"][2]) for p in edge["probes"]) for k in (0, 1)]
+        worst[1.0] = max(worst[1.0], moves[0])
+        worst[0.5] = max(worst[0.5], moves[1])
+        print(f"| {data['library'].removeprefix('sky130_fd_sc_')} | {data['cell']} | {data['corner']} | {edge['edge']} | "
+              f"{moves[0]:.3f} | {moves[1]:.3f} | {data['cpu_seconds']:.0f} |")
+print()
+finer = next((step for step in (1.0, 0.5) if worst[step] <= 0.05), 0.25)
+print(f"The 1 ps reference moves by up to {worst[1.0]:.3f} ps and the 0.5 ps one by up to {worst[0.5]:.3f} ps, so a "
+      f"converged reference would be {finer:g} ps. The step check still reads against 1 ps runs: at 0.5 ps the run of "
+      "a setup-endpoint probe of hdll dfrtp_2 at ss_125C_1v60 (D rising, clock 0.5 ns, data 0.01 ns) failed in ngspice "
+      "(timestep too small) and failed again at 0.25 ps, which stops the job (the zoset:check:step-reference row).")
+print()
+PY
     echo "## Windowed fine step"
     echo
     echo "The candidate of DR-21 at hd dfxtp_1 ss_125C_1v60, D falling, clock and data slews 1.5 ns: the constraint deck"
@@ -157,6 +256,21 @@ for (library, cell, corner, rule, edge), points in sorted(rows.items()):
     held = max(p["step_check"]["held_error_ps"] for p in points)
     print(f"| {library} | {cell} | {corner} | {edge} | {len(points)} | {counts} | {first:.3f} | {last:.3f} | {held:.3f} |")
 print()
+print("## A shared step check")
+print()
+print("A step check shared by the three table points of a clock slew (one worker's row) would be no coarser than each")
+print("point's own only if the point it is made at has the finest step of its row. Counted from each point's own check")
+print("in the job results: rows where the point of the fastest data slew has the finest step.")
+print()
+print("| Library | Cell | Corner | Data edge | Rows | Fastest data has the finest step |")
+print("| --- | --- | --- | --- | --- | --- |")
+for (library, cell, corner, rule, edge), points in sorted(rows.items()):
+    by_row = defaultdict(dict)
+    for p in points:
+        by_row[p["clock_slew_ns"]][p["data_slew_ns"]] = p["max_step_ps"]
+    finest = sum(1 for steps in by_row.values() if steps[min(steps)] <= min(steps.values()))
+    print(f"| {library} | {cell} | {corner} | {edge} | {len(by_row)} | {finest} |")
+print()
 print("## Evaluations per contour")
 print()
 print("Delivered contours, endpoints and held-large search included, without the step check and the noise probes,")
@@ -177,6 +291,21 @@ for (library, cell, corner, rule, edge), points in sorted(rows.items()):
           f"{max(counts)} | {100 * coarse / sum(counts):.0f}% | {again} | {sum(sizes) / len(sizes):.0f} |")
 print()
 PY
+    echo "## Moves against the last full run"
+    echo
+    echo "Per job, the largest move of an independent endpoint and the largest distance between the old and new contour"
+    echo "polylines over their common extent (scripts/moves.py), with the time steps of that table point before and after,"
+    echo "and how far the curve itself may lie off the chord that distance is measured to: half the chord's length times"
+    echo "the tangent of half the larger turn at its ends. Both traces put their points on the curve, so a distance within"
+    echo "that bound is the chords' own error and not a move of the curve. Old: $(cat build/benchmark/old-run.txt)."
+    echo "New: the run in the Full run section."
+    echo
+    echo "| Library | Corner | Cell | Rule | Endpoint move (ps) | Where | Steps before, after (ps) | Contour distance (ps) | Where | Steps before, after (ps) | Curve off that chord, up to (ps) |"
+    echo "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    python3 scripts/moves.py build/benchmark/old-results "$results" |
+        awk -F'\t' '{ printf "| %s | %s | %s | %s | %s | %s | %s, %s | %s | %s | %s | %s |\n", $1, $2, $3, $4, $5, $6, $7, $8,
+                      ($9 == "" ? "not traced" : $9), $10, ($11 == "" ? "" : $11 ", " $12), $13 }'
+    echo
     echo "## Full run"
     echo
     echo "\`make -j $(nproc) full\` on this machine, every cell of sets/full.jobs with its playback, from empty results:"

@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
 # Runs scripts/moves.py on every case of tests/cases/moves: two runs of one point whose endpoint
-# move (1.25 ps) and polyline distance (1 ps: the new ends (0, 11) and (11, 0) lie 1 ps from the
-# ends of the old segment from (0, 10) to (10, 0), which is 1 / sqrt(2) ps from the new one) are
-# written in its expected file, and broken copies (no old result, a garbled new
-# result, a contour without points), which must fail
+# move (1.25 ps) and polyline distance are written in its expected file. The new contour runs
+# from (0, 11) to (11, 0), the old one from (0, 10) to (10, 0); over their common extent only the
+# old ends count, each 1 / sqrt(2) ps from the new line. In the arc case both contours lie on a
+# circle of radius 100 ps, the old at 90, 60, 30 and 0 degrees and the new at 75, 45 and 15, so
+# each new point is 100 (1 - cos 15 deg) = 3.407 ps off the old chord it faces, and a curve that
+# turns 30 degrees across a 51.76 ps chord lies up to 25.88 tan 15 deg = 6.935 ps off it. Broken
+# copies (no old result, a garbled new result, a contour without points) must fail.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 count=0

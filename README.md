@@ -11,8 +11,8 @@ specification's bound, which today is hdll dfrtp_2 alone (see the Kit agreement 
 
 ## Commands
 
-Run the main job on its default, the CI sample (hd dfxtp_1 at the three corners, hdll dfrtp_2
-at tt_025C_1v60 and tt_025C_1v80):
+Run the main job on its default, the CI sample (hd dfxtp_1 and hdll dfrtp_2, each at the three
+corners of its library):
 
     scripts/install.sh && make sample
 
@@ -27,9 +27,12 @@ the committed full set:
     scripts/install.sh && make check
 
 `scripts/install.sh` installs the Debian packages the build uses (it runs `apt-get update`
-first). Each constraint grid point and data edge of a job is its own worker, and its result
-lands in `build/results/LIBRARY/CORNER` as `CELL.constraints-EDGE.I-J.json`, which every set
-shares. The libraries of a set land in `build/lib/SET`, the contour files in `build/contours/SET`
+first). The three constraint grid points of one clock slew and one data edge of a job share a
+worker and its model load, and each point's result lands in `build/results/LIBRARY/CORNER` as
+`CELL.constraints-EDGE.I-J.json`, which every set shares. Each result holds the evaluations and
+CPU seconds its worker spent by purpose. `make benchmark` writes `reports/benchmark.md` from a
+recorded full run, and `make reference-check` reads the step check's points of one table point
+of each job at 1, 0.5 and 0.25 ps, which the benchmark reports. The libraries of a set land in `build/lib/SET`, the contour files in `build/contours/SET`
 and the playback reports, one per grid point, in `build/playback/SET`. A cell listed in
 `sets/left-out`, because its model misses an accuracy gate, goes into a library of its own under
 `left-out/` and never into a delivered one. Results, libraries and reports are made again
