@@ -320,9 +320,9 @@ table points and shrinks no further as cores are added.
 
 ``make full`` builds the libraries of the full set, and they are committed under ``liberty/``.
 CI characterises only the sample afresh, and signs off the committed full set as it is. The
-sample is hd dfxtp_1 at all three corners and hdll dfrtp_2 at tt_025C_1v60 and at the kit's
-corner. hdll dfrtp_2 at ss_125C_1v60 runs in the full run only. ``make -j 8 full`` at commit
-b6f7147 took 650.8 core-minutes (83.8 minutes) for its nine jobs with their playback, and
-``make check`` at commit cdda6a0, with the sample as it is, took 52 minutes on 8 cores, so the
-sample at all six jobs would not finish within the 60 minutes CI allows. The Benchmark report
-gives the core-minutes of that full run and of each step of that ``make check``.
+sample is hd dfxtp_1 and hdll dfrtp_2, each at the three corners of its library, so every
+configuration's sample is signed off whole. Before the cost work hdll dfrtp_2 at ss_125C_1v60
+ran in the full run only, because ``make check`` at commit cdda6a0 took 52 minutes on 8 cores
+without it. The Benchmark report gives the core-minutes of the last full run and of each step
+of the last ``make check``, the split of one job by purpose before and after the cost work, and
+the targets with their runs.

@@ -3,7 +3,8 @@ Design review
 
 The design review of the plan found eleven faults with their failing cases, and a twelfth was
 found afterwards while checking one of them. The review of the first landing added DR-13 and
-DR-19, and the review of the hd and scan work orders DR-18. They are kept here under their
+DR-19, the review of the hd and scan work orders DR-18, and the third review of the plan, on
+its cost, DR-20 to DR-24. They are kept here under their
 numbers with the fix and the test or run that covers each. Rows whose part is not built yet say so, and stand
 on ``signoff/pending`` until it is.
 
@@ -374,7 +375,9 @@ These were found while building the hd library and the full set, each by a run.
      - high
      - The sample keeps hd dfxtp_1 at all three corners and hdll dfrtp_2 at tt_025C_1v60 and
        tt_025C_1v80. hdll dfrtp_2 at ss_125C_1v60 runs in the full run, and CI signs off its
-       committed library with the rest of the full set.
+       committed library with the rest of the full set. Since the cost work (DR-20 to DR-24)
+       that job is back in the sample, so that every configuration's sample is signed off
+       whole.
      - The core-minutes per step that ``make check`` prints, and the full-set signoff runs.
    * - HD-5
      - Two CI runs of the same commit (af0c2b9) built hd sample libraries that differed at

@@ -35,7 +35,10 @@ hd       dfrtp_2   14.58%       3.60%             10%              no
 =======  ========  ===========  ================  ===============  ============
 
 Every figure comes from ``make -j 8 full`` at commit b6f7147 on a clean clone, on
-2026-12-20, and signoff runs on its libraries:
+2026-12-20, and signoff runs on its libraries. ``make -j 8 full`` at commit 4ecc81a, after the
+cost work, wrote the same bytes into both kit-comparison libraries (hdll's, and hd's library of
+left-out cells), since no independent endpoint moved (the Benchmark report), so the figures
+stand for the committed libraries:
 
 * hdll dfrtp_2: ``signoff run signoff/hdll-kit.toml -D set=full`` on the full set's
   kit-comparison library, which passed (SIGNOFF PASS). That library equals the sample's, so
