@@ -280,6 +280,19 @@ int playback(Options options)
     return result.failures == 0 ? 0 : 1;
 }
 
+// Library, corner and cell of a bench run, which reads endpoints only
+zoset::job::Spec bench_spec(Options& options)
+{
+    zoset::job::Spec spec;
+    spec.root = absolute(".");
+    spec.library = take(options, "library");
+    spec.corner = take(options, "corner");
+    spec.cell = take(options, "cell");
+    spec.rule = "independent";
+    spec.inventory = absolute(take(options, "inventory", ""));
+    return spec;
+}
+
 // The windowed fine step candidate (DR-21): the constraint deck with a source whose PWL has a
 // corner every `fine` seconds from the start of the earlier of the reference edge and the data
 // edge to the output's target time,
@@ -313,13 +326,7 @@ protected:
 // breakpoint period apart over two periods near the setup endpoint
 int window_bench(Options options)
 {
-    zoset::job::Spec spec;
-    spec.root = absolute(".");
-    spec.library = take(options, "library");
-    spec.corner = take(options, "corner");
-    spec.cell = take(options, "cell");
-    spec.rule = "independent";
-    spec.inventory = absolute(take(options, "inventory", ""));
+    zoset::job::Spec spec = bench_spec(options);
     const double slew = number(take(options, "slew", "1.5"), "slew");
     const bool rise = take(options, "edge", "fall") == "rise";
     take(options, "window");
@@ -380,13 +387,7 @@ int window_bench(Options options)
 // check chose, and seconds per traced contour: CPU time of this process, without the cache
 int bench(Options options)
 {
-    zoset::job::Spec spec;
-    spec.root = absolute(".");
-    spec.library = take(options, "library");
-    spec.corner = take(options, "corner");
-    spec.cell = take(options, "cell");
-    spec.rule = "independent";
-    spec.inventory = absolute(take(options, "inventory", ""));
+    zoset::job::Spec spec = bench_spec(options);
     std::vector<double> slews;
     for (const auto& item : split(take(options, "slews", "0.01,1.5")))
         slews.push_back(number(item, "slews"));
