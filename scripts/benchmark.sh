@@ -25,6 +25,13 @@ commit=$(git rev-parse --short HEAD 2> /dev/null || echo "no commit")
 [ -z "$(git status --porcelain 2> /dev/null)" ] || commit="$commit with uncommitted changes"
 check_commit=$(cat build/ci/commit.txt 2> /dev/null || echo "an unrecorded commit")
 bench=$("$zoset" bench --library sky130_fd_sc_hdll --corner tt_025C_1v80 --cell dfrtp_2 --slews 0.01,1.5)
+# The model and deck load of one worker varies from run to run (6.8 to 13.6 s on this machine on
+# 2026-12-21), so it is the median of five workers that only load
+loads=$(for run in 1 2 3 4 5; do
+    "$zoset" bench --library sky130_fd_sc_hdll --corner tt_025C_1v80 --cell dfrtp_2 --slews "" | awk '$1 == "load_seconds" { print $2 }'
+done | sort -g)
+[ "$(wc -l <<< "$loads")" -eq 5 ] || { echo "benchmark.sh: a load-only bench gave no load" >&2; exit 1; }
+load_median=$(sed -n 3p <<< "$loads")
 window=$("$zoset" bench --window yes --library sky130_fd_sc_hd --corner ss_125C_1v60 --cell dfxtp_1 --slew 1.5 --edge fall)
 
 # The split of one job by purpose: before, from the committed summary of an earlier run, and
@@ -47,7 +54,7 @@ after_split=$(python3 scripts/split.py "$results/$split_job" dfrtp_2 build/playb
     echo "The targets of the cost work. Before: the figures of the runs named, made before it. After: this report's runs."
     echo
     python3 - "$results" build/benchmark/old-results sets/sample.jobs "$full" "$steps" "$check_commit" "$commit" \
-        <(printf '%s\n' "$bench") << 'PY'
+        <(printf 'load_seconds %s\n' "$load_median") << 'PY'
 import glob, json, os, sys
 
 results, old_results, sample_jobs, full_run, steps, check_commit, commit, bench = sys.argv[1:]
@@ -96,8 +103,8 @@ rows += [
     ("evaluations a delivered contour, mean over the sample", "at most 120",
      f"{before_mean:.0f} over {before_count} contours (make -j 8 full at b6f7147)",
      f"{after_mean:.0f} over {after_count} contours (the Full run section)"),
-    ("model and deck load, seconds", "at most 8", "8.2 (make benchmark at b6f7147)",
-     f"{load:.1f} (this report's bench at {commit})"),
+    ("model and deck load, seconds", "at most 8", "8.2 (make benchmark at b6f7147, one worker)",
+     f"{load:.1f} (median of five load-only workers of this report at {commit})"),
 ]
 print("| Figure | Target | Before | After |")
 print("| --- | --- | --- | --- |")
@@ -122,7 +129,9 @@ PY
     echo "| --- | --- | --- | --- | --- | --- |"
     awk '$1 == "contour_seconds" { printf "| %s | %s | %.1f | %s | %s | %s |\n", $3, $13, $4, $6, $8, $10 }' <<< "$bench"
     echo
-    awk '$1 == "load_seconds" { printf "Model and deck load: %.1f s. ", $2 } $1 == "peak_memory_mb" { printf "Peak memory of the worker: %.0f MB.\n", $2 }' <<< "$bench"
+    awk '$1 == "load_seconds" { printf "Model and deck load of this worker: %.1f s. ", $2 } $1 == "peak_memory_mb" { printf "Peak memory of the worker: %.0f MB.\n", $2 }' <<< "$bench"
+    echo
+    echo "Model and deck load of five workers that only load: $(tr '\n' ' ' <<< "$loads")s; median $load_median s."
     echo
     echo "## Where the time goes"
     echo
