@@ -251,7 +251,7 @@ if not rows:
 
 print("## Time step of each table point")
 print()
-print("Chosen by each worker's step check against runs at the 0.5 ps reference step, from the job results of that run. The first error is the")
+print("Chosen by each worker's step check against runs at the 1 ps reference step, from the job results of that run. The first error is the")
 print("worst of the three contour points at the step that passed the held-large check, the last at the step chosen.")
 print("A point that no halving passed runs at the reference step, and its errors count as 0.")
 print()
@@ -312,7 +312,8 @@ PY
     echo "| Library | Corner | Cell | Rule | Endpoint move (ps) | Where | Steps before, after (ps) | Contour distance (ps) | Where | Steps before, after (ps) | Curve off that chord, up to (ps) |"
     echo "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     python3 scripts/moves.py build/benchmark/old-results "$results" |
-        awk -F'\t' '{ printf "| %s | %s | %s | %s | %s | %s | %s, %s | %s | %s | %s | %s |\n", $1, $2, $3, $4, $5, $6, $7, $8,
+        awk -F'\t' '{ if ($5 == "0.000") { $6 = "none moved"; $7 = "-"; $8 = "-" }
+                      printf "| %s | %s | %s | %s | %s | %s | %s, %s | %s | %s | %s | %s |\n", $1, $2, $3, $4, $5, $6, $7, $8,
                       ($9 == "" ? "not traced" : $9), $10, ($11 == "" ? "" : $11 ", " $12), $13 }'
     echo
     echo "## Full run"

@@ -532,6 +532,34 @@ TEST(TraceStep, ContourTracedLongCorrectedShort)
     EXPECT_LT(fine, coarse) << fine << " at 3.125 ps, " << coarse << " at 50 ps";
 }
 
+// The split by purpose: every evaluation of a step check, a contour traced at the trace step and
+// corrected at the checked step, and the noise probes, counted under exactly one purpose, and
+// the contour's own count equal to the sum of its purposes
+TEST(Split, EveryEvaluationHasOnePurpose)
+{
+    FakeBench bench(step_dependent(2.5, true));
+    measure::Core core(bench, {});
+    bench.max_step = 50 * ps;
+    auto check = core.choose_step(edge);
+    ASSERT_LT(check.step, 50 * ps);
+    auto result = core.contour(edge, solver::PairRule::min_window);
+    ASSERT_EQ(result.contour.status, solver::Status::complete) << result.contour.reason;
+    core.spread(edge, measure::Core::noise_point(result.endpoints));
+
+    int total = 0;
+    for (const auto& [purpose, tally] : bench.split)
+        total += tally.evaluations;
+    EXPECT_EQ(total, bench.evaluations);
+    for (const char* purpose : {"step check", "noise probes", "held-large search", "endpoints", "trace-step predictor",
+                                "corrector and Jacobian", "checked-step correction"})
+        EXPECT_GT(bench.split[purpose].evaluations, 0) << purpose;
+    int contour = 0;
+    for (const char* purpose : {"held-large search", "endpoints", "trace-step predictor", "corrector and Jacobian",
+                                "rejected steps", "checked-step correction"})
+        contour += bench.split[purpose].evaluations;
+    EXPECT_EQ(contour, result.evaluations);
+}
+
 TEST(TraceStep, FailedLongTraceIsTracedAgainShort)
 {
     // no crossing at the trace step below setup 400 ps, so its endpoint search fails

@@ -390,6 +390,25 @@ TEST_F(ConstraintDeck, ReadingRepeats) {
     EXPECT_EQ(first.disturbance, second.disturbance);
 }
 
+// The CPU seconds that a purpose is charged are the process's own over its transients: two
+// readings charged to one purpose against the process CPU clock around them, close enough to
+// catch a reading charged twice or not at all
+TEST_F(ConstraintDeck, SplitChargesTheProcessCpu) {
+    bench_->set_edge({true, 0.01, 0.01});
+    measure::Purpose purpose(*bench_, "cpu check");
+    const double before = bench_->split["cpu check"].cpu_seconds;
+    const double start = measure::cpu_now();
+    bench_->read(0.2 * ns, 0.21 * ns);
+    bench_->read(0.2 * ns, 0.22 * ns);
+    const double spent = measure::cpu_now() - start;
+    const double charged = bench_->split["cpu check"].cpu_seconds - before;
+    EXPECT_EQ(bench_->split["cpu check"].evaluations, 2);
+    EXPECT_EQ(bench_->split["cpu check"].simulations, 2);
+    EXPECT_GT(spent, 0.05);
+    EXPECT_LE(charged, spent);
+    EXPECT_GT(charged, 0.9 * spent);
+}
+
 // The stop is fixed from the stimulus before the run: the end of the reference edge plus the
 // window (2 * 1 ns + 0.5 ns here). A data pulse that would arrive after it is not run and
 // carries nothing; one that arrives just before it runs, its return after the stop unread.
