@@ -93,6 +93,14 @@ rows = [
 ]
 if os.path.exists(steps):
     check_cpu, check_wall = step_total(steps)
+    elapsed = os.path.join(os.path.dirname(steps), "elapsed.txt")
+    if os.path.exists(elapsed):
+        check_wall = float(open(elapsed).read())
+    else:
+        # the unit steps run beside the sample, so the steps in sequence are the others
+        check_wall = sum(float(line.split()[-2 if not line.rstrip().endswith(")") else -3])
+                         for line in open(steps)
+                         if line.split() and line.split()[0] != "step" and not line.startswith(("unit ", "unit\t")))
     rows.append(("make check on a clean clone, core-minutes and minutes on 8 cores", "at most 90, and 30",
                  "387.2 and 52 (cdda6a0); 322.2 and 43.5 (883e47e), both without hdll ss_125C_1v60",
                  f"{check_cpu:.1f} and {check_wall:.1f} (make check at {check_commit}, with hdll ss_125C_1v60)"))

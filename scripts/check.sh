@@ -14,6 +14,7 @@ mkdir -p build/ci
 commit=$(git rev-parse --short HEAD 2> /dev/null || echo "no commit")
 [ -z "$(git status --porcelain 2> /dev/null)" ] || commit="$commit with uncommitted changes"
 echo "$commit" > build/ci/commit.txt
+started=$(date +%s)
 failed=()
 
 step() {
@@ -129,6 +130,10 @@ printf '%-24s %8s %8s %s\n' step core-min wall-min verdict
 cat build/ci/steps.txt
 awk '{ cpu += $(NF-2); wall += $(NF-1) } END { printf "%-24s %8.1f %8.1f\n", "total", cpu, wall }' \
     <(grep -v '^step' build/ci/steps.txt | sed 's/ FAIL (.*)$/ FAIL/')
+
+# Wall minutes from the first step to the last, the unit steps running beside the sample
+awk -v s="$started" -v e="$(date +%s)" 'BEGIN { printf "%.1f\n", (e - s) / 60 }' > build/ci/elapsed.txt
+echo "elapsed: $(cat build/ci/elapsed.txt) minutes"
 
 if [ ${#failed[@]} -gt 0 ]; then
     echo

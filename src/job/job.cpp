@@ -7,6 +7,7 @@
 #include <map>
 #include <regex>
 #include <sstream>
+#include <tuple>
 
 #include <nlohmann/json.hpp>
 
@@ -319,6 +320,24 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
         throw Error("a group of grid points is given with another point or list of slews");
     Setup setup = prepare(spec);
 
+    // Table points, each checked before the models load: the slews asked for, or each point of
+    // the group with its own result file
+    std::vector<std::tuple<std::vector<std::pair<double, double>>, std::optional<std::pair<size_t, size_t>>,
+                           std::string>>
+        files;
+    if (group.empty()) {
+        files.emplace_back(constraint_points(spec, setup), spec.grid_point, out);
+    } else {
+        if (rising_edges.size() != 1)
+            throw Error("a group of grid points is characterised for one data edge");
+        for (auto point : group) {
+            Spec one = spec;
+            one.grid_point = point;
+            files.emplace_back(constraint_points(one, setup), point,
+                               point_result_path(out, spec.cell, rising_edges.front(), point));
+        }
+    }
+
     // One run folder per worker
     auto config = setup.bench;
     config.deck = spec.root + "/decks/constraint.sp";
@@ -454,18 +473,8 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
     cpu_before = cpu_now;
     };
 
-    if (group.empty()) {
-        characterise(constraint_points(spec, setup), spec.grid_point, out);
-        return;
-    }
-    if (rising_edges.size() != 1)
-        throw Error("a group of grid points is characterised for one data edge");
-    for (auto point : group) {
-        Spec one = spec;
-        one.grid_point = point;
-        characterise(constraint_points(one, setup), point,
-                     point_result_path(out, spec.cell, rising_edges.front(), point));
-    }
+    for (const auto& [slews, grid_point, path] : files)
+        characterise(slews, grid_point, path);
 }
 
 void run_reference_check(const Spec& spec, const std::string& out_path)
