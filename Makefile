@@ -12,6 +12,9 @@ TESTS := $(BUILD)/cmake/zoset_tests
 CACHE ?= $(BUILD)/cache
 SHELL := /bin/bash
 
+# Commit of the run, named in the header of every library and contour file
+RUN_COMMIT := $(shell git rev-parse --short HEAD 2> /dev/null || echo unknown)$(shell git diff --quiet HEAD -- 2> /dev/null || echo ' with uncommitted changes')
+
 # Job list: library:corner:cell:rule
 JOB_LINES := $(shell awk '!/^\#/ && NF == 4 { print $$1 ":" $$2 ":" $$3 ":" $$4 }' $(JOBS))
 field = $(word $(2),$(subst :, ,$(1)))
@@ -128,8 +131,8 @@ $(call library_file,$(call field,$(1),1)__$(call field,$(1),2),$(2)): $(filter $
 	@mkdir -p $$(@D)
 	$(ZOSET) library --library $(call field,$(1),1) --corner $(call field,$(1),2) \
 		--cells $(subst $(space),$(comma),$(call cells_of,$(call field,$(1),1),$(call field,$(1),2),$(2))) --rule $(call field,$(1),3) \
-		--results $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2) --run "make $(SET)$(if $(2), (cells left out))" --out $$@ \
-		$(if $(filter min-window,$(call field,$(1),3)),--contours '$(CONTOURS)/$(if $(2),left-out/)zoset_$(call field,$(1),1)__$(call field,$(1),2).{cell}.csv')
+		--results $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2) --run "make $(SET) at commit $(RUN_COMMIT)$(if $(2), (cells left out))" --out $$@ \
+		$(if $(filter stable-window,$(call field,$(1),3)),--contours '$(CONTOURS)/$(if $(2),left-out/)zoset_$(call field,$(1),1)__$(call field,$(1),2).{cell}.csv')
 LIBRARY_FILES += $(call library_file,$(call field,$(1),1)__$(call field,$(1),2),$(2))
 endef
 $(foreach key,$(LIBRARY_KEYS),$(foreach part,delivered left-out,$(if $(call cells_of,$(call field,$(key),1),$(call field,$(key),2),$(filter left-out,$(part))),$(eval $(call library,$(key),$(if $(filter left-out,$(part)),yes))))))
@@ -143,7 +146,7 @@ $(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).
 	$(ZOSET) playback --library $(call field,$(1),1) --corner $(call field,$(1),2) --cell $(call field,$(1),3) \
 		--rule $(call field,$(1),4) --point $(2) --liberty $$< --out $$@ \
 		--results $(RESULTS)/$(call field,$(1),1)/$(call field,$(1),2) \
-		$(if $(filter min-window,$(call field,$(1),4)),--contours $(CONTOURS)/$(if $(call left_out,$(call field,$(1),1),$(call field,$(1),2),$(call field,$(1),3)),left-out/)zoset_$(call field,$(1),1)__$(call field,$(1),2).$(call field,$(1),3).csv)
+		$(if $(filter stable-window,$(call field,$(1),4)),--contours $(CONTOURS)/$(if $(call left_out,$(call field,$(1),1),$(call field,$(1),2),$(call field,$(1),3)),left-out/)zoset_$(call field,$(1),1)__$(call field,$(1),2).$(call field,$(1),3).csv)
 PLAYBACK_FILES += $(PLAYBACK)/$(call field,$(1),1)/$(call field,$(1),2)/$(call field,$(1),3).$(2).txt
 endef
 $(foreach line,$(JOB_LINES),$(foreach point,$(call job_points,$(line)),$(eval $(call playback_point,$(line),$(point)))))

@@ -8,8 +8,10 @@ via Euler-Newton Curve Tracing on State-Transition Equations" (DAC 2007): a Moor
 Newton step puts one point on the curve and an Euler step along its tangent predicts the next.
 One pair from the contour goes into Liberty and the whole contour goes into a CSV beside it.
 
-This first slice covers hdll dfrtp_2, its D pin against CLK rising, at the delivered corners
-tt_025C_1v60 and ss_125C_1v60 and at the kit-comparison corner tt_025C_1v80.
+The built cells are hdll dfrtp_2, hd dfxtp_1 and hd dfrtp_2. Each has its D pin traced against
+CLK rising, and dfrtp_2 also has its RESET_B to Q clear arc. They run at the delivered corners
+tt_025C_1v60 and ss_125C_1v60 and at the kit-comparison corner tt_025C_1v80. The other cells
+of the plan stand on ``signoff/pending``.
 
 Kit inventory
 -------------
@@ -74,7 +76,9 @@ Template                        Use
 
 The clock first pulses once with 20 ps edges to store the old value, then makes the
 reference edge. A Liberty transition ``T`` is applied as a straight full-swing ramp of
-``T * 0.75 / 0.6`` (the kit's derate and 20/80 thresholds), so 1.5 ns becomes 1.875 ns. When
+``T * derate / 0.6``, with the slew derate and the 20/80 thresholds of the library's own kit
+header. hdll derates by 0.75, so 1.5 ns becomes a 1.875 ns ramp, and hd by 1, so 1.5 ns
+becomes 2.5 ns. When
 the two data ramps overlap, the pulse is the triangle where they meet, which keeps both 50%
 points and both slopes. Every evaluation reads the clock and both data 50% points back and
 requires them within 0.01 ps of what was asked.
@@ -95,8 +99,9 @@ whole line. With dfrtp_2, ngspice prints it for the ss and ff cards at every tem
 and not for the tt cards, so of the delivered corners only ss_125C_1v60 shows it. The notice
 describes the model card and not the run, and BSIM4's load equations keep the DIBL coefficient
 positive, so it is accepted at every corner. The corners come from the dfrtp_2 constraint deck
-run to an operating point with ``ngspice -b`` on 2026-12-20, which printed the notice at ss
-(-40, 25 and 125 C) and ff (-40 and 125 C) and not at tt (25 and 125 C), sf or fs (125 C).
+run to an operating point with ``ngspice -b``, which printed the notice at ss (-40, 25 and
+125 C) and ff (-40 and 125 C) and not at tt (25 and 125 C), sf or fs (125 C). These runs were
+committed as figures at 5f0538f, and the commit they ran at is not recorded.
 
 Accuracy settings are ``reltol = 1e-5`` and ``trtol = 1``, and the maximum step starts at
 50 ps. Each constraint worker checks the step at each of its table points against runs at a
@@ -121,10 +126,10 @@ endpoints only. The contour points matter because
 the held-large reading barely moves with the step (see Time step on the contour below). The
 noise probe is part of the check because a step can pass the accuracy probes and still read
 noisily. hd dfrtp_2 at tt_025C_1v80, D rising, both slews 0.5 ns, passed them at 50 ps within
-0.16 ps and read 0.058 ps of noise there, so ``make full`` at commit cdda6a0 stopped on it. The
-check now takes 6.25 ps at that point, where the noise is 0.0015 ps (25 and 12.5 ps missed the
-accuracy probes). The worker's noise gate takes the spread that the step check read at the
-step it chose, 2 ps past the setup endpoint it bisected, and stops above 0.05 ps; only a check
+0.16 ps and read 0.058 ps of noise there, so ``make SET=full`` at commit cdda6a0 stopped on it.
+With the code of commit b6f7147 the check takes 6.25 ps at that point, where the noise is
+0.0015 ps (25 and 12.5 ps missed the accuracy probes). The worker's noise gate takes the
+spread that the step check read at the step it chose, 2 ps past the setup endpoint it bisected, and stops above 0.05 ps; only a check
 that fell to the reference step, which reads no spread, has the spread read again there. The
 worker records the spread near the hold asymptote without gating on it. Playback runs each table point at the step its characterisation chose. Each delay worker halves
 its step from 50 ps until its sharpest point lies within a quarter of the arc bound of a 1 ps run,
@@ -135,7 +140,7 @@ The looser ``reltol = 1e-4`` misses the noise limit. At tt_025C_1v60 and the fir
 (both slews 0.01 ns) it gave 0.086 ps with D rising and 0.20 ps with D falling, after the step
 check had halved the step to 25 ps. With ``reltol = 1e-5`` the same points give 0.000013 ps and
 0.0017 ps at a 50 ps step. These figures come from the command below and the same with
-``constraints-fall``, run on 2026-12-20 at commit bf7fb23. The 1e-4 pair ran in a copy of the
+``constraints-fall``, run at commit bf7fb23. The 1e-4 pair ran in a copy of the
 tree whose constraint deck sets ``reltol=1e-4`` in its ``.options`` line.
 
 .. code-block:: text
@@ -147,26 +152,27 @@ Time step on the contour
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 50 ps maximum step reads ``tq`` early where both data edges lie near the clock edge, while
-the held-large reading barely moves. At tt_025C_1v60, clock 1.5 ns, data 0.5 ns and D rising,
-the held-large reading at 50 ps was 0.12 ps off its 1 ps run, the setup endpoint 0.085 ps off
-and the point where setup equals hold 1.43 ps off, so the check halved the step to 3.125 ps,
-where the three contour points read within 0.05 ps. Over the 54 table points and edges of the
-sample the steps chosen were:
+the held-large reading barely moves. In the ``make sample`` whose libraries were committed at
+12ca83b (the commit it ran at is not recorded), hdll dfrtp_2 at tt_025C_1v60, clock 1.5 ns,
+data 0.5 ns and D rising read 0.12 ps off its 1 ps run at held-large offsets, 0.085 ps off at
+the setup endpoint and 1.43 ps off at the point where setup equals hold, so the check halved
+the step to 3.125 ps, where the three contour points read within 0.05 ps.
+
+The steps chosen over the 108 table points and edges of the CI sample (72 delivered contours
+and 36 kit endpoint pairs, 36 at each corner) in ``make -j 8 full`` at commit 4ecc81a were:
 
 ==============  ====  ====  =====  =====  ======  ========  ====
 Corner          50    25    12.5   6.25   3.125   1.5625    1
 ==============  ====  ====  =====  =====  ======  ========  ====
-tt_025C_1v60                4      5      6       2         1
-ss_125C_1v60                4      5      8                 1
-tt_025C_1v80    1     1     2      5      6       3
+tt_025C_1v60    1     3     5      10     10      4         3
+ss_125C_1v60          2     7      11     12      1         3
+tt_025C_1v80    3     3     4      11     9       4         2
 ==============  ====  ====  =====  =====  ======  ========  ====
 
-The two points at 1 ps are D falling at clock 1.5 ns and data 0.01 ns, where no halving down
-to 1.5625 ps read within 0.2 ps of the 1 ps run. Against the previous landing's 50 ps run the
-traced contours moved by up to 1.72 ps (the distance between the two traced polylines over
-their common extent, at ss_125C_1v60, D rising, clock and data 0.5 ns) and the endpoints by up
-to 0.62 ps. The step figures come from the job results of ``make sample`` on 2026-12-20, and
-the cost per evaluation at each step is in the Benchmark report.
+Every point that runs at the 1 ps reference step has D falling, where no halving down to
+1.5625 ps read within 0.2 ps of the 1 ps run. The counts are those of the Benchmark report's
+Time step of each table point, for the jobs of ``sets/sample.jobs``, and the same report gives
+the cost per evaluation at each step.
 
 Measurement and tracing
 -----------------------
@@ -224,8 +230,9 @@ the contour worker made 534 evaluations at 50 ps and 238 at 3.125 ps, where the 
 traced at 3.125 ps alone took 526. One
 transient of that point in ``ngspice -b`` took 0.34 s at 50 ps and 2.06 s at 3.125 ps. The
 corrected contour lay within 0.75 ps of the one traced at 3.125 ps over their common extent.
-These runs were made on 2026-12-20 with the code of this section, and the 3.125 ps trace with
-the code before it.
+These runs were made with the code committed at 799d462, and the 3.125 ps trace with that of
+the commit before it (0ab305d). They compare the two steps on the code of that time, and
+today's cost is in the Benchmark report.
 
 Evaluations are cached under ``build/cache`` by the SHA-256 of the reading code, deck,
 netlist, models and altered values. The reading code is every source under ``src/measure``,
@@ -241,10 +248,27 @@ Pairs and files
 ================  ================================================  ============================
 Rule              Pair                                              Library
 ================  ================================================  ============================
-min-window        traced point with the least ``s + t``, lower      tt_025C_1v60, ss_125C_1v60
-                  setup on a tie
+stable-window     the contour's point on the diagonal through its   tt_025C_1v60, ss_125C_1v60
+                  asymptote corner ``(s0, t0)``
 independent       ``(s0, t0)``, as the kit's tables                 tt_025C_1v80 only
 ================  ================================================  ============================
+
+The stable-window pair lies on the line ``s - s0 = t - t0``. The search starts where that line
+crosses the traced polyline and takes secant steps of the binding criterion along the line
+until ``|f|`` is below the corrector's 0.2 ps and the next secant step would move the pair by
+less than 0.25 ps (or twice the reading noise over the slope, where that is larger). The first
+slope comes from the traced gradients at both ends of the crossing segment. The pair is
+therefore a measured point of the contour and does not depend on where the trace put its
+points. Each table point's result records the pair's criterion value and how far its
+``s + t`` lies above the least ``s + t`` of the traced points (the window excess). A contour
+that is incomplete or ends before the diagonal gets no pair, so its table point is not
+written and the cell is left out of that library with the reason.
+
+The point of least ``s + t`` is not used, because many contours are nearly flat in ``s + t``
+around it. Two CI runs at commit af0c2b9, whose readings differed by 1e-12 to 1e-10 ps, wrote
+setups of 1.293 and 1.275 ns there at one table point of hd dfxtp_1 (case HD-5 of the Design
+review). The diagonal crosses the contour at its knee, across the curve and not along it, so
+the pair moves about as far as the contour does.
 
 The independent pair fails when both offsets are at their minimum at once, so it is never
 delivered, and ``signoff/hdll.toml`` tells signoff so with ``[models] differs``. Delay tables
@@ -257,7 +281,8 @@ table's slew in each of the four states of CLK and D. The delay runs from RESET_
 to Q's. The arc is written as one ``clear`` group without a ``when``, as the hd kit writes it,
 and signoff takes each of its entries as that of the slowest state. Every entry is therefore
 the largest delay of the four states and, on its own, the largest transition, because the
-slowest state changes over the grid. For hdll at tt_025C_1v80 and the job's 50 ps step, the
+slowest state changes over the grid. For hdll at tt_025C_1v80 and the job's 50 ps step, with
+the code of commit 799d462, the
 clock-high states give a 255.98 ps transition at 0.122474 ns and 0.0798992 pF against
 243.33 ps with the clock low, while at the smallest slew and load the clock-low states are
 slower (42.02 against 40.55 ps). The delays file counts how many entries each state gave,
@@ -271,7 +296,8 @@ Header values and grids come from the kit inventory, and the area from the kit L
 each cell at the delivered corners go into a CSV of the same name with the cell added
 (``zoset_sky130_fd_sc_hd__tt_025C_1v60.dfxtp_1.csv``). Each row of the CSV gives the binding
 criterion's value in the column of its unit, ``value_ns`` for the pushout (the output time
-minus its target, in ns) and ``value_swing`` for a disturbance (a share of the swing).
+minus its target, in ns) and ``value_swing`` for a disturbance (a share of the swing). The
+picked row alone fills ``window_excess_ns``.
 
 Checks
 ------
@@ -282,6 +308,15 @@ every contour point and the midpoint of every segment, and in the kit library ``
 It is an accuracy gate and fails ``make check``. ``signoff run`` does the rest: reading by
 OpenSTA and Yosys, function, delays and slews against fresh runs on and between grid points,
 rough constraint and capacitance checks, and the comparison with the kit's tables.
+
+The unit tests also run under the address and undefined-behaviour sanitizers (``make
+sanitize``, run by ``make check``). libngspice is not built with them, and LeakSanitizer
+reports its own allocations as leaks. In ``scripts/unit.sh build/sanitize/zoset_tests
+unit-sanitize`` at commit b874938, every reported leak was allocated by calloc inside
+libngspice.so under a deck's source command: 8125 bytes in 119 allocations, of which 8113 bytes
+in 113 came from the deck whose models are missing and 12 bytes in 6 from the ConstraintDeck
+bench. ``make check`` therefore suppresses only leaks with a libngspice frame in their
+allocation stack, and a leak in our own code still fails the step.
 
 Rules for parts not built yet
 -----------------------------
@@ -299,10 +334,14 @@ These rules hold for parts that are not built yet, and each part stands on
   pushout target. It finds the hold where the disturbance crosses 0.10 by bisection in the
   fresh run and bounds its distance from the written point on both sides. The CI sample
   gains one latch and one clock-gate table point.
-* The SCE envelope of sdfxtp_1 takes, at each setup, the larger hold of the two side states.
-  Below a contour's setup asymptote its hold counts as infinite, and past its traced end it
-  is the end's hold, so a setup covered by one contour only is never picked. The written pair
-  is played back in both side states.
+* Each SCE edge of sdfxtp_1 is traced in both side states (D and SCD at opposite levels). The
+  stable-window corner is then the larger ``s0`` and the larger ``t0`` of the two contours,
+  each contour is solved on the diagonal through that corner, and the crossing that lies
+  further out is written. A contour whose traced points all lie beyond the diagonal meets it
+  on its setup asymptote, before its first point, and that bound must lie inside the other
+  crossing or no pair is written. The nearer crossing, or a corner taken from the smaller ``s0``,
+  would give a pair that fails in the other side state. The written pair is played back in
+  both side states.
 
 Runs
 ----
@@ -318,11 +357,25 @@ grid points of each of its jobs into ``build/jobs/SET.mk``, which the Makefile i
 repeats no worker. Playback runs once per grid point. The longest worker is one row of three
 table points and shrinks no further as cores are added.
 
-``make full`` builds the libraries of the full set, and they are committed under ``liberty/``.
-CI characterises only the sample afresh, and signs off the committed full set as it is. The
-sample is hd dfxtp_1 and hdll dfrtp_2, each at the three corners of its library, so every
-configuration's sample is signed off whole. Before the cost work hdll dfrtp_2 at ss_125C_1v60
-ran in the full run only, because ``make check`` at commit cdda6a0 took 52 minutes on 8 cores
-without it. The Benchmark report gives the core-minutes of the last full run and of each step
-of the last ``make check``, the split of one job by purpose before and after the cost work, and
-the targets with their runs.
+``make full`` builds the libraries of the full set, nine jobs of hdll dfrtp_2, hd dfxtp_1 and
+hd dfrtp_2, and they are committed under ``liberty/``. CI characterises only the sample afresh
+and signs off the committed full set as it is. The sample is hd dfxtp_1 and hdll dfrtp_2, each
+at the three corners of its library. Every configuration's sample is therefore signed off
+whole, except hd-kit's, whose only cell is left out, so ``make check`` prints the reason in
+place of its verdict (see the Kit agreement notes).
+
+=================================  ============  ==================
+Run                                Core-minutes  Minutes on 8 cores
+=================================  ============  ==================
+``make -j 8 full`` at b6f7147      650.8         83.8
+``make -j 8 full`` at 4ecc81a      482.4         63.8
+``make check`` at e23eb55          296.2         40.0
+``make check`` at 94c866c          304.7         41.4
+=================================  ============  ==================
+
+The minutes of ``make check`` add up its steps in sequence, with the unit steps counted in the
+sample's time because they run beside it. The Benchmark report gives the full run at 4ecc81a
+and each step of ``make check`` at e23eb55, with the split of one job by purpose before and
+after the cost work and the targets with their runs. No run in the table meets its budget
+(180 core-minutes for the full run, 90 core-minutes and 30 minutes for ``make check``), and
+both budgets stand on ``signoff/pending``.

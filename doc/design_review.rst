@@ -1,12 +1,10 @@
 Design review
 =============
 
-The design review of the plan found eleven faults with their failing cases, and a twelfth was
-found afterwards while checking one of them. The review of the first landing added DR-13 and
-DR-19, the review of the hd and scan work orders DR-18, and the third review of the plan, on
-its cost, DR-20 to DR-24. They are kept here under their
-numbers with the fix and the test or run that covers each. Rows whose part is not built yet say so, and stand
-on ``signoff/pending`` until it is.
+The table holds every failing case found by the reviews of the plan and of the built project
+(DR and SR rows) and by the runs that built the hd library (HD rows), with its severity, its
+fix or the reason it has none, and the test or run that covers it. A part that is not built
+yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +32,7 @@ on ``signoff/pending`` until it is.
        would fail playback.
      - high
      - The independent pair goes only into the kit-comparison library at tt_025C_1v80, whose
-       playback checks (s0, T) and (S, t0). Delivered libraries carry the min-window pair.
+       playback checks (s0, T) and (S, t0). Delivered libraries carry the stable-window pair.
      - ``signoff/hdll-kit.toml`` and the playback of ``make check``.
    * - DR-3
      - Latch holds and the clock gate's disabling edge have no pushout zero, so bisection and the
@@ -85,11 +83,16 @@ on ``signoff/pending`` until it is.
      - Brute force refines every sign change on a grid edge by bisection. Not built yet.
      - Not built: ``zoset:check:brute-force``.
    * - DR-7
-     - The old CI sample came to about 246 core-minutes.
+     - The plan's first CI estimate counted only the traces. With playback, off-grid points, signoff
+       runs and fault rebuilds that miss the cache, the sample came to about 246
+       core-minutes, 123 minutes on 2 cores.
      - high
-     - The sample is dfrtp_2 at three corners for this first slice, and CI prints its own
-       core-minutes per step.
-     - The step table that ``make check`` prints, and the Benchmark report.
+     - The sample is hdll dfrtp_2 and hd dfxtp_1, each at the three corners of its library,
+       and ``make check`` prints its own core-minutes per step. ``make check`` took 296.2
+       core-minutes at commit e23eb55 and 304.7 at commit 94c866c, above the 90 core-minute
+       budget, which stands on ``signoff/pending`` (``zoset:budget:ci``).
+     - The step table that ``make check`` prints, and the Core-minutes of each CI step in the
+       Benchmark report.
    * - DR-8
      - hd dfrtp_2, data slew 1.5 ns: a trace from (s0, T) to (S, t0) is at least 2.8 ns long.
      - high
@@ -101,8 +104,12 @@ on ``signoff/pending`` until it is.
    * - DR-9
      - The full-run count left out endpoints, off-grid runs and delay tables.
      - medium
-     - Budgets are stated per item and in core-hours. The full run is not built yet.
-     - Not built: ``zoset:run:full``.
+     - Budgets are stated per item and in core-hours. ``make -j 8 full`` at commit 4ecc81a ran
+       the nine jobs of the built cells in 482.4 core-minutes (63.8 minutes on 8 cores),
+       above the 180 core-minute target, which stands on ``signoff/pending``
+       (``zoset:budget:full``). Off-grid runs are not built yet.
+     - The Full run and Where the time goes sections of the Benchmark report. Off-grid runs:
+       not built (``zoset:check:off-grid``).
    * - DR-10
      - Committing every contour of a full run is 2 MB of CSV rewritten by every run.
      - medium
@@ -111,8 +118,8 @@ on ``signoff/pending`` until it is.
    * - DR-11
      - A select pin stores either level, but only one side state was traced.
      - medium
-     - Each SCE edge is traced storing each level and the envelope is written. sdfxtp_1 is not
-       built yet.
+     - Each SCE edge is traced storing each level, and the pair is taken from both contours
+       as SR-3 gives it. sdfxtp_1 is not built yet.
      - Not built: ``zoset:cell:sky130_fd_sc_hdll/sdfxtp_1``.
    * - DR-12
      - hdll dfrtp_2, tt_025C_1v80, 0.5 fF, clock ramp 12.5 ps: ngspice printed "Timestep too
@@ -123,8 +130,7 @@ on ``signoff/pending`` until it is.
        warning, "aborted" or "too small" text and no controlled exit. It is then rerun once at
        half the maximum step, and a second failure stops the job. The one accepted line is
        BSIM4's notice of a negative Eta0 in the ss and ff cards, matched as a whole line at
-       every corner. The time step is chosen by comparing
-       a reading with a 1 ps run.
+       every corner. The time step is chosen by comparing a reading with a 1 ps run.
      - ``ConstraintDeck.AbortStimulusGivesReadingOrSimulatorError`` replays the stimulus,
        ``ConstraintDeck.OverdrivenSourceAbortsTransient`` forces an abort, and
        ``SessionLines`` covers the trigger words and the Eta0 notice with its near misses.
@@ -133,23 +139,6 @@ on ``signoff/pending`` until it is.
        ``BenchRerun.BothTransientsFailNamingThePoint`` and
        ``BenchRerun.FailedTransientStopsTheEndpointSearch`` cover the second failure, on a
        bench whose transients are made to fail.
-
-Findings of the review of the first landing
--------------------------------------------
-
-The review of the landed dfrtp_2 slice re-derived contours with a separately written deck and
-ran the slice's CI. Two of its findings have rows here, and the other repairs it asked for are
-described in Design.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 32 24
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
    * - DR-13
      - hdll dfrtp_2, tt_025C_1v60, clock 1.5 ns, data 0.5 ns, D rise. The step check read only
        held-large offsets, where the 50 ps maximum step moved ``tq`` by 0.19 ps against a 1 ps
@@ -160,23 +149,13 @@ described in Design.
        contour points with ``tq`` at its target: both endpoints and the point where setup
        equals hold. The step halves from 50 ps until all four read within 0.2 ps of 1 ps
        runs, and past five halvings the 1 ps step itself is taken. The setup endpoint alone
-       would not have caught this case: in ``make sample`` on 2026-12-20 it read 0.085 ps off at 50 ps,
-       while the point where setup equals hold read 1.43 ps off, and the step became 3.125 ps.
+       would not have caught this case: in the ``make sample`` whose libraries were committed
+       at 12ca83b it read 0.085 ps off at 50 ps, while the point where setup equals hold read
+       1.43 ps off, and the step became 3.125 ps.
      - ``StepCheck`` (just inside and just past 0.2 ps at each probe and at held large, the
-       last halving and past it), and the step of every table point in
-       the Benchmark report. That run moved the traced contours by up to 1.72 ps
-       against the 50 ps run of the previous landing.
-   * - DR-19
-     - One worker per data edge ran all nine table points, so the longest worker (3,066
-       evaluations in 9.6 min) set a serial floor that more cores could not lower, and a
-       smaller step would have pushed it past 60 minutes.
-     - medium
-     - Constraint workers and playback run once per grid point, each with its own run folder
-       and model load, and playback takes each point's step from its results. The CI budget
-       is restated from the measured run in the Benchmark report. Since DR-20 a constraint
-       worker runs the three table points of one clock slew, so that they share one model
-       load; the longest worker is then one such row.
-     - The core-minutes and wall minutes per step that ``make check`` prints.
+       last halving and past it), and the step of every table point in the Benchmark report.
+       The same ``make sample`` moved the traced contours by up to 1.72 ps against the 50 ps
+       contours committed at 82b5c35.
    * - DR-18
      - ``signoff run signoff/hdll.toml -D set=full`` reads the netlists in ``build/netlists``,
        which ``make sample`` writes only for the sample's cells, so on a clean clone the
@@ -187,26 +166,22 @@ described in Design.
        signoff run.
      - The ``netlists`` step of ``make check`` on a clean clone, and the full-set signoff runs
        after it.
-
-Cases from the third review of the plan: cost
----------------------------------------------
-
-The third review read the cost part of the plan. Its cases are kept here with what the cost
-work built and measured; the figures are in the Benchmark report, made by ``make benchmark``
-from the full run named there.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 32 24
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
+   * - DR-19
+     - One worker per data edge ran all nine table points, so the longest worker (3,066
+       evaluations in 9.6 min in the CI run of the first landing that its review read, whose
+       commit is not recorded) set a serial floor that more cores could not lower, and a
+       smaller step would have pushed it past 60 minutes.
+     - medium
+     - A constraint worker runs the three table points of one clock slew and data edge, with
+       its own run folder and one model load (DR-20), so the longest worker is one such row.
+       Playback runs once per grid point and takes each point's step from its results. The
+       CI budget is restated from the measured run in the Benchmark report.
+     - The core-minutes and wall minutes per step that ``make check`` prints.
    * - DR-20
-     - The CI sample has 108 constraint workers, each with its own model load (9.8 s) and step
-       check (20.8 to 50.3 s a table point), and neither was in the 92 core-minute total.
+     - The CI sample has 108 constraint workers, each with its own model load (9.8 s in
+       ``make benchmark`` at commit 32f97b6) and step check (20.8 to 50.3 s a table point, as
+       the third review of the plan measured them), and neither was in the 92 core-minute
+       total.
      - high
      - Every worker writes the evaluations and CPU seconds it spent by purpose into its
        results, and ``make benchmark`` gives the split of one job before and after the cost
@@ -227,8 +202,9 @@ from the full run named there.
        50 ps step outside, over 17 points an eighth of a breakpoint period apart. It was
        cheaper a reading, but its readings moved from the fixed step's by up to about 2 ps
        and by more than 0.2 ps from one point to the next over the period, past the step
-       check's 0.2 ps. A window from the clock's start only did no better: 0.20 ps periodic and 1.8 ps
-       largest in ``zoset bench --window`` at commit 24d5e5b, 4.4 times cheaper a reading.
+       check's 0.2 ps. A window from the clock's start only did no better: 0.20 ps periodic
+       and 1.8 ps largest in ``zoset bench --window`` at commit 24d5e5b, 4.4 times cheaper a
+       reading.
      - The Windowed fine step table of the Benchmark report.
    * - DR-22
      - Disturbance readings fall outside a window or stop anchored on the output's crossing:
@@ -260,41 +236,25 @@ from the full run named there.
      - The stop is computed from the stimulus before the run, a return after it is not
        simulated and must not be read back, and reaching the stop is still what makes an
        evaluation count. A pulse that would arrive after the stop is not run and reads as
-       carrying nothing: the first version of the fixed stop ran it, and a bracket probe at
-       setup -4.23 ns of hd dfxtp_1 at ss_125C_1v60 failed its read-back twice and stopped
-       ``zoset bench --window``.
+       carrying nothing. With the code of commit 24d5e5b, which ran such a pulse, a bracket
+       probe at setup -4.23 ns of hd dfxtp_1 at ss_125C_1v60 failed its read-back twice and
+       stopped ``zoset bench --window``.
      - ``StimulusReadBack.StopBeforeTheReturningEdge`` (just before and just after the stop,
        with and without a second point), ``DataPulse.ReturnAfterStopKeepsItsPoints`` and
        ``ConstraintDeck.PulseArrivingAfterTheStopIsNotRun``.
-
-Cases from the second review of the plan
-----------------------------------------
-
-A second review read the plan and the specification without simulating. Each of its three
-cases held for the plan as written, and the parts they concern are not built yet, so each
-rule is in Design, section Rules for parts not built yet, and each part stands on
-``signoff/pending``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 32 24
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
    * - SR-1
      - The off-grid check looked only at the centre of the last interval, (1.0, 1.0) ns, while
        most designs use slews in the first interval. Endpoints of hdll dfrtp_2 at
        tt_025C_1v80, run at four centres with ``zoset characterise --points
-       0.255:0.255,1:1,0.255:1,1:0.255`` and compared with bilinear interpolation of the
-       committed kit-comparison library, passed at (1.0, 1.0) but missed max(5%, 2 ps) at
+       0.255:0.255,1:1,0.255:1,1:0.255`` with the code of the inventory change (commit
+       c5d13ff) and compared with bilinear interpolation of the kit-comparison library
+       committed there, passed at (1.0, 1.0) but missed max(5%, 2 ps) at
        (0.255, 0.255) by 12.5 ps on a 156 ps D-fall setup and 4.7 ps on a 76 ps D-rise setup,
        and at the mixed centres by up to 9.7 ps.
      - high
      - The check runs at the centre of every grid cell, mixed ones included, and adds grid
-       lines until every centre passes. Not built yet.
+       lines until every centre passes (Design, section Rules for parts not built yet). Not
+       built yet.
      - Not built: ``zoset:check:off-grid``, which gives the figures.
    * - SR-2
      - Where the disturbance binds (dlxtn_1 hold, the clock gate's disabling edge), ``tq``
@@ -302,37 +262,25 @@ rule is in Design, section Rules for parts not built yet, and each part stands o
        correct points, and "g below 0.10" alone passes a hold 100 ps too large.
      - high
      - Playback finds the hold of the 0.10 crossing by bisection in the fresh run and bounds
-       its distance from the point on both sides. The CI sample gains a latch and a
-       clock-gate table point. Not built yet, because no latch or clock gate is built.
+       its distance from the point on both sides, and the CI sample gains a latch and a
+       clock-gate table point (Design, section Rules for parts not built yet). Not built yet,
+       because no latch or clock gate is built.
      - Not built: ``zoset:check:playback-disturbance``.
    * - SR-3
      - The SCE envelope took the larger hold where both contours have a point, so at a setup
        below one contour's asymptote it took the other's hold alone, a pair that fails when
        storing the other level.
      - high
-     - Hold counts as infinite below a contour's setup asymptote and as its end value past
-       its traced end, and the pair is played back in both side states. Not built yet.
+     - The pair is solved on the diagonal through the corner of the larger ``s0`` and the
+       larger ``t0`` of the two side states, at the crossing that lies further out, and it is
+       played back in both side states (Design, section Rules for parts not built yet). Not
+       built yet.
      - Not built: ``zoset:cell:sky130_fd_sc_hdll/sdfxtp_1``.
-
-Cases from the hd library work
-------------------------------
-
-These were found while building the hd library and the full set, each by a run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 32 24
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
    * - HD-1
      - Both hd cells miss the kit's 10% constraint median at tt_025C_1v80 (dfxtp_1 11.05%,
-       dfrtp_2 14.58%, from ``make full`` at commit b6f7147 and signoff's reference check,
-       as the Kit agreement notes give them). Left out of the
-       kit-comparison library, they leave it with no cell, and signoff judges a library with
+       dfrtp_2 14.58%, from ``make -j 8 full`` at commit b6f7147 and signoff's reference
+       check, as the Kit agreement notes give them). Left out of the kit-comparison library,
+       they leave it with no cell, and signoff judges a library with
        no cell, or a corner with no lib, as errors in every check and in the locked goal.
      - high
      - A left-out cell is listed in ``sets/left-out`` and goes into a library of its own,
@@ -347,7 +295,7 @@ These were found while building the hd library and the full set, each by a run.
    * - HD-2
      - hd dfxtp_1 at ss_125C_1v60, D falling, clock 1.5 ns, data 0.5 ns: the contour runs
        from setup 77 ps to 1488 ps in 54 points and took 526 evaluations at the checked
-       3.125 ps step, about 2 s each, so the hd sample alone would have taken most of the CI
+       3.125 ps step, about 2 s each, with the code of commit 0ab305d, so the hd sample alone would have taken most of the CI
        budget.
      - high
      - The contour is traced at a 50 ps trace step, on endpoints bisected there, and each
@@ -360,50 +308,93 @@ These were found while building the hd library and the full set, each by a run.
        full search) and the playback of every point in CI.
    * - HD-3
      - The clear arc RESET_B to Q carries no ``when``, so its tables must be those of the
-       slowest state of CLK and D. Measured in one state (CLK and D high), the fall
-       transition of hdll dfrtp_2 at 0.122 ns and 0.080 pF was 5% below the slowest state,
+       slowest state of CLK and D. Measured in one state (CLK and D high) with the code of
+       commit 0ab305d, the fall transition of hdll dfrtp_2 at 0.122 ns and 0.080 pF was 5% below the slowest state,
        at the edge of signoff's 5% arc bound.
      - medium
      - The clear and preset readings cover the four states of CLK and D and take the
        largest delay and the largest transition of each entry.
      - The clear-arc cases of the unit tests and signoff's arcs check on every library.
    * - HD-4
-     - The workers of ``make full`` at commit 799d462 took 621 core-minutes for its nine jobs
-       (85 minutes on 8 cores), with the ss jobs the dearest. A sample of hdll dfrtp_2 and hd dfxtp_1 at all
-       three corners each, with its playback, the unit tests under the sanitizers and the
-       signoff runs, would not finish within CI's 60 minutes on 8 cores.
+     - ``make -j 8 full`` at commit b6f7147 took 650.8 core-minutes (83.8 minutes on 8 cores)
+       for its nine jobs, and ``make check`` at commit cdda6a0 took 52 minutes on 8 cores
+       with hdll dfrtp_2 at ss_125C_1v60 left out of the sample. With that job in the sample,
+       CI would not have finished within its 60 minutes on 8 cores.
      - high
-     - The sample keeps hd dfxtp_1 at all three corners and hdll dfrtp_2 at tt_025C_1v60 and
-       tt_025C_1v80. hdll dfrtp_2 at ss_125C_1v60 runs in the full run, and CI signs off its
-       committed library with the rest of the full set. Since the cost work (DR-20 to DR-24)
-       that job is back in the sample, so that every configuration's sample is signed off
-       whole.
-     - The core-minutes per step that ``make check`` prints, and the full-set signoff runs.
+     - The cost work (DR-20 to DR-24) cut the job of hdll dfrtp_2 at ss_125C_1v60 from 74.7 to
+       53.6 core-minutes (the Benchmark report, Where the time goes), and the sample holds
+       that job again. ``make check`` took 40.0 minutes on 8 cores for its steps in sequence
+       at commit e23eb55 and 41.4 at commit 94c866c.
+     - The core-minutes and wall minutes per step that ``make check`` prints, and the Targets
+       of the Benchmark report.
    * - HD-5
      - Two CI runs of the same commit (af0c2b9) built hd sample libraries that differed at
        4 entries at ss_125C_1v60 and 2 at tt_025C_1v60 (a setup of 1.293 against 1.275 ns),
        so signoff's rebuilt check failed. Magic wrote the capacitors of each extraction in
        another order, the readings then differed by 1e-12 to 1e-10 ps, the traced points moved,
-       and the min-window pick moved along a nearly flat s + t valley.
+       and the pick of least ``s + t`` moved along a nearly flat valley of the contour.
      - high
      - ``magic/extract.tcl`` sorts and numbers the transistors and capacitors, so every
-       extraction writes the same bytes. The pick's sensitivity on a flat valley stays, and is
-       listed.
+       extraction writes the same bytes. The delivered pair is the stable-window pair
+       (Design, section Pairs and files), which is solved on a line across the contour and
+       so does not slide along the valley.
      - ``tests/extract_test.sh`` (two extractions equal, a missing cell refused), a step of
        ``make check``, and the rebuilt check of the hd sample.
    * - HD-6
      - ``make SET=full`` of the hd kit-comparison job of dfrtp_2 at commit cdda6a0 stopped on
        its table point D rising, both slews 0.5 ns: the step check kept 50 ps, whose readings
        were 0.16 ps off the 1 ps runs, and the reading noise near the setup endpoint was then
-       0.058 ps against 0.05 ps. The committed full set had been made at commit 799d462,
-       before independent-pair workers dropped their diagonal probe and before the extraction
-       was sorted, and ``make full`` had not been run since. Which change moved this point
-       was not isolated.
+       0.058 ps against 0.05 ps. Which change since ``make full`` at commit 799d462 moved this
+       point was not isolated.
      - high
      - The step check takes the reading noise near the setup endpoint as one of its
-       conditions, and halves the step while it is above 0.05 ps. That point now runs at
-       6.25 ps with 0.0015 ps of noise. The job's own noise gate stays.
+       conditions, and halves the step while it is above 0.05 ps. With the code of commit
+       b6f7147 that point runs at 6.25 ps with 0.0015 ps of noise. The job's own noise gate
+       stays.
      - ``StepCheck.NoiseJustInsideKeepsTheStep``, ``StepCheck.NoiseJustPastHalvesTheStep``,
        ``StepCheck.NoiseThatStaysTakesTheReferenceAndTheJobStops`` and
-       ``StepCheck.NoiseProbeWithoutCrossingFails``, and ``make full`` at the commit that
-       made the committed full set.
+       ``StepCheck.NoiseProbeWithoutCrossingFails``, and ``make -j 8 full`` at commits b6f7147
+       and 4ecc81a, which ran that job through.
+   * - DR-25
+     - hd dfxtp_1 at ss_125C_1v60, D rising, both slews 0.5 ns. The diagonal met the traced
+       polyline on a 98.7 ps segment whose chord lay 0.85 ps off the curve, and the same
+       curve sampled with the step lengths shifted along it moved a pair taken from the
+       polyline by 1.41 ps in setup and hold.
+     - medium
+     - The pair is solved on the diagonal itself by secant steps of the binding criterion from
+       the polyline crossing, so it carries a measured value and does not depend on where the
+       trace put its points (``solver::stable_window``).
+     - ``Gradients/StableWindowMoves.PairMovesUnderOnePicosecond`` (an analytic contour traced
+       with two step schedules, its crossing segment moved normal to itself, and ``s0`` and
+       ``t0`` moved in opposite senses, at two gradients).
+   * - DR-26
+     - hdll dfrtp_2's D-falling contour at 0.01 ns slews as one side state (``s0`` 167.9,
+       ``t0`` -36.0 ps) and the same contour 160 ps later in setup as the other. The right pair
+       is (365.8, 1.9) ps. The nearer crossing (337.4, -26.6) fails the later state, and a
+       corner from the smaller ``s0`` gives (205.8, 1.9), which fails at any hold.
+     - high
+     - The corner takes the larger ``s0`` and the larger ``t0`` of the states, and the pair is
+       the crossing furthest out. A state whose traced points all lie beyond the diagonal
+       meets it on its setup asymptote, and that bound must lie inside the chosen crossing.
+     - ``StableWindow.ScanEnvelopeTakesTheLargerCornerAndTheCrossingFurtherOut`` (the case
+       above, with either state listed first) and
+       ``StableWindow.ScanEnvelopeMovedInHoldTakesTheLargerHoldCorner`` (the same contour moved
+       in hold, where a corner from the smaller ``t0`` would be wrong). The scan cell itself is
+       not built yet.
+   * - DR-27
+     - A random draw of small moves never moved the old least-window pick past 1 ps at 39 of
+       54 table points, yet two points of nearly equal window, moved in opposite senses, make
+       it jump by several ps.
+     - low
+     - The stability cases use constructed worst-case moves. The same moves are applied to the
+       least-window pick on the committed contour of hd dfxtp_1 at ss_125C_1v60, D falling,
+       both slews 0.01 ns (commit 94c866c). There its two least windows lie 0.84 ps apart, so
+       normal moves of 0.2 ps do not move it past 1 ps, while the step schedule shifted by
+       half a step moves it 2.42 ps. The stable pair moves under 1 ps under every move.
+     - ``StableWindow.SameMovesFailTheLeastWindowPickAndPassTheStablePair``.
+   * - DR-29
+     - At a 5 ns clock slew the held-large search started at the data ramp plus 0.5 ns, inside
+       the lower half of the clock ramp, so the output did not capture and the job stopped.
+     - medium
+     - The search starts at the data ramp plus half the clock ramp plus 0.5 ns.
+     - ``HeldLarge.SlowClockStartsPastHalfItsRamp``.

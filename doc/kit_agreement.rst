@@ -34,11 +34,11 @@ hd       dfxtp_1   11.05%       5.23%             10%              no
 hd       dfrtp_2   14.58%       3.60%             10%              no
 =======  ========  ===========  ================  ===============  ============
 
-Every figure comes from ``make -j 8 full`` at commit b6f7147 on a clean clone, on
-2026-12-20, and signoff runs on its libraries. ``make -j 8 full`` at commit 4ecc81a, after the
-cost work, wrote the same bytes into both kit-comparison libraries (hdll's, and hd's library of
-left-out cells), since no independent endpoint moved (the Benchmark report), so the figures
-stand for the committed libraries:
+Every figure comes from ``make -j 8 full`` at commit b6f7147 on a clean clone and from the
+signoff runs below on its libraries. ``make -j 8 full`` at commit 4ecc81a wrote the same bytes
+into both kit-comparison libraries (hdll's, and hd's library of left-out cells), since no
+independent endpoint moved (the Benchmark report, section Moves against the last full run), so
+the figures stand for the committed libraries:
 
 * hdll dfrtp_2: ``signoff run signoff/hdll-kit.toml -D set=full`` on the full set's
   kit-comparison library, which passed (SIGNOFF PASS). That library equals the sample's, so
@@ -78,4 +78,6 @@ such drift (1.6 ps above and 1.8 ps below at the same points). All three
 read as if the flip-flop saw our clock edge about 25 to 30 ps earlier than the kit's at a
 1.5 ns clock slew, about 0.02 of the slew. These differences come from signoff's
 ``models/reference.tt_025C_1v80.csv`` of the hd run above. Finding what causes the drift is the
-next piece of work (design review case DR-14).
+next piece of work. It is the case of the plan's design review titled "Straight ramps on
+C-extracted hd netlists may not reach the kit's 10% constraint median", and the Design review
+holds its outcome for the hd cells as case HD-1.

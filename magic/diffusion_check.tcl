@@ -1,11 +1,4 @@
-# Diffusion areas and perimeters of the `zoset netlist` rule against Magic's extraction of
-# the kit GDS, for the six hdll cells (doc/netlists.rst). Run from the repository top:
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       magic/diffusion_check.tcl
-#
-# Magic's .ext and SPICE files go to build/diffusion_check and are never committed. The
-# report goes to reports/diffusion_check.txt.
+# Diffusion rule against Magic's extraction (see the Netlists notes, section Diffusion rule)
 
 set top [pwd]
 set pdk $::env(PDK_ROOT)

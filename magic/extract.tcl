@@ -1,11 +1,6 @@
-# Flat C-only extraction of sky130_fd_sc_hd cells from the kit GDS (doc/netlists.rst).
-# Run from the repository top, with the cells and the output folder in the environment:
-#
-#   CELLS="dfxtp_1 dfrtp_2" OUT=build/netlists/sky130_fd_sc_hd \
-#       magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/extract.tcl
-#
-# Magic's .ext files stay in OUT/magic. Any error quits with status 1, so make sees it.
+# Flat C-only extraction of hd cells (see the Netlists notes, section Extraction of the hd cells)
 
+# Quit with status 1 so that make stops
 proc fail {message} {
     puts stderr "extract.tcl: $message"
     quit -noprompt 1
@@ -41,11 +36,7 @@ proc cdl_ports {path cell} {
     return $found
 }
 
-# Magic's text with the schematic's port order. A '#' is dropped from net names, so that every
-# tool reads them as plain names, and a name that this would make twice is an error. Magic
-# writes its capacitors in an order that changes from run to run, which changes the
-# simulator's rounding and so the traced contours, so devices and capacitors are sorted and
-# numbered afresh.
+# Magic's netlist in the schematic's port order
 proc rewrite {path cell ports} {
     set f [open $path]
     set lines [split [read $f] "\n"]
@@ -67,6 +58,7 @@ proc rewrite {path cell ports} {
             lappend text ".subckt $cell [join $ports]"
             continue
         }
+        # Drop '#' from net names so that every tool reads them as plain names
         if {[string match {[XC]*} $line]} {
             foreach node [lrange $fields 1 [expr {[string match C* $line] ? 2 : 4}]] {
                 dict set names [string map {# {}} $node] $node 1
@@ -80,6 +72,8 @@ proc rewrite {path cell ports} {
             }
             continue
         }
+        # Sort and renumber devices and capacitors. Magic's capacitor order changes from run
+        # to run, and that order changes the simulator's rounding and so the traced contours.
         if {[string match .ends* $line]} {
             set number 0
             foreach device [lsort $devices] { lappend text "X$number [join $device]"; incr number }
@@ -105,11 +99,11 @@ foreach cell $::env(CELLS) {
     set ports [cdl_ports $cdl $name]
     if {[lsearch -exact [cellname list allcells] $name] < 0} { fail "$name is not in $gds" }
     load $name
-    # The kit's cells hold no subcells, so the netlist is flat as extracted
+    # Kit cells hold no subcells
     if {[cellname list children $name] ne ""} { fail "$name has subcells: [cellname list children $name]" }
     select top cell
 
-    # Capacitance to substrate and between nets, no wire resistance
+    # C-only extraction
     extract no resistance
     extract all
     ext2spice lvs

@@ -63,7 +63,7 @@ def mean_evaluations(root):
     counts = []
     for line in open(sample_jobs):
         fields = line.split()
-        if line.startswith("#") or len(fields) != 4 or fields[3] != "min-window":
+        if line.startswith("#") or len(fields) != 4 or fields[3] != "stable-window":
             continue
         library, corner, cell, _ = fields
         paths = glob.glob(os.path.join(root, library, corner, f"{cell}.constraints-*.*-*.json"))
@@ -131,7 +131,7 @@ PY
     echo
     echo "## Seconds per contour"
     echo
-    echo "The same worker traces one delivered contour (min-window rule, data rising) at each slew point, endpoints included."
+    echo "The same worker traces one delivered contour (stable-window rule, data rising) at each slew point, endpoints included."
     echo
     echo "| Slew (ns) | Step (ps) | CPU seconds | Evaluations | Points | Status |"
     echo "| --- | --- | --- | --- | --- | --- |"
@@ -298,7 +298,7 @@ print()
 print("| Library | Cell | Corner | Data edge | Contours | Mean | Smallest | Largest | At trace step | Traced again | Mean points |")
 print("| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
 for (library, cell, corner, rule, edge), points in sorted(rows.items()):
-    if rule != "min-window":
+    if rule != "stable-window":
         continue
     counts = [p["evaluations"] for p in points]
     coarse = sum(p.get("trace_evaluations", 0) for p in points)

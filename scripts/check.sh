@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# The project's test command: build, kit inventory, unit tests (also under the sanitizers), the
-# CI sample with its playback, and every signoff configuration run whole, on the sample just
-# built and on the committed full set. Prints signoff/pending and the core-minutes of each step.
+# Steps of make check
 set -u
 cd "$(dirname "$0")/.."
 if [ -z "${PDK_ROOT:-}" ]; then
@@ -34,13 +32,10 @@ step "split.py cases" tests/split_test.sh
 step "moves.py cases" tests/moves_test.sh
 step "extract.tcl cases" tests/extract_test.sh
 
-# Unit tests under the address and undefined-behaviour sanitizers. libngspice is not built
-# with them. In the run of `scripts/unit.sh build/sanitize/zoset_tests unit-sanitize` on
-# 2026-12-20 at commit b874938, every leak that LeakSanitizer reported was allocated by calloc
-# inside libngspice.so under a deck's source command: 8125 bytes in 119 allocations, of which
-# 8113 bytes in 113 came from the deck whose models are missing and 12 bytes in 6 from the
-# ConstraintDeck bench. We suppress only leaks with a libngspice frame in their allocation
-# stack, so a leak in our own code still fails the step.
+# Suppress only leaks with a libngspice frame in their allocation stack. libngspice is not
+# built with the sanitizers, and every leak LeakSanitizer reported in it came from a deck's
+# source command (the run is in the Design notes, section Checks). A leak in our own code
+# still fails the step.
 echo "leak:libngspice.so" > build/ci/leak-suppressions.txt
 
 # The unit tests, plain and under the sanitizers, run beside the sample, which keeps every core

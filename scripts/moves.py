@@ -91,7 +91,9 @@ def load(path):
     try:
         data = json.load(open(path))
         points = data["points"]
-        rule = data["rule"]
+        # The delivered rule was called min-window before the stable-window pair replaced it;
+        # both trace the same contour
+        rule = {"min-window": "stable-window"}.get(data["rule"], data["rule"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         fail(f"{path}: {error!r}")
     if not points:
@@ -126,7 +128,7 @@ def main():
                 move = abs(new[key] - old[key])
                 if job["endpoint"] is None or move > job["endpoint"][0]:
                     job["endpoint"] = (move, f"{key[:-3]} {where}", steps)
-            if rule == "min-window":
+            if rule == "stable-window":
                 distance, sag = polyline_distance([(p[0], p[1]) for p in old.get("contour", [])],
                                                   [(p[0], p[1]) for p in new.get("contour", [])])
                 if job["contour"] is None or distance > job["contour"][0]:

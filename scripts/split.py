@@ -7,7 +7,7 @@ RESULTS_DIR holds the job's CELL.constraints-*.json files, each with a "split" o
 evaluations and CPU seconds by purpose, and CELL.delays.json with its "cpu_seconds". PLAYBACK_DIR
 holds CELL.I-J.txt reports whose last line gives "# cpu_seconds X". Prints one tab-separated line
 per purpose (purpose, evaluations, CPU seconds) and a last line with the number of table points
-and data edges, which are the delivered contours of a min-window job. Fails on a missing or
+and data edges, which are the delivered contours of a stable-window job. Fails on a missing or
 garbled file, never reads one as zero.
 """
 import glob

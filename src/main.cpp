@@ -26,7 +26,7 @@ namespace {
 const char* usage = R"(usage: zoset COMMAND [--option value ...]
 
   netlist       --library L --cell C [--out FILE]
-  characterise  --library L --corner K --cell C --rule min-window|independent
+  characterise  --library L --corner K --cell C --rule stable-window|independent
                 --part constraints|constraints-rise|constraints-fall|delays|reference-check
                 [--out FILE] [--cache DIR] [--pushout 0.10] [--glitch 0.10] [--inventory FILE]
                 [--points CLOCK:DATA,...]   slews in ns instead of the kit's constraint grid
@@ -268,7 +268,7 @@ int playback(Options options)
     std::string results = absolute(take(options, "results"));
     std::string out = absolute(take(options, "out"));
     finish(options);
-    if (spec.rule == "min-window" && contours.empty())
+    if (spec.rule == "stable-window" && contours.empty())
         throw zoset::Error("playback of a delivered library needs --contours");
     auto result = zoset::check::playback(spec, liberty, contours, results);
     std::string text = zoset::check::report(result, spec);
@@ -431,7 +431,7 @@ int bench(Options options)
         auto step = core.choose_step(edge);
         int before = constraint.evaluations;
         double start = cpu_seconds();
-        auto result = core.contour(edge, zoset::solver::PairRule::min_window);
+        auto result = core.contour(edge, zoset::solver::PairRule::stable_window);
         double seconds = cpu_seconds() - start;
         std::cout << "contour_seconds rise " << slew << " " << seconds << " over " << constraint.evaluations - before
                   << " evaluations, " << result.contour.points.size() << " points, "

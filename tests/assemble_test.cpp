@@ -54,7 +54,7 @@ protected:
         spec.library = "sky130_fd_sc_hdll";
         spec.corner = "tt_025C_1v60";
         spec.cells = {"dfrtp_2"};
-        spec.rule = "min-window";
+        spec.rule = "stable-window";
         spec.results = folder_.string();
         spec.root = ZOSET_SOURCE_DIR;
         spec.run = "unit test";

@@ -35,7 +35,7 @@ zoset::job::LibrarySpec sample_spec()
     spec.library = "sky130_fd_sc_hdll";
     spec.corner = "tt_025C_1v60";
     spec.cells = {"dfrtp_2"};
-    spec.rule = "min-window";
+    spec.rule = "stable-window";
     spec.results = std::string(ZOSET_TEST_CASES) + "/job_results";
     spec.root = ZOSET_SOURCE_DIR;
     spec.run = "unit test";
@@ -194,6 +194,21 @@ TEST(Assemble, MissingPairLeavesTheCellOut)
     EXPECT_TRUE(assembled.library.cells.empty());
     ASSERT_EQ(assembled.omitted.size(), 1u);
     EXPECT_NE(assembled.omitted[0].reason.find("no pair"), std::string::npos);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(Assemble, PairWithoutItsMeasuredValueFails)
+{
+    auto spec = sample_spec();
+    auto folder = results_copy("zoset_job_pair", "dfrtp_2.constraints-rise.2-1.json", "\"pair\"", "\"unmeasured\"");
+    spec.results = folder.string();
+    std::string message;
+    try {
+        zoset::job::assemble(spec);
+    } catch (const zoset::Error& error) {
+        message = error.what();
+    }
+    EXPECT_NE(message.find("has a pair without its measured value"), std::string::npos) << message;
     std::filesystem::remove_all(folder);
 }
 

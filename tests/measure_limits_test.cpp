@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -163,8 +164,8 @@ TEST(StimulusReadBack, MissingPointFails)
 
 Surface doubling_table(std::vector<double> values)
 {
-    // the first offset is the data ramp, 0.01 ns over 0.6 of the swing, plus 0.5 ns
-    const double first = 0.01 / 0.6 * 1000 + 500;
+    // the first offset is the data ramp, 0.01 ns over 0.6 of the swing, half the clock ramp, plus 0.5 ns
+    const double first = 0.01 / 0.6 * 1000 * 1.5 + 500;
     return [values, first](double setup, double, double) {
         int k = static_cast<int>(std::lround(std::log2(setup / first)));
         if (k < 0 || k >= static_cast<int>(values.size()))
@@ -202,6 +203,19 @@ TEST(HeldLarge, FourthDoublingIsTheLast)
     EXPECT_THROW(measure::find_held_large(never), Error);
 }
 
+// At a 5 ns clock slew the clock ramp's lower half lasts 4.17 ns; a data edge inside it is not captured
+TEST(HeldLarge, SlowClockStartsPastHalfItsRamp)
+{
+    const double half_clock = 5.0 / 0.6 * 1000 / 2;
+    FakeBench bench([half_clock](double setup, double, double) {
+        return reading_of(setup > half_clock ? 300 : NAN);
+    });
+    bench.set_edge({true, 5.0, 0.01});
+    auto held = measure::find_held_large(bench);
+    EXPECT_NEAR(held.offset / ps, 2 * (0.01 / 0.6 * 1000 + half_clock + 500), 1e-6);
+    EXPECT_EQ(held.doublings, 1);
+}
+
 TEST(HeldLarge, NoCaptureFails)
 {
     FakeBench bench(doubling_table({300, NAN}));
@@ -237,6 +251,21 @@ TEST(ReadingNoise, GateJustInsideAndJustPast)
     FakeBench past(zigzag(1.01 * at_limit, near.setup));
     measure::Core past_core(past, {});
     EXPECT_THROW(past_core.measure_noise(edge, near), Error);
+}
+
+TEST(ReadingNoise, SixReadingsOverFiveHundredthsOfAPicosecond)
+{
+    std::vector<double> setups;
+    FakeBench bench([&setups](double setup, double hold, double) {
+        setups.push_back(setup);
+        return reading_of(pushout_tq(setup, hold));
+    });
+    measure::Core core(bench, {});
+    core.spread(edge, {100, 600});
+    ASSERT_EQ(setups.size(), 6u);
+    EXPECT_EQ(bench.evaluations, 6);
+    EXPECT_NEAR(*std::max_element(setups.begin(), setups.end()) - *std::min_element(setups.begin(), setups.end()),
+                0.05, 1e-9);
 }
 
 TEST(ReadingNoise, StraightLineHasNoSpread)
@@ -450,7 +479,7 @@ measure::PointResult traced(double early, double late)
 {
     FakeBench bench(disturbed(early, late));
     measure::Core core(bench, {});
-    return core.contour(edge, solver::PairRule::min_window);
+    return core.contour(edge, solver::PairRule::stable_window);
 }
 
 TEST(ContourDisturbance, JustInsideTheLimitCompletes)
@@ -501,7 +530,7 @@ measure::PointResult traced_at(FakeBench& bench, double checked_step)
 {
     bench.max_step = checked_step;
     measure::Core core(bench, {});
-    return core.contour(edge, solver::PairRule::min_window);
+    return core.contour(edge, solver::PairRule::stable_window);
 }
 
 int count_at(const std::vector<double>& steps, double step)
@@ -529,6 +558,7 @@ TEST(TraceStep, ContourTracedLongCorrectedShort)
     int coarse = count_at(bench.steps, 50 * ps);
     EXPECT_EQ(fine + coarse, static_cast<int>(bench.steps.size()));
     EXPECT_GT(result.trace_evaluations, 0);
+    EXPECT_EQ(result.trace_evaluations, coarse);
     EXPECT_LT(fine, coarse) << fine << " at 3.125 ps, " << coarse << " at 50 ps";
 }
 
@@ -542,7 +572,7 @@ TEST(Split, EveryEvaluationHasOnePurpose)
     bench.max_step = 50 * ps;
     auto check = core.choose_step(edge);
     ASSERT_LT(check.step, 50 * ps);
-    auto result = core.contour(edge, solver::PairRule::min_window);
+    auto result = core.contour(edge, solver::PairRule::stable_window);
     ASSERT_EQ(result.contour.status, solver::Status::complete) << result.contour.reason;
     core.spread(edge, measure::Core::noise_point(result.endpoints));
 
@@ -555,9 +585,12 @@ TEST(Split, EveryEvaluationHasOnePurpose)
         EXPECT_GT(bench.split[purpose].evaluations, 0) << purpose;
     int contour = 0;
     for (const char* purpose : {"held-large search", "endpoints", "trace-step predictor", "corrector and Jacobian",
-                                "rejected steps", "checked-step correction"})
+                                "rejected steps", "checked-step correction", "stable-window pair"})
         contour += bench.split[purpose].evaluations;
     EXPECT_EQ(contour, result.evaluations);
+    ASSERT_TRUE(result.pair.has_value());
+    EXPECT_GT(result.pair->evaluations, 0);
+    EXPECT_EQ(result.pair->evaluations, bench.split["stable-window pair"].evaluations);
 }
 
 TEST(TraceStep, FailedLongTraceIsTracedAgainShort)
@@ -642,6 +675,74 @@ TEST(TraceStep, CheckedStepAtTheTraceStepTracesOnce)
     EXPECT_DOUBLE_EQ(result.trace_step, 50 * ps);
     EXPECT_EQ(result.trace_evaluations, 0);
     EXPECT_EQ(count_at(bench.steps, 50 * ps), static_cast<int>(bench.steps.size()));
+}
+
+// Settle check (DR-30): with twice the usual gap after the storing pulse, tq reads late by
+// tq_shift, or the whole surface moves later in setup by setup_shift
+measure::SettleCheck settled(double tq_shift, double setup_shift)
+{
+    const measure::ConstraintBench* seen = nullptr;
+    double usual = 0;
+    FakeBench bench([&seen, &usual, tq_shift, setup_shift](double setup, double hold, double) {
+        const bool doubled = seen->store_gap() > 1.5 * usual;
+        return reading_of(pushout_tq(setup - (doubled ? setup_shift : 0), hold) + (doubled ? tq_shift : 0));
+    });
+    seen = &bench;
+    usual = bench.store_gap();
+    measure::Core core(bench, {});
+    auto point = core.endpoints(edge);
+    auto check = core.settle_check(point);
+    EXPECT_EQ(bench.store_gap(), usual);
+    return check;
+}
+
+TEST(SettleCheck, UsualGapAndItsDouble)
+{
+    auto check = settled(0, 0);
+    EXPECT_NEAR(check.gap, 1000, 1e-6);
+    EXPECT_NEAR(check.setup_move(), 0, 1e-9);
+    EXPECT_NEAR(check.tq_move(), 0, 1e-9);
+    EXPECT_NEAR(check.tq, 300, 1e-3);
+    EXPECT_TRUE(check.passed(0.1));
+}
+
+// tq at the held-large corner moves by the shift itself; the setup endpoint moves by the shift
+// over |df/ds| = 1.5 there, inside the limit
+TEST(SettleCheck, TqJustInsideAndJustPast)
+{
+    auto inside = settled(0.099, 0);
+    EXPECT_NEAR(inside.tq_move(), 0.099, 1e-6);
+    EXPECT_TRUE(inside.passed(0.1)) << inside.setup_move();
+    auto past = settled(0.101, 0);
+    EXPECT_NEAR(past.tq_move(), 0.101, 1e-6);
+    EXPECT_FALSE(past.passed(0.1));
+}
+
+// The endpoint is bisected to 0.01 ps, so the cases stand 0.02 ps either side of the limit
+TEST(SettleCheck, SetupJustInsideAndJustPast)
+{
+    auto inside = settled(0, 0.08);
+    EXPECT_NEAR(inside.setup_move(), 0.08, 0.011);
+    EXPECT_LT(inside.tq_move(), 1e-6);
+    EXPECT_TRUE(inside.passed(0.1));
+    auto past = settled(0, 0.12);
+    EXPECT_NEAR(past.setup_move(), 0.12, 0.011);
+    EXPECT_FALSE(past.passed(0.1));
+}
+
+TEST(SettleCheck, NoCrossingWithTheLongerGapFails)
+{
+    const measure::ConstraintBench* seen = nullptr;
+    double usual = 0;
+    FakeBench bench([&seen, &usual](double setup, double hold, double) {
+        return reading_of(seen->store_gap() > 1.5 * usual ? NAN : pushout_tq(setup, hold));
+    });
+    seen = &bench;
+    usual = bench.store_gap();
+    measure::Core core(bench, {});
+    auto point = core.endpoints(edge);
+    EXPECT_THROW(core.settle_check(point), Error);
+    EXPECT_EQ(bench.store_gap(), usual);
 }
 
 }  // namespace

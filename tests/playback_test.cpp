@@ -33,7 +33,7 @@ job::Spec report_spec()
     spec.library = "sky130_fd_sc_hdll";
     spec.corner = "tt_025C_1v60";
     spec.cell = "dfrtp_2";
-    spec.rule = "min-window";
+    spec.rule = "stable-window";
     return spec;
 }
 
@@ -165,7 +165,7 @@ struct StepResults {
     static std::string file(const std::string& code, const std::string& corner, const std::string& step)
     {
         return R"({"library": "sky130_fd_sc_hdll", "corner": ")" + corner + R"(", "cell": "dfrtp_2",
-                   "rule": "min-window", "reading_code": ")" + code + R"(",
+                   "rule": "stable-window", "reading_code": ")" + code + R"(",
                    "points": [{"max_step_ps": )" + step + "}]}";
     }
 };
@@ -195,4 +195,46 @@ TEST(CharacterisedStep, OtherCodeCornerOrGarbledFails)
 }
 
 }  // namespace
+// Written pair of a data edge: the setup of that edge and the hold of its returning edge, each
+// table's values all different, in ns
+namespace {
+
+model::Table table_of(double base)
+{
+    model::Table table;
+    table.index_1 = {0.01, 0.5, 1.5};
+    table.index_2 = {0.01, 0.5};
+    for (int i = 0; i < 3; ++i)
+        table.values.push_back({base + 0.01 * i, base + 0.01 * i + 0.001});
+    return table;
+}
+
+WrittenConstraints four_tables()
+{
+    return {table_of(0.1), table_of(0.2), table_of(0.3), table_of(0.4)};  // setup rise, setup fall, hold rise, hold fall
+}
+
+}  // namespace
+
+TEST(WrittenPair, EachEdgeTakesItsSetupAndItsReturningHold)
+{
+    const auto written = four_tables();
+    const auto rise = written_pair(written, true, 1.5, 0.5, "case");
+    EXPECT_NEAR(rise.setup, 121.0, 1e-9);  // setup_rise [2][1]
+    EXPECT_NEAR(rise.hold, 421.0, 1e-9);   // hold_fall [2][1]
+    const auto fall = written_pair(written, false, 0.5, 0.01, "case");
+    EXPECT_NEAR(fall.setup, 210.0, 1e-9);  // setup_fall [1][0]
+    EXPECT_NEAR(fall.hold, 310.0, 1e-9);   // hold_rise [1][0]
+}
+
+TEST(WrittenPair, PointOffTheIndexOrShortTableFails)
+{
+    auto written = four_tables();
+    EXPECT_THROW(written_pair(written, true, 1.0, 0.5, "case"), Error);
+    EXPECT_THROW(written_pair(written, true, 1.5, 1.5, "case"), Error);
+    written.hold_fall.values.pop_back();
+    EXPECT_THROW(written_pair(written, true, 1.5, 0.5, "case"), Error);
+    EXPECT_NO_THROW(written_pair(written, false, 1.5, 0.5, "case"));
+}
+
 }  // namespace zoset::check

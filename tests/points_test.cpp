@@ -29,7 +29,7 @@ job::Spec point_spec()
     spec.library = "sky130_fd_sc_hdll";
     spec.corner = "tt_025C_1v60";
     spec.cell = "dfrtp_2";
-    spec.rule = "min-window";
+    spec.rule = "stable-window";
     spec.root = ZOSET_SOURCE_DIR;
     spec.inventory = inventory::real_inventory_path();
     spec.run_folder = (std::filesystem::temp_directory_path() / "zoset_points_test").string();

@@ -689,22 +689,18 @@ TEST(SolverPairRule, MinWindowRefusesEmptyOrIncomplete) {
     EXPECT_THROW(min_window(incomplete), Error);
 }
 
-TEST(SolverPairRule, IndependentAndDispatch) {
+TEST(SolverPairRule, IndependentAndNames) {
     const Endpoints ends{69, -35, 2000, 2000};
     const Offsets kit = independent(ends);
     EXPECT_EQ(kit.setup, 69);
     EXPECT_EQ(kit.hold, -35);
 
-    // the independent pair needs no traced contour
-    Contour incomplete;
-    incomplete.status = Status::incomplete;
-    EXPECT_EQ(pick(PairRule::independent, incomplete, ends).hold, -35);
-    EXPECT_EQ(pick(PairRule::min_window, contour_of({{5, 7}}), ends).setup, 5);
-
-    EXPECT_EQ(pair_rule("min-window"), PairRule::min_window);
+    EXPECT_EQ(pair_rule("stable-window"), PairRule::stable_window);
     EXPECT_EQ(pair_rule("independent"), PairRule::independent);
-    EXPECT_EQ(to_string(PairRule::min_window), "min-window");
-    EXPECT_THROW(pair_rule("min_window"), Error);
+    EXPECT_EQ(to_string(PairRule::stable_window), "stable-window");
+    EXPECT_EQ(to_string(PairRule::independent), "independent");
+    EXPECT_THROW(pair_rule("min-window"), Error);
+    EXPECT_THROW(pair_rule("stable_window"), Error);
     EXPECT_THROW(pair_rule(""), Error);
     EXPECT_THROW(independent({std::nan(""), 0, 1, 1}), Error);
 }

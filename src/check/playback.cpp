@@ -151,6 +151,20 @@ WrittenConstraints read_written(const std::string& liberty_path, const std::stri
     return written;
 }
 
+solver::Offsets written_pair(const WrittenConstraints& written, bool rise, double clock_slew, double data_slew,
+                             const std::string& source)
+{
+    // The setup of this edge and the hold of its returning edge
+    size_t i = find(written.setup_rise.index_1, clock_slew, source + " index_1");
+    size_t j = find(written.setup_rise.index_2, data_slew, source + " index_2");
+    const auto& setup_table = rise ? written.setup_rise : written.setup_fall;
+    const auto& hold_table = rise ? written.hold_fall : written.hold_rise;
+    for (const model::Table* table : {&setup_table, &hold_table})
+        if (table->values.size() <= i || table->values[i].size() <= j)
+            throw Error(source + ": a constraint table is smaller than its index");
+    return {setup_table.values[i][j] * 1000, hold_table.values[i][j] * 1000};
+}
+
 double characterised_step(const job::Spec& spec, const std::string& results, bool rise,
                           std::pair<size_t, size_t> index)
 {
@@ -175,7 +189,7 @@ PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, 
     config.run_folder += "/playback" + (spec.grid_point ? "-" + job::grid_point_name(*spec.grid_point) : "");
     job::enter(config.run_folder);
     measure::ConstraintBench bench(config, nullptr);
-    bool delivered = spec.rule == "min-window";
+    bool delivered = spec.rule == "stable-window";
 
     auto indices = job::grid_points(spec, setup);
 
@@ -216,13 +230,9 @@ PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, 
                     add(result, item);
                 };
 
-                // Written pair: the setup of this edge and the hold of its returning edge
-                size_t i = find(written.setup_rise.index_1, clock_slew, liberty_path + " index_1");
-                size_t j = find(written.setup_rise.index_2, data_slew, liberty_path + " index_2");
-                const auto& setup_table = rise ? written.setup_rise : written.setup_fall;
-                const auto& hold_table = rise ? written.hold_fall : written.hold_rise;
-                double pair_setup = setup_table.values[i][j] * 1000;
-                double pair_hold = hold_table.values[i][j] * 1000;
+                const solver::Offsets pair = written_pair(written, rise, clock_slew, data_slew, liberty_path);
+                const double pair_setup = pair.setup;
+                const double pair_hold = pair.hold;
 
                 if (!delivered) {
                     check("setup endpoint", pair_setup, held.offset / ps);

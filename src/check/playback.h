@@ -5,6 +5,7 @@
 
 #include "job/job.h"
 #include "model/library.h"
+#include "solver/types.h"
 
 namespace zoset::check {
 
@@ -44,6 +45,11 @@ struct WrittenConstraints {
 // Reads a written library's constraint tables of one cell and pin
 WrittenConstraints read_written(const std::string& liberty_path, const std::string& cell,
                                 const std::string& pin, const std::string& related_pin);
+
+// Written pair in ps of a data edge at a table point: the setup of that edge and the hold of
+// its returning edge. source names the library in errors.
+solver::Offsets written_pair(const WrittenConstraints& written, bool rise, double clock_slew, double data_slew,
+                             const std::string& source);
 
 // Time step in ps that a grid point's characterisation chose, from its results in folder
 // results; results of another binary's reading code fail

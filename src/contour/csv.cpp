@@ -14,11 +14,12 @@ namespace {
 // Each row fills the value column of its criterion and leaves the other empty, because a
 // pushout is a time and a disturbance a share of the swing
 const char* const kHeader =
-    "pin,edge,side_state,clock_slew_ns,data_slew_ns,setup_ns,hold_ns,criterion,value_ns,value_swing,kind,status";
+    "pin,edge,side_state,clock_slew_ns,data_slew_ns,setup_ns,hold_ns,criterion,value_ns,value_swing,kind,status,window_excess_ns";
 const char* const kValueNote =
     "value_ns is the pushout criterion's value, the output time minus its target, in ns. "
-    "value_swing is the disturbance criterion's value as a share of the swing.";
-constexpr size_t kColumns = 12;
+    "value_swing is the disturbance criterion's value as a share of the swing. "
+    "window_excess_ns is the picked pair's setup plus hold over the least setup plus hold of the traced points, in ns.";
+constexpr size_t kColumns = 13;
 constexpr double kPsPerNs = 1000;
 
 [[noreturn]] void fail(const std::string& what) { throw Error("contour file: " + what); }
@@ -164,7 +165,11 @@ std::string write_csv(const std::vector<std::string>& comment, const std::vector
             << number(row.data_slew_ns) << ',' << measured(row.setup_ns, "setup_ns") << ','
             << measured(row.hold_ns, "hold_ns") << ',' << to_string(row.criterion) << ','
             << (pushout ? value : "") << ',' << (pushout ? "" : value) << ','
-            << solver::to_string(row.kind) << ',' << solver::to_string(row.status) << "\n";
+            << solver::to_string(row.kind) << ',' << solver::to_string(row.status) << ',';
+        const bool picked = row.kind == solver::Kind::picked;
+        if (picked != row.window_excess_ns.has_value())
+            fail("row of " + row.pin + (picked ? " is picked without" : " is not picked but has") + " a window excess");
+        out << (picked ? measured(*row.window_excess_ns, "window_excess_ns") : "") << "\n";
     }
     return out.str();
 }
@@ -232,6 +237,10 @@ File read_csv(std::istream& in, const std::string& source) {
         }
         row.kind = at.kind(fields[10]);
         row.status = at.status(fields[11]);
+        if (row.kind == solver::Kind::picked)
+            row.window_excess_ns = at.real(fields[12], "window_excess_ns");
+        else if (!fields[12].empty())
+            at.fail("window_excess_ns '" + fields[12] + "' is set on a row that is not picked");
         file.records.push_back(row);
     }
     if (in.bad()) fail(source + ": read error");

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <istream>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -34,6 +35,7 @@ struct Record {
     double value = 0;
     solver::Kind kind = solver::Kind::traced;
     solver::Status status = solver::Status::complete;
+    std::optional<double> window_excess_ns;  // picked rows only: setup plus hold over the least on the contour
 };
 
 struct File {

@@ -91,9 +91,9 @@ Assembled assemble(const LibrarySpec& spec)
     inventory.corner(spec.library, spec.corner);
     auto kit = inventory.header(spec.library);
     std::string lef = kit::kit_lef_path(spec.library);
-    bool delivered = spec.rule == "min-window";
+    bool delivered = spec.rule == "stable-window";
     if (!delivered && spec.rule != "independent")
-        throw Error("pair rule '" + spec.rule + "' is neither min-window nor independent");
+        throw Error("pair rule '" + spec.rule + "' is neither stable-window nor independent");
 
     // Header
     model::Header& header = out.library.header;
@@ -112,7 +112,7 @@ Assembled assemble(const LibrarySpec& spec)
         "Units, thresholds, slew derate and index grids come from zoset inventory, which read them from " +
             kit.path + "; every table value is from this project's own ngspice runs.",
         std::string("Setup and hold pairs: ") +
-            (delivered ? "min-window rule (least setup plus hold on the traced contour)."
+            (delivered ? "stable-window rule (the contour point on the diagonal through its asymptote corner, solved on that line)."
                        : "independent rule (bisection endpoints, the other offset held large)."),
     };
 
@@ -232,13 +232,13 @@ Assembled assemble(const LibrarySpec& spec)
                                               kind == "corner" ? solver::Kind::corner : solver::Kind::traced});
                 }
                 contour.points.push_back({{held, point.at("hold_ps")}, point.at("hold_value_ps"), solver::Kind::endpoint});
-                double picked_value = 0;
-                for (const auto& row : point.at("contour"))
-                    if (row.at(0) == setup && row.at(1) == hold)
-                        picked_value = row.at(2);
-                contour.points.push_back({{setup, hold}, picked_value, solver::Kind::picked});
+                if (!point.contains("pair"))
+                    throw Error(constraints_path + ": " + where + " has a pair without its measured value");
+                const auto& pair = point.at("pair");
+                contour.points.push_back({{setup, hold}, pair.at("value_ps"), solver::Kind::picked});
                 std::vector<contour::Criterion> binding(contour.points.size(), contour::Criterion::pushout);
                 auto rows = contour::records(table_point, contour, binding);
+                rows.back().window_excess_ns = pair.at("window_excess_ps").get<double>() / 1000;
                 auto& cell_rows = out.contours[name];
                 cell_rows.insert(cell_rows.end(), rows.begin(), rows.end());
             }

@@ -15,7 +15,7 @@ struct LibrarySpec {
     std::string library;  // sky130_fd_sc_hdll
     std::string corner;
     std::vector<std::string> cells;
-    std::string rule;             // min-window or independent
+    std::string rule;             // stable-window or independent
     std::string results;          // folder of CELL.constraints-EDGE.I-J.json and CELL.delays.json
     std::string root = ".";
     std::string run;              // names the run in generated files

@@ -131,8 +131,8 @@ Setup prepare(const Spec& spec)
     if (std::find(setup.cell.libraries.begin(), setup.cell.libraries.end(), spec.library) ==
         setup.cell.libraries.end())
         throw Error(spec.cell + " is not planned for " + spec.library);
-    if (spec.rule != "min-window" && spec.rule != "independent")
-        throw Error("pair rule '" + spec.rule + "' is neither min-window nor independent");
+    if (spec.rule != "stable-window" && spec.rule != "independent")
+        throw Error("pair rule '" + spec.rule + "' is neither stable-window nor independent");
 
     // Header and grids as the inventory read them
     auto kit = inventory::load(inventory_path(spec.root, spec.inventory));
@@ -357,7 +357,7 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
     settings.pushout = spec.pushout;
     settings.glitch = spec.glitch;
     measure::Core core(bench, settings);
-    bool trace = spec.rule == "min-window";
+    bool trace = spec.rule == "stable-window";
     auto rule = solver::pair_rule(spec.rule);
 
     // Each file of the worker: its table points, and the evaluations and CPU seconds spent on
@@ -397,6 +397,21 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
                 log(where + ": reading noise " + std::to_string(noise) + " ps, spread near the hold asymptote " +
                     std::to_string(hold_end_spread) + " ps");
 
+                // Settle check at the fastest slews of each cell and corner (DR-30)
+                std::optional<measure::SettleCheck> settle;
+                if (clock_slew == setup.clock_slews.front() && data_slew == setup.data_slews.front()) {
+                    settle = core.settle_check(result);
+                    log(where + ": settle check with a gap of " + std::to_string(settle->gap) + " ps and twice that: setup " +
+                        std::to_string(settle->setup) + " and " + std::to_string(settle->setup_doubled) + " ps, tq " +
+                        std::to_string(settle->tq) + " and " + std::to_string(settle->tq_doubled) + " ps");
+                    // A miss is recorded and listed, not fatal: lengthening the gap up to 8 ns did not
+                    // bring the move under the limit, since it grows about 0.1 ps with each doubling
+                    if (!settle->passed(settings.settle_limit))
+                        log(where + ": settle check missed: the setup endpoint moved " +
+                            std::to_string(settle->setup_move()) + " ps and tq " + std::to_string(settle->tq_move()) +
+                            " ps, against " + std::to_string(settings.settle_limit) + " ps");
+                }
+
                 json point = {
                     {"pin", arc.pin},
                     {"edge", rise ? "rise" : "fall"},
@@ -427,7 +442,21 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
                 }
                 if (result.picked)
                     point["picked"] = {result.picked->setup, result.picked->hold};
-                else if (!trace)
+                if (settle)
+                    point["settle"] = {{"gap_ps", settle->gap},
+                                       {"setup_ps", {settle->setup, settle->setup_doubled}},
+                                       {"tq_ps", {settle->tq, settle->tq_doubled}},
+                                       {"limit_ps", settings.settle_limit},
+                                       {"passed", settle->passed(settings.settle_limit)}};
+                if (result.pair)
+                    point["pair"] = {{"value_ps", result.pair->value},
+                                     {"window_excess_ps", result.pair->excess},
+                                     {"corner_ps", {result.pair->corner.setup, result.pair->corner.hold}},
+                                     {"crossing_ps", {result.pair->crossing.setup, result.pair->crossing.hold}},
+                                     {"evaluations", result.pair->evaluations}};
+                if (!result.pick_error.empty())
+                    point["reason"] = result.pick_error;
+                if (!result.picked && !trace)
                     point["picked"] = {result.endpoints.setup, result.endpoints.hold};
                 points.push_back(point);
                 log(where + ": setup " + std::to_string(result.endpoints.setup) + " hold " +

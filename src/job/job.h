@@ -16,7 +16,7 @@ struct Spec {
     std::string library;  // sky130_fd_sc_hdll
     std::string corner;   // tt_025C_1v60
     std::string cell;     // dfrtp_2
-    std::string rule;     // min-window or independent
+    std::string rule;     // stable-window or independent
     std::string root = ".";       // project root: cells/, decks/, build/
     std::string netlist;          // default build/netlists/LIBRARY/LIBRARY__CELL.spice
     std::string run_folder;       // default build/runs/LIBRARY/CORNER/CELL

@@ -163,10 +163,10 @@ bool reads_back(std::optional<double> clock, std::optional<double> data_first, s
                      : !data_second);
 }
 
-ConstraintBench::ConstraintBench(BenchConfig config, NoDeck) : config_(std::move(config)) {}
+ConstraintBench::ConstraintBench(BenchConfig config, NoDeck) : config_(std::move(config)), quiet_(quiet) {}
 
 ConstraintBench::ConstraintBench(BenchConfig config, std::shared_ptr<cache::Store> cache)
-    : config_(std::move(config)), cache_(std::move(cache))
+    : config_(std::move(config)), cache_(std::move(cache)), quiet_(quiet)
 {
     const auto& cell = config_.cell;
     const auto& arc = cell.constraints.front();
@@ -202,10 +202,19 @@ double ConstraintBench::stop_time(double setup) const
 
 double ConstraintBench::reference_time(double setup) const
 {
-    return quiet + std::max({std::max(setup, span_setup_) + data_ramp() / 2, clock_ramp() / 2, 0.0});
+    return quiet_ + std::max({std::max(setup, span_setup_) + data_ramp() / 2, clock_ramp() / 2, 0.0});
 }
 
 double ConstraintBench::data_ramp() const { return full_ramp(edge_.data_slew_ns, config_.levels); }
+
+double ConstraintBench::store_gap() const { return quiet_ - second_edge; }
+
+void ConstraintBench::set_store_gap(double gap)
+{
+    if (!(gap > 0) || !std::isfinite(gap))
+        throw Error("the gap after the storing pulse must be positive");
+    quiet_ = second_edge + gap;
+}
 
 double ConstraintBench::clock_ramp() const { return full_ramp(edge_.clock_slew_ns, config_.levels); }
 
@@ -245,7 +254,7 @@ std::string ConstraintBench::key(double setup, double hold) const
                              number(edge_.clock_slew_ns) + " data " + number(edge_.data_slew_ns) +
                              " window " + number(window_) + " step " + number(max_step) + " span " +
                              number(span_setup_) + " " + number(span_hold_) +
-                             " setup " + number(setup) + " hold " + number(hold));
+                             " setup " + number(setup) + " hold " + number(hold) + " quiet " + number(quiet_));
 }
 
 Reading ConstraintBench::read(double setup, double hold)
@@ -341,10 +350,10 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
 
     // stimulus read back
     auto clock_direction = config_.cell.clock_rise ? Direction::rise : Direction::fall;
-    auto clock_cross = crossing(wave.time, wave.node(clock), vdd * config_.levels.input, clock_direction, quiet);
+    auto clock_cross = crossing(wave.time, wave.node(clock), vdd * config_.levels.input, clock_direction, quiet_);
     auto data_direction = rise ? Direction::rise : Direction::fall;
     auto back_direction = rise ? Direction::fall : Direction::rise;
-    auto data_first = crossing(wave.time, wave.node(data), vdd * config_.levels.input, data_direction, quiet);
+    auto data_first = crossing(wave.time, wave.node(data), vdd * config_.levels.input, data_direction, quiet_);
     std::optional<double> data_second;
     if (data_first)
         data_second = crossing(wave.time, wave.node(data), vdd * config_.levels.input, back_direction, *data_first);
@@ -376,7 +385,9 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
 HeldLarge find_held_large(ConstraintBench& bench)
 {
     HeldLarge held;
-    held.offset = bench.data_ramp() + 0.5e-9;
+    // Past half the clock ramp, since a data edge inside the lower half of a slow clock ramp
+    // is not captured (DR-29)
+    held.offset = bench.data_ramp() + bench.clock_ramp() / 2 + 0.5e-9;
     bench.set_span(held.offset, held.offset);
     auto first = bench.read(held.offset, held.offset);
     if (!first.crossed || !first.final_ok)

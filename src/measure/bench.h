@@ -132,6 +132,11 @@ public:
     double data_ramp() const;
     double clock_ramp() const;
 
+    // Gap in s between the end of the pulse that stores the old value and the earliest data
+    // edge; the settle check runs at twice the usual one (DR-30)
+    double store_gap() const;
+    void set_store_gap(double gap);
+
 protected:
     // For a bench whose simulate is its own: loads no deck and keeps no cache
     struct NoDeck {};
@@ -150,6 +155,7 @@ private:
     double window_ = 4e-9;
     double span_setup_ = 0;
     double span_hold_ = 0;
+    double quiet_ = 0;  // s, end of the quiet time after the storing pulse
 };
 
 // Sets a bench's purpose for the life of the guard and restores the one before
@@ -185,7 +191,7 @@ struct HeldLarge {
     int doublings = 0;
 };
 
-// Starts at the data ramp plus 0.5 ns and doubles until tq moves by less than 0.5 ps,
+// Starts at the data ramp plus half the clock ramp plus 0.5 ns and doubles until tq moves by less than 0.5 ps,
 // at most four times
 constexpr double held_settle = 0.5e-12;  // s
 constexpr int held_doublings = 4;

@@ -5,6 +5,7 @@
 
 #include "solver/bisect.h"
 #include "solver/pick.h"
+#include "spice/session.h"
 
 namespace zoset::measure {
 
@@ -306,6 +307,17 @@ solver::Endpoints Core::bisect_endpoints(double held, double* setup_value, doubl
     return endpoints;
 }
 
+// Pushout: tq minus its target, in ps
+solver::Criterion Core::criterion()
+{
+    return [this](solver::Offsets at) -> std::optional<double> {
+        Reading reading = read(at);
+        if (!reading.carried || !reading.crossed || !reading.final_ok)
+            return std::nullopt;
+        return reading.tq / ps - target_;
+    };
+}
+
 // A step check that picks a short step makes every evaluation dearer, so the contour is
 // traced at the longer trace step, on endpoints bisected there, and each of its points is
 // then corrected at the checked step. The trace step only moves the points by a few ps in tq,
@@ -314,12 +326,7 @@ solver::Endpoints Core::bisect_endpoints(double held, double* setup_value, doubl
 // would then start or end away from the asymptotes, or when the trace or a correction fails.
 solver::Contour Core::trace(const solver::Endpoints& endpoints, PointResult& result)
 {
-    solver::Criterion criterion = [this](solver::Offsets at) -> std::optional<double> {
-        Reading reading = read(at);
-        if (!reading.carried || !reading.crossed || !reading.final_ok)
-            return std::nullopt;
-        return reading.tq / ps - target_;
-    };
+    solver::Criterion criterion = this->criterion();
     const double step = bench_.max_step;
     result.trace_step = step;
 
@@ -439,10 +446,71 @@ PointResult Core::contour(const Edge& edge, solver::PairRule rule)
                                     " ps; switching criteria is not built";
         }
     }
-    if (result.contour.status == solver::Status::complete)
-        result.picked = solver::pick(rule, result.contour, result.endpoints);
+    // Pair of the rule. A contour that does not meet the diagonal, or whose solve on it fails,
+    // gets no pair, so nothing is written for its table point.
+    if (result.contour.status == solver::Status::complete) {
+        if (rule == solver::PairRule::independent) {
+            result.picked = solver::independent(result.endpoints);
+        } else {
+            Purpose purpose(bench_, "stable-window pair");
+            solver::CorrectorLimits limits = settings_.trace.corrector;
+            limits.noise = settings_.noise_limit;
+            try {
+                result.pair = solver::stable_window({{&result.contour, result.endpoints, criterion()}}, limits);
+                result.picked = result.pair->at;
+            } catch (const spice::SimulatorError&) {
+                throw;
+            } catch (const Error& error) {
+                result.pick_error = error.what();
+            }
+        }
+    }
     result.evaluations += bench_.evaluations - before;
     return result;
+}
+
+SettleCheck Core::settle_check(const PointResult& point)
+{
+    // At the reference step, because the point's own step may read up to the accuracy limit off
+    // it, and moving the timeline by the gap alone moved tq by 0.1 ps at 12.5 and 50 ps steps
+    Purpose purpose(bench_, "settle check");
+    bench_.set_edge(point.edge);
+    target_ = point.target;
+    bench_.settle(point.held * ps, point.target * ps);
+    const double usual = bench_.store_gap();
+    const double step = bench_.max_step;
+    bench_.max_step = settings_.reference_step;
+
+    SettleCheck check;
+    check.gap = usual / ps;
+    auto measure = [&](double gap, double& setup, double& tq) {
+        bench_.set_store_gap(gap);
+        seen_.clear();
+        const Reading held = read({point.held, point.held});
+        if (!held.crossed)
+            throw Error("settle check: no output crossing at the held-large offsets with a gap of " + text(gap / ps) +
+                        " ps");
+        tq = held.tq / ps;
+        auto predicate = [this](solver::Offsets at) { return passes(read(at)); };
+        solver::BisectLimits limits;
+        limits.first_step = 1.0;
+        limits.resolution = settings_.settle_resolution;
+        setup = solver::bisect(predicate, {point.endpoints.setup + 5.0, point.held}, solver::Axis::setup, -1, limits)
+                    .passing.setup;
+    };
+    try {
+        measure(usual, check.setup, check.tq);
+        measure(2 * usual, check.setup_doubled, check.tq_doubled);
+    } catch (...) {
+        bench_.set_store_gap(usual);
+        bench_.max_step = step;
+        seen_.clear();
+        throw;
+    }
+    bench_.set_store_gap(usual);
+    bench_.max_step = step;
+    seen_.clear();
+    return check;
 }
 
 }  // namespace zoset::measure

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <map>
 #include <optional>
 #include <string>
@@ -24,6 +25,8 @@ struct CoreSettings {
     // ss_125C_1v60, D rising, clock 0.5 ns, data 0.01 ns, its run of the setup endpoint failed
     // in ngspice (timestep too small) at 0.5 and again at 0.25 ps, which stops the job.
     double reference_step = 1e-12;
+    double settle_limit = 0.1;        // ps, largest move of the settle check
+    double settle_resolution = 0.01;  // ps, of its endpoint bisection
     int step_halvings = 5;
     double trace_step = 50e-12;   // s, time step of the trace that is then corrected at the checked step
     double trace_endpoint_gap = 2;  // ps, largest move of an endpoint between the two steps
@@ -63,6 +66,8 @@ struct PointResult {
     bool traced = false;
     solver::Contour contour;
     std::optional<solver::Offsets> picked;
+    std::optional<solver::StablePair> pair;  // stable-window rule only
+    std::string pick_error;                  // why a complete contour has no pair
     double worst_disturbance = 0;  // share of the swing, over the contour's points
     int evaluations = 0;
     double trace_step = 0;          // s, the step the contour was traced at
@@ -70,6 +75,20 @@ struct PointResult {
     std::string trace_fallback;     // why the contour was traced again at the checked step, if it was
     std::optional<solver::Endpoints> trace_endpoints;  // bisected at the trace step
     std::string trace_endpoint_error;                  // why there are none
+};
+
+// Whether the cell's internal nodes settle between the storing pulse and the data edge (DR-30):
+// the setup endpoint, at the held-large hold, and the nominal tq read with the usual gap and
+// with twice that gap
+struct SettleCheck {
+    double gap = 0;                // ps
+    double setup = 0;              // ps, at the usual gap
+    double setup_doubled = 0;      // ps
+    double tq = 0;                 // ps
+    double tq_doubled = 0;         // ps
+    double setup_move() const { return std::abs(setup_doubled - setup); }
+    double tq_move() const { return std::abs(tq_doubled - tq); }
+    bool passed(double limit) const { return setup_move() < limit && tq_move() < limit; }
 };
 
 // Evaluation of the pass rule and the binding criterion on a bench
@@ -110,6 +129,10 @@ public:
     PointResult endpoints(const Edge& edge);
     PointResult contour(const Edge& edge, solver::PairRule rule);
 
+    // Settle check at a point whose endpoints and target are known, at the bench's step. Leaves
+    // the bench at its usual gap.
+    SettleCheck settle_check(const PointResult& point);
+
     const CoreSettings& settings() const { return settings_; }
 
 private:
@@ -118,6 +141,7 @@ private:
                                        const solver::Endpoints* near = nullptr);
     solver::Contour trace(const solver::Endpoints& endpoints, PointResult& result);
     Reading read(solver::Offsets at);
+    solver::Criterion criterion();
     bool passes(const Reading& reading) const;
 
     ConstraintBench& bench_;

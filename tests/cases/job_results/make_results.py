@@ -26,12 +26,14 @@ for edge in ("rise", "fall"):
                 "setup_value_ps": -0.1, "hold_value_ps": -0.05,
                 "traced": True, "evaluations": 100, "status": "complete", "reason": "",
                 "worst_disturbance": 0.01, "contour": contour, "picked": contour[1][:2],
+                "pair": {"value_ps": -0.02, "window_excess_ps": 2.5 + k, "corner_ps": [setup, hold],
+                         "crossing_ps": contour[1][:2], "evaluations": 2},
             }
             results = {
                 "generator": "tests/cases/job_results/make_results.py, made up for tests",
                 "reading_code": "made up for tests",
                 "library": "sky130_fd_sc_hdll", "corner": "tt_025C_1v60", "cell": "dfrtp_2",
-                "rule": "min-window", "grid_point": [i, j], "points": [point],
+                "rule": "stable-window", "grid_point": [i, j], "points": [point],
             }
             path = folder / f"dfrtp_2.constraints-{edge}.{i}-{j}.json"
             path.write_text(json.dumps(results, indent=1) + "\n")

@@ -2,12 +2,19 @@
 
 Zoset characterises the setup/hold trade-off of sky130 sequential cells. For every constraint
 table point it traces the whole contour of (setup, hold) pairs that give the same clock-to-Q
-pushout, with the Euler-Newton method of Srivastava and Roychowdhury (DAC 2007), picks one pair
-from it for Liberty and writes the contour beside the library. Every number comes from our own
-ngspice runs (the header values and index grids are the kit's). The libraries are for corners
-that the kits do not ship (tt_025C_1v60 and ss_125C_1v60). A comparison library at the kit's own
-tt_025C_1v80 holds the cells whose setup and hold agree with the kit's tables within the
-specification's bound, which today is hdll dfrtp_2 alone (see the Kit agreement notes).
+pushout, with the Euler-Newton method of Srivastava and Roychowdhury (DAC 2007), writes one pair
+from it into Liberty and writes the contour beside the library. The pair is the contour's point
+on the diagonal through its asymptote corner (the stable-window rule of the Design notes).
+Table values come from our own ngspice runs. The header units, thresholds and slew derate and
+the index grids come from the kit's Liberty header and tables, which `zoset inventory` reads,
+and the cell areas from the kit's LEF.
+
+The delivered libraries are for corners that the kits do not ship (tt_025C_1v60 and
+ss_125C_1v60). The cells built so far are hdll dfrtp_2, hd dfxtp_1 and hd dfrtp_2. At the
+kit's own tt_025C_1v80 a comparison library with independent pairs holds the cells whose setup
+and hold agree with the kit's tables within the specification's bound. For hdll that is
+dfrtp_2. Both hd cells miss the 10% bound, so they are left out and there is no hd comparison
+library (see the Kit agreement notes).
 
 ## Commands
 
@@ -55,6 +62,24 @@ inventory` writes from the kit's Liberty headers together with `doc/inventory.rs
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `make check` prints the last
 line of each configuration, the playback summary, `signoff/pending` (every item of the
 specification that is not built or not met yet) and the core-minutes of each step.
+
+## What the libraries hold
+
+Each cell of a written library has its pg_pin groups, pin directions and capacitances, the ff
+group and function strings, clock-to-Q delay and transition tables, the RESET_B to Q clear
+tables of dfrtp_2 (fall delay and transition), and setup and hold tables on D. The following
+are not written yet, and each stands on `signoff/pending` under its key.
+
+| Missing | What a timer does without it | Pending key |
+| --- | --- | --- |
+| min_pulse_width on CLK and RESET_B | OpenSTA's `report_check_types -min_pulse_width` finds nothing to check | `zoset:liberty:min-pulse-width` |
+| internal_power and leakage_power groups | `report_power` gives 0 internal and 0 leakage power | `zoset:liberty:power` |
+| max_transition on Q | OpenSTA checks the slew of Q only against the library's default_max_transition (1.5 ns) | `zoset:liberty:max-transition` |
+| timing_sense on the clock arcs | OpenSTA reads the arcs without it and gives no message | `zoset:liberty:timing-sense` |
+| recovery and removal on RESET_B | the release of RESET_B is not checked against CLK | `zoset:arc:recovery-removal` |
+
+The comment at the top of each committed library, under `liberty/` and `liberty/sample`, names
+the command and the run that made it.
 
 ## Layout
 
