@@ -75,7 +75,9 @@ Template                        Use
 ==============================  ====================================================================
 
 The clock first pulses once with 20 ps edges to store the old value, then makes the
-reference edge. A Liberty transition ``T`` is applied as a straight full-swing ramp of
+reference edge. The storing pulse ends 0.5 ns before the earliest data edge. A settle check at
+each job's fastest slews runs the setup endpoint (to 0.01 ps) and ``tq_nom`` again with twice
+that gap, at the 1 ps reference step, and records both moves against 0.1 ps (DR-30). A Liberty transition ``T`` is applied as a straight full-swing ramp of
 ``T * derate / 0.6``, with the slew derate and the 20/80 thresholds of the library's own kit
 header. hdll derates by 0.75, so 1.5 ns becomes a 1.875 ns ramp, and hd by 1, so 1.5 ns
 becomes 2.5 ns. When
@@ -177,7 +179,8 @@ the cost per evaluation at each step.
 Measurement and tracing
 -----------------------
 
-For each table point the held-large offset starts at the data ramp plus 0.5 ns and doubles
+For each table point the held-large offset starts at the data ramp plus half the clock ramp
+plus 0.5 ns (DR-29) and doubles
 until ``tq`` moves by less than 0.5 ps, at most four times. The endpoints ``s0`` (at
 ``t = T``) and ``t0`` (at ``s = S``) are found by bisection to 0.1 ps, with at most 12
 bracket steps and 40 halvings. Where the checked step is shorter than the 50 ps trace step

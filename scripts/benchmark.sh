@@ -25,8 +25,8 @@ commit=$(git rev-parse --short HEAD 2> /dev/null || echo "no commit")
 [ -z "$(git status --porcelain 2> /dev/null)" ] || commit="$commit with uncommitted changes"
 check_commit=$(cat build/ci/commit.txt 2> /dev/null || echo "an unrecorded commit")
 bench=$("$zoset" bench --library sky130_fd_sc_hdll --corner tt_025C_1v80 --cell dfrtp_2 --slews 0.01,1.5)
-# The model and deck load of one worker varies from run to run (6.8 to 13.6 s on this machine on
-# 2026-12-21), so it is the median of five workers that only load
+# The model and deck load of one worker varies from run to run, so it is the median of five
+# workers that only load
 loads=$(for run in 1 2 3 4 5; do
     "$zoset" bench --library sky130_fd_sc_hdll --corner tt_025C_1v80 --cell dfrtp_2 --slews "" | awk '$1 == "load_seconds" { print $2 }'
 done | sort -g)

@@ -30,6 +30,7 @@ step "unit.sh cases" tests/unit_sh_test.sh
 step "left_out.py cases" tests/left_out_test.sh
 step "split.py cases" tests/split_test.sh
 step "moves.py cases" tests/moves_test.sh
+step "pairs.py cases" tests/pairs_test.sh
 step "extract.tcl cases" tests/extract_test.sh
 
 # Suppress only leaks with a libngspice frame in their allocation stack. libngspice is not

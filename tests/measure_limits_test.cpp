@@ -699,7 +699,7 @@ measure::SettleCheck settled(double tq_shift, double setup_shift)
 TEST(SettleCheck, UsualGapAndItsDouble)
 {
     auto check = settled(0, 0);
-    EXPECT_NEAR(check.gap, 1000, 1e-6);
+    EXPECT_NEAR(check.gap, 500, 1e-6);
     EXPECT_NEAR(check.setup_move(), 0, 1e-9);
     EXPECT_NEAR(check.tq_move(), 0, 1e-9);
     EXPECT_NEAR(check.tq, 300, 1e-3);

@@ -448,7 +448,8 @@ TEST_F(ConstraintDeck, NoiseNearSetupAsymptote) {
     EXPECT_LE(spread, 0.05) << "spread near the setup asymptote " << spread << " ps";
 }
 
-// Readings here jump between simulator step sequences, so the miss is listed in signoff/pending
+// Readings here jump between simulator step sequences: 0.404 ps at commit 6146041, and 0.013 ps
+// once the held-large search started past half the clock ramp (DR-29) and moved the timeline
 TEST_F(ConstraintDeck, NoiseNearHoldAsymptote) {
     const double spread = contour_end_spread(*bench_, {486.241, -7.88515});
     RecordProperty("spread_ps", std::to_string(spread));

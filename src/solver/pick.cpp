@@ -11,14 +11,14 @@ namespace zoset::solver {
 
 Offsets min_window(const Contour& contour) {
     if (contour.status != Status::complete)
-        throw Error("stable-window pick on an incomplete contour (" + contour.reason + ")");
+        throw Error("least-window point of an incomplete contour (" + contour.reason + ")");
 
     const ContourPoint* best = nullptr;
     for (const ContourPoint& point : contour.points) {
         if (point.kind != Kind::traced && point.kind != Kind::corner)
             continue;
         if (!std::isfinite(point.at.setup) || !std::isfinite(point.at.hold))
-            throw Error("stable-window pick: contour point is not a number");
+            throw Error("least-window point: contour point is not a number");
         if (!best) {
             best = &point;
             continue;
@@ -29,7 +29,7 @@ Offsets min_window(const Contour& contour) {
             best = &point;
     }
     if (!best)
-        throw Error("stable-window pick on a contour without traced points");
+        throw Error("least-window point of a contour without traced points");
     return best->at;
 }
 
