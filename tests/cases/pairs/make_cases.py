@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the made-up result trees of the pairs.py cases. The expected files are written by hand."""
+"""Writes the made-up result trees of the pairs.py cases. The expected files are not written here."""
 import json
 import math
 import pathlib
@@ -71,8 +71,8 @@ for run, first, second in (("run", (120.0, -40.0), (130.0, -45.0)), ("other", (1
     write("moves", run, "independent", slow, [point("rise", "0-0", first)])
     write("moves", run, "independent", slow, [point("rise", "1-0", second)])
 for run, first, second in (("run", (63.0, -21.0), (64.001, -20.0)), ("other", (63.0, -22.0), (63.0, -20.0))):
-    write("hand", run, "stable-window", flop, [point("rise", "0-0", first, 1.5)])
-    write("hand", run, "stable-window", flop, [point("rise", "0-1", second, 2.5)])
+    write("just_past", run, "stable-window", flop, [point("rise", "0-0", first, 1.5)])
+    write("just_past", run, "stable-window", flop, [point("rise", "0-1", second, 2.5)])
 
 # Broken runs
 path = folder / "no_results" / "run" / "sky130_fd_sc_hd" / "tt_025C_1v80" / "dfxtp_1.delays.json"
