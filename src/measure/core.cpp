@@ -471,8 +471,8 @@ PointResult Core::contour(const Edge& edge, solver::PairRule rule)
 
 SettleCheck Core::settle_check(const PointResult& point)
 {
-    // At the reference step, because the point's own step may read up to the accuracy limit off
-    // it, and moving the timeline by the gap alone moved tq by 0.1 ps at 12.5 and 50 ps steps
+    // Run at the reference step, because readings at the point's own step may lie up to the
+    // 0.2 ps accuracy limit off it, and the settle limit is 0.1 ps
     Purpose purpose(bench_, "settle check");
     bench_.set_edge(point.edge);
     target_ = point.target;
