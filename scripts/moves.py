@@ -2,19 +2,6 @@
 """How far each job's independent endpoints and contours moved between two runs.
 
 usage: moves.py OLD_RESULTS NEW_RESULTS
-
-Both folders hold LIBRARY/CORNER/CELL.constraints-EDGE.I-J.json result files. For every job
-(library, corner, cell) of NEW_RESULTS, prints a tab-separated line: library, corner, cell,
-rule, the largest move of an independent endpoint (ps), where it was, the old and new time
-steps there, and for a traced job the largest distance between the old and new contour
-polylines (ps) with the same details and how far the curve itself may lie off the chord it is
-measured to (ps), from the chord's length and the turn at its ends. The distance between two polylines is taken over their
-common extent: the larger of the two one-sided distances, each the largest distance from a
-vertex of one, within the other's setup and hold ranges, to the other polyline. A trace ends at
-its first point within 1 ps of the hold asymptote, so two traces end at different places along
-the flat tail, and that difference in extent is not a distance between the curves.
-A point of NEW_RESULTS without its old result, a missing or garbled file or a contour without
-points fails.
 """
 import glob
 import json
@@ -71,7 +58,9 @@ def one_sided(points, polyline):
 
 
 def inside(points, other):
-    """The points that lie within the other polyline's setup and hold ranges, its extent"""
+    """The points within the other polyline's setup and hold ranges. A trace ends at its first
+    point within 1 ps of the hold asymptote, so two traces end at different places along the
+    flat tail, and that difference in extent is not a distance between the curves."""
     low_s, high_s = min(p[0] for p in other), max(p[0] for p in other)
     low_t, high_t = min(p[1] for p in other), max(p[1] for p in other)
     return [p for p in points if low_s <= p[0] <= high_s and low_t <= p[1] <= high_t]

@@ -99,7 +99,7 @@ def main():
             for relative in sorted(runs[first].keys() - runs[second].keys()):
                 fail(f"{os.path.join(roots[second], relative)} is missing")
 
-    # Jobs
+    # Jobs and their pairs
     jobs = {}
     for relative, (rule, points) in sorted(runs[0].items()):
         library, corner, name = relative.split(os.sep)
@@ -133,7 +133,7 @@ def main():
                 if job["move"] is None or move > job["move"][0]:
                     job["move"] = (move, f"{key[1]} {key[2]:g}/{key[3]:g} ns")
 
-    # Report
+    # Report table
     header = ["# library", "corner", "cell", "rule", "pairs", "no_pair", "smallest_excess_ps", "median_excess_ps",
               "largest_excess_ps"]
     if len(runs) == 2:

@@ -2,13 +2,6 @@
 """CPU seconds and evaluations of one job by purpose, from its result files and playback reports.
 
 usage: split.py RESULTS_DIR CELL PLAYBACK_DIR
-
-RESULTS_DIR holds the job's CELL.constraints-*.json files, each with a "split" of its worker's
-evaluations and CPU seconds by purpose, and CELL.delays.json with its "cpu_seconds". PLAYBACK_DIR
-holds CELL.I-J.txt reports whose last line gives "# cpu_seconds X". Prints one tab-separated line
-per purpose (purpose, evaluations, CPU seconds) and a last line with the number of table points
-and data edges, which are the delivered contours of a stable-window job. Fails on a missing or
-garbled file, never reads one as zero.
 """
 import glob
 import json

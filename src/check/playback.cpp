@@ -154,7 +154,6 @@ WrittenConstraints read_written(const std::string& liberty_path, const std::stri
 solver::Offsets written_pair(const WrittenConstraints& written, bool rise, double clock_slew, double data_slew,
                              const std::string& source)
 {
-    // The setup of this edge and the hold of its returning edge
     size_t i = find(written.setup_rise.index_1, clock_slew, source + " index_1");
     size_t j = find(written.setup_rise.index_2, data_slew, source + " index_2");
     const auto& setup_table = rise ? written.setup_rise : written.setup_fall;
@@ -204,7 +203,7 @@ PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, 
             for (const auto& index : indices) {
                 double clock_slew = setup.clock_slews[index.first];
                 double data_slew = setup.data_slews[index.second];
-                // Time step that the point's step check chose
+                // Characterised time step
                 measure::Edge edge{rise, clock_slew, data_slew};
                 bench.max_step = characterised_step(spec, results, rise, index) * ps;
                 bench.set_edge(edge);
@@ -241,7 +240,7 @@ PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, 
                 }
                 check("pair", pair_setup, pair_hold);
 
-                // Contour points and the midpoints between them
+                // Contour points and midpoints
                 std::vector<const contour::Record*> rows;
                 for (const auto& record : contours.records)
                     if (record.pin == arc.pin && record.edge == (rise ? contour::Edge::rise : contour::Edge::fall) &&

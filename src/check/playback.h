@@ -28,7 +28,7 @@ struct Check {
 // Bound of a played-back point: max(5% of the target, 2 ps)
 double playback_bound(double target_ps);
 
-// Fills error, bound and the verdict of a check from its reading
+// Verdict of one check
 void judge(Check& check, double glitch);
 
 struct PlaybackResult {
@@ -37,12 +37,12 @@ struct PlaybackResult {
     double worst_share = 0;  // worst error over its bound
 };
 
-// Constraint tables of one pin as written: rise and fall of setup and hold
+// Written tables of one pin
 struct WrittenConstraints {
     model::Table setup_rise, setup_fall, hold_rise, hold_fall;
 };
 
-// Reads a written library's constraint tables of one cell and pin
+// From a written library
 WrittenConstraints read_written(const std::string& liberty_path, const std::string& cell,
                                 const std::string& pin, const std::string& related_pin);
 
@@ -56,15 +56,14 @@ solver::Offsets written_pair(const WrittenConstraints& written, bool rise, doubl
 double characterised_step(const job::Spec& spec, const std::string& results, bool rise,
                           std::pair<size_t, size_t> index);
 
-// Re-simulates, in this fresh process and without the cache, every written pair, every
-// contour point of the CSV and the midpoint of every segment between neighbours, each at the
-// time step its characterisation chose. For the kit-comparison rule it re-simulates (s0, T)
-// and (S, t0). The bound is max(5% of the target, 2 ps) on tq and the glitch limit on the
-// disturbance.
+// Re-simulates every written pair, every contour point of the CSV and the midpoint between
+// neighbours in this fresh process, without the cache and at the step each characterisation
+// chose. The kit-comparison rule re-simulates (s0, T) and (S, t0) instead. Each point is
+// judged against playback_bound on tq and the glitch limit on the disturbance.
 PlaybackResult playback(const job::Spec& spec, const std::string& liberty_path, const std::string& contours_path,
                         const std::string& results);
 
-// Adds a judged check, keeping the failure count and the worst share of the bound
+// Record a judged check
 void add(PlaybackResult& result, const Check& check);
 
 std::string report(const PlaybackResult& result, const job::Spec& spec);

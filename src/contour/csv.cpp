@@ -45,7 +45,7 @@ std::string measured(double value, const char* column) {
     return number(value);
 }
 
-// reading
+// Reading the file
 
 struct Line {
     const std::string& source;
@@ -200,7 +200,7 @@ File read_csv(std::istream& in, const std::string& source) {
         Line at{source, ++count};
         if (!text.empty() && text.back() == '\r') text.pop_back();
 
-        // comment lines go before the header only
+        // Comments before the header
         if (!header) {
             if (!text.empty() && text[0] == '#') {
                 file.comment.push_back(text.compare(0, 2, "# ") == 0 ? text.substr(2) : text.substr(1));

@@ -12,7 +12,7 @@ namespace zoset::contour {
 enum class Edge { rise, fall };
 enum class Criterion { pushout, disturbance };
 
-// Constraint arc and table point that one contour was traced at
+// Table point of one contour
 struct TablePoint {
     std::string pin;
     Edge edge = Edge::rise;   // data edge
@@ -21,8 +21,8 @@ struct TablePoint {
     double data_slew_ns = 0;
 };
 
-// One row of the file. value is in ns for pushout (column value_ns) and a share of the swing
-// for disturbance (column value_swing)
+// One row. value is in ns for pushout (value_ns) and a share of the swing for disturbance
+// (value_swing).
 struct Record {
     std::string pin;
     Edge edge = Edge::rise;

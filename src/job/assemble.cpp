@@ -95,7 +95,7 @@ Assembled assemble(const LibrarySpec& spec)
     if (!delivered && spec.rule != "independent")
         throw Error("pair rule '" + spec.rule + "' is neither stable-window nor independent");
 
-    // Header
+    // Library header
     model::Header& header = out.library.header;
     header = kit.header;
     header.name = library_name(spec.library, spec.corner);
@@ -117,7 +117,7 @@ Assembled assemble(const LibrarySpec& spec)
     };
 
     for (const auto& name : spec.cells) {
-        // A worker per grid point and data edge; every point of the kit's grid must be there
+        // Worker results per grid point
         Spec job;
         job.library = spec.library;
         job.corner = spec.corner;
@@ -157,7 +157,7 @@ Assembled assemble(const LibrarySpec& spec)
         cell.area = kit::lef_cell_area(lef, full_name);
         std::string omitted;
 
-        // Supplies
+        // Supply pins
         for (const auto& pin : description.power) {
             cell.pg_pins.push_back({pin, pin == "VPWR" ? "primary_power" : "nwell", pin});
             header.voltage_map[pin] = corner.vdd;
@@ -182,7 +182,7 @@ Assembled assemble(const LibrarySpec& spec)
                 cell.sequential.preset = value;
         }
 
-        // Constraint tables: a contour's setup constrains its arriving edge and its hold the returning one
+        // A contour's setup constrains its arriving edge and its hold the returning one
         const auto& points = constraints.at("points");
         const auto& clock_slews = grid.clock_slews;
         const auto& data_slews = grid.data_slews;
@@ -212,7 +212,7 @@ Assembled assemble(const LibrarySpec& spec)
             tables[pin]["setup_" + edge].values[i][j] = setup / 1000;
             tables[pin]["hold_" + returning].values[i][j] = hold / 1000;
 
-            // Contour file rows of a delivered corner
+            // Contour file rows
             if (delivered && point.value("traced", false)) {
                 contour::TablePoint table_point;
                 table_point.pin = pin;
@@ -244,7 +244,7 @@ Assembled assemble(const LibrarySpec& spec)
             }
         }
 
-        // Delay tables and their bound between points
+        // Delay tables and their bound
         std::vector<std::pair<std::string, model::DelayGroup>> delay_groups;
         double worst = 0;
         std::string worst_table;
@@ -264,9 +264,9 @@ Assembled assemble(const LibrarySpec& spec)
             if (!seen_arcs.insert(arc_name).second)
                 throw Error(delays_path + ": " + arc_name + " appears twice");
 
-            // A clear arc has only the output's fall, a preset arc only its rise. A pin that
-            // rests high falls to clear, so the output follows it (positive_unate); a pin that
-            // rests low rises to clear (negative_unate). A preset is the mirror.
+            // A clear arc has only the output's fall and a preset arc only its rise. A pin that
+            // rests high falls to clear, so the output follows it (positive_unate), and a pin
+            // that rests low rises to clear (negative_unate). A preset is the mirror.
             std::vector<const char*> edges = {"rise", "fall"};
             if (cell::is_async_arc(group.timing_type)) {
                 bool preset = group.timing_type == "preset";

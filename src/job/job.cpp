@@ -76,7 +76,7 @@ json step_json(const measure::StepCheck& step)
             {"noise_ps", step.noise}, {"noisy_steps", noisy}};
 }
 
-// Evaluations, transients and CPU seconds of a worker by purpose
+// Worker spending by purpose
 json split_json(const std::map<std::string, measure::Tally>& split)
 {
     json out = json::object();
@@ -92,7 +92,7 @@ void log(const std::string& line)
     std::cerr << line << std::endl;
 }
 
-// How many entries of a clear or preset table each state gave, delay and transition apart
+// Entries each state gave
 json state_counts(const cell::Description& cell,
                   const std::map<std::pair<double, double>, measure::Slowest>& picked,
                   const std::vector<double>& slews, const std::vector<double>& loads)
@@ -134,7 +134,7 @@ Setup prepare(const Spec& spec)
     if (spec.rule != "stable-window" && spec.rule != "independent")
         throw Error("pair rule '" + spec.rule + "' is neither stable-window nor independent");
 
-    // Header and grids as the inventory read them
+    // Kit header and grids
     auto kit = inventory::load(inventory_path(spec.root, spec.inventory));
     kit.corner(spec.library, spec.corner);
     if (!kit.library(spec.library).cell(spec.cell).planned)
@@ -143,7 +143,7 @@ Setup prepare(const Spec& spec)
     std::string full_name = kit::kit_cell_name(spec.library, spec.cell);
     setup.grid = kit.grid(spec.library, spec.cell);
 
-    // Thresholds
+    // Kit thresholds
     const auto& header = setup.kit.header;
     if (header.input_threshold_pct_rise != header.input_threshold_pct_fall ||
         header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall ||
@@ -156,7 +156,7 @@ Setup prepare(const Spec& spec)
     setup.levels.slew_upper = share(header.slew_upper_threshold_pct_rise, "slew upper");
     setup.levels.derate = header.slew_derate_from_library;
 
-    // Grids
+    // Constraint and delay grids
     const auto& arc = setup.cell.constraints.front();
     const auto& constraint = table(setup.grid.pin(arc.pin), setup.cell.clock, arc.setup_type, "rise_constraint");
     setup.clock_slews = constraint.index_1;
@@ -185,7 +185,7 @@ Setup prepare(const Spec& spec)
                         full_name + " differs from that of " + delay_arc->from + " to " + delay_arc->to);
     }
 
-    // Bench
+    // Bench configuration
     auto& bench = setup.bench;
     bench.cell = setup.cell;
     bench.subcircuit = full_name;
@@ -204,7 +204,7 @@ Setup prepare(const Spec& spec)
 
 void enter(const std::string& folder)
 {
-    // BSIM4 writes its card check into the current folder, so a worker runs in its own
+    // Run each worker in its own folder, because BSIM4 writes its card check into the current one
     std::filesystem::create_directories(folder);
     std::filesystem::current_path(folder);
 }
@@ -320,8 +320,7 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
         throw Error("a group of grid points is given with another point or list of slews");
     Setup setup = prepare(spec);
 
-    // Table points, each checked before the models load: the slews asked for, or each point of
-    // the group with its own result file
+    // Table points and result files
     std::vector<std::tuple<std::vector<std::pair<double, double>>, std::optional<std::pair<size_t, size_t>>,
                            std::string>>
         files;
@@ -360,8 +359,7 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
     bool trace = spec.rule == "stable-window";
     auto rule = solver::pair_rule(spec.rule);
 
-    // Each file of the worker: its table points, and the evaluations and CPU seconds spent on
-    // them, the model load counted in the first
+    // Spending per result file, the model load counted in the first
     std::map<std::string, measure::Tally> split_before;
     double cpu_before = 0;
     auto characterise = [&](const std::vector<std::pair<double, double>>& slews,
@@ -374,7 +372,7 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
                 std::string where = arc.pin + " " + (rise ? "rise" : "fall") + " clock " +
                                     std::to_string(clock_slew) + " data " + std::to_string(data_slew);
 
-                // Time step of this point, from the bench's own step
+                // Time step of this point
                 bench.max_step = start_step;
                 auto step = core.choose_step(edge, trace);
                 log(where + ": time step " + std::to_string(step.step * 1e12) + " ps; on the contour tq was " +
@@ -383,12 +381,10 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
 
                 auto result = trace ? core.contour(edge, rule) : core.endpoints(edge);
 
-                // Reading noise near the setup asymptote stops the job above its limit. Near the
-                // hold asymptote readings can jump between simulator step sequences, so the
-                // spread there is recorded, not gated.
-                // The step check read the spread at its chosen step, which is this point's step,
-                // 2 ps past the setup endpoint that it bisected; only a step check that fell to
-                // the reference step has not read it.
+                // Noise near the setup asymptote stops the job above its limit. Near the hold
+                // asymptote readings can jump between simulator step sequences, so the spread
+                // there is only recorded. The step check has already read the noise at this
+                // point's step, unless it fell to the reference step.
                 double noise = step.noise >= 0 ? step.noise
                                                : core.measure_noise(edge, measure::Core::noise_point(result.endpoints));
                 double hold_end_spread = -1;
@@ -404,8 +400,8 @@ void run_constraint_group(const Spec& spec, const std::vector<bool>& rising_edge
                     log(where + ": settle check with a gap of " + std::to_string(settle->gap) + " ps and twice that: setup " +
                         std::to_string(settle->setup) + " and " + std::to_string(settle->setup_doubled) + " ps, tq " +
                         std::to_string(settle->tq) + " and " + std::to_string(settle->tq_doubled) + " ps");
-                    // A miss is recorded and listed, not fatal: lengthening the gap up to 8 ns did not
-                    // bring the move under the limit, since it grows about 0.1 ps with each doubling
+                    // A miss is recorded and listed but not fatal, because lengthening the gap up to
+                    // 8 ns did not bring the move under the limit (it grows about 0.1 ps per doubling)
                     if (!settle->passed(settings.settle_limit))
                         log(where + ": settle check missed: the setup endpoint moved " +
                             std::to_string(settle->setup_move()) + " ps and tq " + std::to_string(settle->tq_move()) +
@@ -571,9 +567,9 @@ void run_delays(const Spec& spec, const std::string& out_path)
     config.extra["side_voltages"] = voltages;
     measure::DelayBench bench(config);
 
-    // Time step: the smallest slew and load, where the output edge is sharpest. The step halves
-    // from the bench's own until the reading lies within a quarter of the arc bound of a 1 ps
-    // run, and past five halvings the 1 ps step itself is taken.
+    // Time step, checked at the smallest slew and load where the output edge is sharpest. It
+    // halves from the bench's own until the reading lies within a quarter of the arc bound of a
+    // 1 ps run, and past five halvings 1 ps is taken.
     auto choose_step = [&](const measure::DelayPoint& point, const std::string& pin) {
         for (int halvings = 0;; ++halvings) {
             if (halvings > 5) {
@@ -591,7 +587,7 @@ void run_delays(const Spec& spec, const std::string& out_path)
         " of the arc bound from a 1 ps run");
     const double clock_step = bench.max_step;
 
-    // Kit grid, refined where the bound between points needs it
+    // Refined kit grid
     delay::Bound bound;
     bound.share = 0.025;
     bound.absolute = 0.001;
@@ -651,7 +647,7 @@ void run_delays(const Spec& spec, const std::string& out_path)
         arcs.push_back(arc_json);
     }
 
-    // Pin capacitance at the kit's middle slew
+    // Pin capacitance at middle slew
     double slew = setup.delay_slews[setup.delay_slews.size() / 2];
     auto clock = bench.clock_capacitance(slew);
     auto data = bench.data_capacitance(slew);

@@ -16,7 +16,7 @@ namespace zoset::measure {
 
 namespace {
 
-// initialising pulse and quiet time
+// Initialising pulse and quiet time
 constexpr double first_edge = 0.2e-9;
 constexpr double second_edge = 1.9e-9;
 constexpr double fast_ramp = 20e-12;
@@ -36,7 +36,7 @@ std::string spice_number(double value)
     return buffer;
 }
 
-// initialising pulse, reference edge and its return
+// Initialising pulse, reference edge, return
 void apply_clock(const cell::Description& cell, double vdd, double reference, double ramp, double stop,
                  double release = 0)
 {
@@ -242,7 +242,7 @@ void ConstraintBench::set_span(double setup, double hold)
 
 void ConstraintBench::settle(double held_offset, double target_tq)
 {
-    // margin for the corrector's differences
+    // Margin for the corrector's differences
     constexpr double margin = 10e-12;
     set_span(held_offset + margin, held_offset + margin);
     set_window(target_tq);
@@ -295,7 +295,7 @@ Reading ConstraintBench::read(double setup, double hold)
     try {
         reading = simulate(setup, hold, max_step);
     } catch (const spice::SimulatorError& first) {
-        // A failed transient is never a failing point, so it is run once more at half the step.
+        // Rerun a failed transient at half the step, because a simulator failure is not a failing point
         ++reruns;
         try {
             reading = simulate(setup, hold, max_step / 2);
@@ -312,7 +312,7 @@ Reading ConstraintBench::read(double setup, double hold)
 
 Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
 {
-    // Nor does a pulse that arrives after the stop, which is not run
+    // A pulse that arrives after the stop never carries either and is not run
     if (!(reference_time(setup) - setup < stop_time(setup))) {
         Reading reading;
         reading.carried = false;
@@ -324,7 +324,7 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
     const double data_ramp_s = data_ramp();
     const double clock_ramp_s = clock_ramp();
 
-    // timeline
+    // Timeline of the run
     double reference = reference_time(setup);
     // The stop is fixed from the stimulus before the run (DR-22, DR-24): the end of the reference
     // edge and the window for the output's target time, its settling and its disturbance. A data
@@ -348,7 +348,7 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
     const std::string& data = config_.cell.constraints.front().pin;
     auto wave = session.transient(settings, {output, clock, data});
 
-    // stimulus read back
+    // Stimulus read back
     auto clock_direction = config_.cell.clock_rise ? Direction::rise : Direction::fall;
     auto clock_cross = crossing(wave.time, wave.node(clock), vdd * config_.levels.input, clock_direction, quiet_);
     auto data_direction = rise ? Direction::rise : Direction::fall;
@@ -360,7 +360,7 @@ Reading ConstraintBench::simulate(double setup, double hold, double step_limit)
     if (!reads_back(clock_cross, data_first, data_second, reference, setup, hold, stop))
         throw spice::SimulatorError("stimulus 50% points did not read back as applied");
 
-    // output before the edge
+    // Output before the edge
     const auto& out = wave.node(output);
     double old_level = rise ? 0 : vdd;
     double new_level = rise ? vdd : 0;
@@ -418,7 +418,7 @@ namespace zoset::measure {
 
 namespace {
 
-// delay window settling
+// Delay window settling
 constexpr double settled_share = 0.02;
 constexpr int window_doublings = 4;
 
@@ -507,8 +507,8 @@ DelayReading DelayBench::read(const DelayPoint& point)
     double data_middle = quiet;
     double target = point.output_rise ? vdd : 0;
 
-    // The output must settle before the edge and after it; a heavy load at a slow corner
-    // needs longer than the first guess, so either time doubles until it does
+    // Double the lead or the window until the output settles before and after the edge,
+    // because a heavy load at a slow corner needs longer than the first guess
     double lead = 1e-9;
     double window = 2e-9;
     for (int attempt = 0; attempt <= 2 * window_doublings; ++attempt) {
@@ -543,7 +543,7 @@ DelayReading DelayBench::read(const DelayPoint& point)
 
 CapacitanceReading DelayBench::clock_capacitance(double slew_ns)
 {
-    // both clock edges at the slew asked for
+    // Both clock edges
     auto& session = spice::Session::instance();
     session.alter("cload", config_.load_pf * 1e-12);
     const double vdd = config_.corner.vdd;
@@ -605,7 +605,7 @@ CapacitanceReading DelayBench::side_capacitance(const std::string& pin, double s
     if (!side)
         throw Error(pin + " is not a side pin of " + config_.cell.name);
 
-    // away from its level and back
+    // Pulse away and back
     auto& session = spice::Session::instance();
     session.alter("cload", config_.load_pf * 1e-12);
     const double vdd = config_.corner.vdd;
@@ -657,16 +657,13 @@ DelayReading DelayBench::read_async(const std::string& pin, const DelayPoint& po
     const std::string source = side_source(pin);
     const std::string name = state_name(cell, state);
 
-    // D moves to the stored value at the quiet time and a fast clock edge 1 ns later stores
-    // it. Depending on the state, the clock then returns to its inactive level and D leaves
-    // the stored value, both well before the pin moves.
+    // Storing edge and state levels
     double data_middle = quiet;
     double reference = quiet + fast_ramp + 1e-9;
     double release = state.clock_high != cell.clock_rise ? reference + async_layout.release : 0;
     double data_back = state.data_high != stored_high ? reference + async_layout.data_move : 0;
 
-    // The output must settle at the stored value before the pin moves and at the target
-    // after it, so the lead from the clock edge or the window doubles until it does
+    // Double until the output settles
     double lead = async_layout.lead;
     double window = 2e-9;
     for (int attempt = 0; attempt <= 2 * window_doublings; ++attempt) {

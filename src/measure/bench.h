@@ -49,10 +49,9 @@ struct BenchConfig {
     std::map<std::string, std::string> extra;  // further template values
 };
 
-// Fills a deck template for a cell, corner and load
 std::string fill_deck(const BenchConfig& config);
 
-// Table point and data edge of a constraint evaluation
+// Table point and data edge
 struct Edge {
     bool data_rise = true;
     double clock_slew_ns = 0;
@@ -77,8 +76,7 @@ std::string bench_identity(const std::string& reading_code, const std::string& d
 std::string encode(const Reading& reading);
 Reading decode(const std::string& text);
 
-// Evaluations and CPU seconds spent for one purpose of a worker (held-large search, step
-// check, trace-step predictor and so on), so that the benchmark can say where the time goes
+// Spending on one purpose
 struct Tally {
     int evaluations = 0;   // readings asked for, cache hits included
     int simulations = 0;   // transients run, reruns included
@@ -88,23 +86,23 @@ struct Tally {
 // CPU seconds of this process so far, every thread counted
 double cpu_now();
 
-// Constraint evaluations on one loaded deck. The deck and models are loaded once; every
-// evaluation rewrites the clock and data sources with alter.
+// Loads the deck and models once and rewrites the clock and data sources with alter for
+// every evaluation
 class ConstraintBench {
 public:
     ConstraintBench(BenchConfig config, std::shared_ptr<cache::Store> cache);
     virtual ~ConstraintBench() = default;
 
     void set_edge(const Edge& edge);
-    // Length of the window after the reference edge, from the expected output time
+    // Window after the reference edge
     void set_window(double expected_tq);
 
     // Largest offsets the timeline is laid out for. Within them the clock edge and the stop
     // time stay put whatever the offsets, so that moving one data edge moves nothing else.
     void set_span(double setup, double hold);
 
-    // Span and window of a table point once its held-large offset and target are known;
-    // characterisation and playback share it, so both see the same timeline
+    // Span and window of a table point once its held-large offset and target are known.
+    // Characterisation and playback both call it to see the same timeline.
     void settle(double held_offset, double target_tq);
 
     // Offsets in s between 50% points: data arrives `setup` before the reference edge
@@ -117,8 +115,7 @@ public:
     int reruns = 0;
     int cache_hits = 0;
 
-    // What the evaluations are for, and what each purpose has spent; the deck and model load
-    // is "model load"
+    // Spending by purpose
     std::string purpose = "other";
     std::map<std::string, Tally> split;
 
@@ -133,16 +130,16 @@ public:
     double clock_ramp() const;
 
     // Gap in s between the end of the pulse that stores the old value and the earliest data
-    // edge; the settle check runs at twice the usual one (DR-30)
+    // edge. The settle check runs at twice the usual gap (DR-30).
     double store_gap() const;
     void set_store_gap(double gap);
 
 protected:
-    // For a bench whose simulate is its own: loads no deck and keeps no cache
+    // For a bench with its own simulate, which loads no deck and keeps no cache
     struct NoDeck {};
     ConstraintBench(BenchConfig config, NoDeck);
 
-    // One transient at the given largest step; throws spice::SimulatorError when ngspice fails
+    // One transient at the given largest step. Throws spice::SimulatorError when ngspice fails.
     virtual Reading simulate(double setup, double hold, double step_limit);
 
 private:
@@ -158,7 +155,7 @@ private:
     double quiet_ = 0;  // s, end of the quiet time after the storing pulse
 };
 
-// Sets a bench's purpose for the life of the guard and restores the one before
+// Scoped bench purpose
 class Purpose {
 public:
     Purpose(ConstraintBench& bench, std::string purpose) : bench_(bench), before_(std::move(bench.purpose))
@@ -174,7 +171,7 @@ private:
     std::string before_;
 };
 
-// Read-back tolerance of the stimulus 50% points
+// Stimulus read-back tolerance
 constexpr double stimulus_tolerance = 0.01e-12;  // s
 
 // Whether the clock and both data 50% points read back within stimulus_tolerance of the
@@ -184,7 +181,7 @@ constexpr double stimulus_tolerance = 0.01e-12;  // s
 bool reads_back(std::optional<double> clock, std::optional<double> data_first, std::optional<double> data_second,
                 double reference, double setup, double hold, double stop);
 
-// Settled nominal output time and the offset that holds it
+// Settled nominal output time
 struct HeldLarge {
     double offset = 0;  // s, used for both setup and hold
     double tq = 0;      // s
@@ -201,7 +198,7 @@ HeldLarge find_held_large(ConstraintBench& bench);
 
 namespace zoset::measure {
 
-// Delay table point of a clock-to-output arc, or of a clear or preset arc from a side pin
+// Delay table point
 struct DelayPoint {
     bool output_rise = true;
     double input_slew_ns = 0;
@@ -213,7 +210,7 @@ struct DelayReading {
     double transition = 0;  // s, output slew thresholds over the derate
 };
 
-// Levels of the clock and the constrained data pin while a clear or preset pin moves
+// Clear or preset arc state
 struct AsyncState {
     bool clock_high = true;
     bool data_high = true;
@@ -222,7 +219,7 @@ struct AsyncState {
 // CLK&D, CLK&!D, !CLK&D, !CLK&!D
 const std::vector<AsyncState>& async_states();
 
-// Condition of a state in Liberty's form, for example !CLK&D
+// Liberty condition (!CLK&D)
 std::string state_name(const cell::Description& cell, const AsyncState& state);
 
 // Slowest of a clear or preset arc's states at one point. The delay and the transition are
@@ -243,13 +240,13 @@ struct AsyncLayout {
     double lead = 2e-9;
 };
 
-// Charge over swing of an input pin, for one edge
+// Input pin capacitance
 struct CapacitanceReading {
     double rise = 0;  // pF
     double fall = 0;  // pF
 };
 
-// Delay and slew runs on the delay deck, loaded once
+// Delay and slew runs
 class DelayBench {
 public:
     explicit DelayBench(BenchConfig config);
@@ -263,12 +260,11 @@ public:
 
     DelayReading read(const DelayPoint& point);
 
-    // Clear or preset arc of a side pin in one state. The output first stores the opposite
-    // of the edge asked for (D and one fast clock edge, as read does for that clock-to-output
-    // edge). The clock then returns and D moves where the state asks for it, and the pin
-    // leaves its side level at the point's slew and stays there. The delay runs from the
-    // pin's input threshold to the output's threshold. point.output_rise is false for a clear
-    // and true for a preset. The pin's source is back at its side level afterwards.
+    // Clear or preset arc of a side pin in one state. The output first stores the opposite of
+    // the edge asked for, the clock and D then move to the state's levels, and the pin leaves
+    // its side level at the point's slew. The delay runs from the pin's input threshold to the
+    // output's. point.output_rise is false for a clear and true for a preset. The pin's source
+    // is back at its side level afterwards.
     DelayReading read_async(const std::string& pin, const DelayPoint& point, const AsyncState& state);
 
     // Every state, in the order of async_states()

@@ -78,7 +78,7 @@ StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
         return reading.crossed ? std::abs(reading.tq - reference) / ps : INFINITY;
     };
 
-    // Past the last halving the reference step itself is taken, which reads as its own runs
+    // Halve, then the reference step
     auto next = [&]() {
         if (++halvings > settings_.step_halvings) {
             candidate = settings_.reference_step;
@@ -88,8 +88,7 @@ StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
         }
     };
 
-    // Held large: the offset is searched at the bench's own step, and the reference step reads
-    // that one offset
+    // Held-large check
     HeldLarge reference = find_held_large(bench_);
     bench_.max_step = settings_.reference_step;
     check.held_offset = reference.offset / ps;
@@ -112,7 +111,7 @@ StepCheck Core::choose_step(const Edge& edge, bool contour_probes)
         return check;
     }
 
-    // Contour points, found at the step that passed so far
+    // Contour probes
     PointResult point;
     prepare(edge, point);
     check.probes = {
@@ -213,7 +212,7 @@ double Core::spread(const Edge& edge, solver::Offsets near)
         y.push_back(reading.tq / ps);
     }
 
-    // Residual spread about the least-squares line
+    // Least-squares residual spread
     double mean_x = 0, mean_y = 0;
     for (int k = 0; k < count; ++k) {
         mean_x += x[k] / count;
@@ -250,8 +249,7 @@ void Core::prepare(const Edge& edge, PointResult& result)
     target_ = result.target;
     bench_.settle(held.offset, result.target * ps);
 
-    // Endpoints at the trace step first, where an evaluation is cheap, then at the checked step
-    // from a bracket about them
+    // Bisect at the cheap trace step first, to bracket the endpoints at the checked step
     if (settings_.trace_step > bench_.max_step) {
         const double step = bench_.max_step;
         bench_.max_step = settings_.trace_step;
@@ -318,19 +316,19 @@ solver::Criterion Core::criterion()
     };
 }
 
-// A step check that picks a short step makes every evaluation dearer, so the contour is
-// traced at the longer trace step, on endpoints bisected there, and each of its points is
-// then corrected at the checked step. The trace step only moves the points by a few ps in tq,
-// so a correction takes one or two evaluations. The contour is traced again at the checked
-// step when an endpoint moves by more than the gap between the two steps, since the trace
-// would then start or end away from the asymptotes, or when the trace or a correction fails.
+// We trace at the longer trace step, on endpoints bisected there, and correct each point at the
+// checked step, because a short checked step makes every evaluation dearer. The trace step
+// moves points by only a few ps in tq, so a correction takes one or two evaluations. We trace
+// again at the checked step when an endpoint moves by more than the gap between the two steps,
+// since the trace would then start or end away from the asymptotes, or when a trace or a
+// correction fails.
 solver::Contour Core::trace(const solver::Endpoints& endpoints, PointResult& result)
 {
     solver::Criterion criterion = this->criterion();
     const double step = bench_.max_step;
     result.trace_step = step;
 
-    // Evaluations of the trace by purpose; those of a step that is given up move to "rejected steps"
+    // Tally by purpose, moving the evaluations of a step that is given up to "rejected steps"
     solver::TraceLimits limits = settings_.trace;
     limits.corrector.noise = settings_.noise_limit;
     std::map<std::string, Tally> at_step_begin;
@@ -373,7 +371,7 @@ solver::Contour Core::trace(const solver::Endpoints& endpoints, PointResult& res
     if (!(settings_.trace_step > step))
         return solver::trace(criterion, endpoints, limits);
 
-    // trace at the longer step, on the endpoints that prepare bisected there
+    // Trace at the trace step
     std::string fallback;
     solver::Contour traced;
     if (!result.trace_endpoints) {
@@ -401,7 +399,7 @@ solver::Contour Core::trace(const solver::Endpoints& endpoints, PointResult& res
     if (fallback.empty() && traced.status != solver::Status::complete)
         fallback = "trace at the trace step is incomplete: " + traced.reason;
 
-    // correct at the checked step
+    // Correct at the checked step
     if (fallback.empty()) {
         Purpose purpose(bench_, "checked-step correction");
         auto polished = solver::polish(criterion, traced, polish_limits);
@@ -435,7 +433,7 @@ PointResult Core::contour(const Edge& edge, solver::PairRule rule)
     result.contour = trace(result.endpoints, result);
     result.traced = true;
 
-    // Disturbance is checked on every contour point; switching to it is not built yet
+    // Disturbance is only checked on the contour, because switching criteria is not built yet
     for (const auto& point : result.contour.points) {
         Reading reading = read(point.at);
         result.worst_disturbance = std::max(result.worst_disturbance, reading.disturbance);
@@ -446,8 +444,8 @@ PointResult Core::contour(const Edge& edge, solver::PairRule rule)
                                     " ps; switching criteria is not built";
         }
     }
-    // Pair of the rule. A contour that does not meet the diagonal, or whose solve on it fails,
-    // gets no pair, so nothing is written for its table point.
+    // A contour that misses the diagonal or fails its solve there gets no pair, and nothing is
+    // written for its table point.
     if (result.contour.status == solver::Status::complete) {
         if (rule == solver::PairRule::independent) {
             result.picked = solver::independent(result.endpoints);

@@ -19,11 +19,11 @@ struct CoreSettings {
     double glitch = 0.10;         // share of the swing
     double noise_limit = 0.05;    // ps
     double accuracy_limit = 0.2;  // ps, reading at the chosen step against the reference step
-    // s. 1 ps runs lay up to 0.266 ps from 0.25 ps runs at the step check's points of one table
-    // point per corner and data edge of the CI sample, and 0.5 ps runs within 0.044 ps (make
-    // reference-check, the Benchmark report). The 0.5 ps step is not taken: at hdll dfrtp_2
-    // ss_125C_1v60, D rising, clock 0.5 ns, data 0.01 ns, its run of the setup endpoint failed
-    // in ngspice (timestep too small) at 0.5 and again at 0.25 ps, which stops the job.
+    // s. We take 1 ps and not 0.5 ps, because at hdll dfrtp_2 ss_125C_1v60 (D rising, clock
+    // 0.5 ns, data 0.01 ns) ngspice failed the setup endpoint run (timestep too small) at 0.5
+    // and again at 0.25 ps, which stops the job. 1 ps runs lay up to 0.266 ps and 0.5 ps runs
+    // within 0.044 ps of 0.25 ps runs, at the step check's points of one table point per corner
+    // and data edge of the CI sample (make reference-check, the Benchmark report).
     double reference_step = 1e-12;
     double settle_limit = 0.1;        // ps, largest move of the settle check
     double settle_resolution = 0.01;  // ps, of its endpoint bisection
@@ -33,7 +33,7 @@ struct CoreSettings {
     solver::TraceLimits trace;
 };
 
-// Where the step check reads, each a point of the contour with tq at its target
+// Step check point
 struct StepProbe {
     std::string name;  // setup endpoint, diagonal or hold endpoint
     solver::Offsets at;
@@ -41,7 +41,7 @@ struct StepProbe {
     double error = 0;        // ps, at the step finally chosen
 };
 
-// Time step of one table point, checked at held-large offsets and on the contour
+// Table point time step
 struct StepCheck {
     double step = 0;        // s, the largest step that passed every check
     double held_offset = 0; // ps, the held-large offset it read
@@ -54,7 +54,7 @@ struct StepCheck {
     double worst() const;
 };
 
-// One constraint table point of one data edge
+// Result of one table point
 struct PointResult {
     Edge edge;
     double held = 0;        // ps, S and T
@@ -91,21 +91,18 @@ struct SettleCheck {
     bool passed(double limit) const { return setup_move() < limit && tq_move() < limit; }
 };
 
-// Evaluation of the pass rule and the binding criterion on a bench
+// Pass rule and binding criterion
 class Core {
 public:
     Core(ConstraintBench& bench, CoreSettings settings);
 
-    // Largest max_step, from the bench's own and halving, whose readings lie within
-    // accuracy_limit of runs at the reference step, first at held-large offsets and then at
-    // three points of the contour: both endpoints and the point where setup equals hold.
-    // When step_halvings halvings are not enough, the reference step is taken. Leaves the
-    // bench at the step chosen.
-    // A worker for independent pairs reads no contour, so with contour_probes false only the
-    // two endpoints are checked.
-    // A step must also keep the reading noise near the setup endpoint, where the job gates on
-    // it, within noise_limit. A coarse step can pass the accuracy probes and still read 0.06 ps
-    // of spread there, and the job would then stop.
+    // Largest max_step, halving from the bench's own, whose readings lie within accuracy_limit
+    // of reference-step runs at held-large offsets and then at both endpoints and the point
+    // where setup equals hold (the endpoints only with contour_probes false). Past
+    // step_halvings the reference step is taken. Leaves the bench at the step chosen.
+    // The step must also keep the noise near the setup endpoint within noise_limit, because a
+    // coarse step can pass the accuracy probes and still read 0.06 ps of spread there, which
+    // would stop the job.
     StepCheck choose_step(const Edge& edge, bool contour_probes = true);
 
     // Reading noise: the spread of tq about a straight line over six points 0.01 ps apart
@@ -129,8 +126,8 @@ public:
     PointResult endpoints(const Edge& edge);
     PointResult contour(const Edge& edge, solver::PairRule rule);
 
-    // Settle check at a point whose endpoints and target are known, at the bench's step. Leaves
-    // the bench at its usual gap.
+    // Settle check of a point whose endpoints and target are known. Runs at the reference step
+    // and leaves the bench's gap and step as they were.
     SettleCheck settle_check(const PointResult& point);
 
     const CoreSettings& settings() const { return settings_; }

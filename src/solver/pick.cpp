@@ -45,7 +45,7 @@ namespace {
 constexpr double largest_step = 25.0;
 // Shortest secant that may turn the slope, ps, so that reading noise cannot flip it
 constexpr double shortest_secant = 1.0;
-// The solve also goes on while the next secant step would still move the pair by more than this
+// ps, the solve goes on while the next secant step would move the pair by more than this
 constexpr double settled_move = 0.25;
 
 struct Crossing {
@@ -104,7 +104,7 @@ Meeting meet_diagonal(const Contour& contour, Offsets corner)
     return meeting;
 }
 
-// df/du along the diagonal from the traced gradients at both ends of the crossing segment
+// df/du along the diagonal
 std::optional<double> traced_slope(const Contour& contour, const Crossing& crossing)
 {
     size_t next = crossing.segment + 1;
@@ -149,7 +149,7 @@ LineSolve solve_on_diagonal(const Criterion& criterion, Offsets corner, double s
         throw Error("stable-window pair: no reading at the crossing " + text(at(u)) + " ps");
     double value = *first;
 
-    // Slope from the trace, else from a difference step outward
+    // Starting slope
     double d = 0;
     if (slope) {
         d = *slope;
@@ -163,7 +163,7 @@ LineSolve solve_on_diagonal(const Criterion& criterion, Offsets corner, double s
                         text(at(u)) + " ps");
     }
 
-    // Readings on either side of the root bound the secant's next point
+    // Bracket of the root
     std::optional<double> failing, passing;
     auto bound = [&](double where, double reading) { (reading > 0 ? failing : passing) = where; };
     bound(u, value);
@@ -224,7 +224,7 @@ StablePair stable_window(const std::vector<SideState>& states, const CorrectorLi
     if (!(limits.tolerance > 0) || !(limits.difference_step > 0) || limits.iterations < 1 || limits.step_halvings < 0)
         throw Error("stable-window pair: bad corrector limits");
 
-    // Corner of the larger s0 and the larger t0
+    // Corner of larger s0, t0
     Offsets corner{-std::numeric_limits<double>::infinity(), -std::numeric_limits<double>::infinity()};
     for (const SideState& state : states) {
         if (!state.contour || !state.criterion)
@@ -237,7 +237,7 @@ StablePair stable_window(const std::vector<SideState>& states, const CorrectorLi
         corner.hold = std::max(corner.hold, state.endpoints.hold);
     }
 
-    // Each state's crossing solved on the diagonal, the furthest kept
+    // Furthest solved crossing
     std::optional<StablePair> furthest;
     std::optional<double> inside;
     int evaluations = 0;

@@ -19,7 +19,7 @@ Offsets min_window(const Contour& contour);
 // (s0, t0)
 Offsets independent(const Endpoints& endpoints);
 
-// One side state's contour, its endpoints and its binding criterion
+// Contour of one side state
 struct SideState {
     const Contour* contour = nullptr;
     Endpoints endpoints;
@@ -36,8 +36,8 @@ struct StablePair {
     int evaluations = 0;
 };
 
-// Furthest point, along the diagonal s - s0 = t - t0 out of the corner, where the polyline
-// of traced and corner points meets it. Throws when the polyline does not meet it.
+// Furthest point where the polyline of traced and corner points meets the diagonal
+// s - s0 = t - t0 out of the corner. Throws when they do not meet.
 Offsets diagonal_crossing(const Contour& contour, Offsets corner);
 
 // The stable-window pair (DR-25, DR-26): each state's point on the diagonal through the corner
