@@ -267,6 +267,23 @@ points. Each table point's result records the pair's criterion value and how far
 that is incomplete or ends before the diagonal gets no pair, so its table point is not
 written and the cell is left out of that library with the reason.
 
+The window excess of the written pairs in ``make -j 8 full`` at commit f7c9672, from
+``scripts/pairs.py``, is given below in ps over the 18 pairs of each job. A negative excess
+means the solved pair lies up to the corrector's tolerance inside the traced points. Two
+``make -j 8 sample`` runs of that commit, each in its own clean clone from an empty cache,
+wrote every pair of the sample at the same place (largest move 0.000 ps).
+
+=======  =============  =======  ========  ======  =======
+Library  Corner         Cell     Smallest  Median  Largest
+=======  =============  =======  ========  ======  =======
+hdll     tt_025C_1v60   dfrtp_2  -1.134    1.378   16.420
+hdll     ss_125C_1v60   dfrtp_2  -0.789    2.779   16.040
+hd       tt_025C_1v60   dfxtp_1  -1.214    1.617   14.387
+hd       ss_125C_1v60   dfxtp_1  -0.274    2.475   15.391
+hd       tt_025C_1v60   dfrtp_2  -1.702    1.955   23.047
+hd       ss_125C_1v60   dfrtp_2  -1.415    3.290   17.964
+=======  =============  =======  ========  ======  =======
+
 The point of least ``s + t`` is not used, because many contours are nearly flat in ``s + t``
 around it. Two CI runs at commit af0c2b9, whose readings differed by 1e-12 to 1e-10 ps, wrote
 setups of 1.293 and 1.275 ns there at one table point of hd dfxtp_1 (case HD-5 of the Design

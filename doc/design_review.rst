@@ -398,3 +398,29 @@ yet says so and stands on ``signoff/pending``.
      - medium
      - The search starts at the data ramp plus half the clock ramp plus 0.5 ns.
      - ``HeldLarge.SlowClockStartsPastHalfItsRamp``.
+   * - DR-30
+     - hd dfxtp_1 at ss_125C_1v60, both slews 0.01 ns, D falling: a bench that stored the old
+       value from the operating point read the setup endpoint 11.6 ps away from one that stored
+       it with a clock pulse, so the state's history can move the setup.
+     - medium
+     - A settle check at each job's fastest slews, both data edges, runs the setup endpoint (to
+       0.01 ps) and ``tq_nom`` again with twice the 0.5 ns gap after the storing pulse, at the
+       1 ps reference step, and records both moves against 0.1 ps. In ``make -j 8 full`` at
+       commit f7c9672, 15 of 18 edges passed. Three rising edges missed on ``tq_nom`` by 0.102
+       to 0.132 ps (hd dfxtp_1 and dfrtp_2 at tt_025C_1v60, hdll dfrtp_2 at ss_125C_1v60).
+       Longer gaps were tried at two of them with the quiet time changed in a scratch copy of
+       that commit: each doubling from 0.5 to 8 ns moved ``tq_nom`` by 0.108 to 0.150 ps, so a
+       longer quiet time does not bring the move under the limit, and the gap stays 0.5 ns.
+       The misses stand on ``signoff/pending`` (``zoset:check:settle``).
+     - ``SettleCheck.UsualGapAndItsDouble``, ``SettleCheck.TqJustInsideAndJustPast``,
+       ``SettleCheck.SetupJustInsideAndJustPast`` and
+       ``SettleCheck.NoCrossingWithTheLongerGapFails``, and the settle figures in every job's
+       results.
+   * - SW-1
+     - A scan flop's second side state can have every traced point beyond the diagonal through
+       the larger corner (hdll dfrtp_2's contour moved 160 ps in hold as the other state). A
+       rule that asked every state's polyline to cross would then refuse a good pair.
+     - high
+     - Such a state meets the diagonal on its setup asymptote, before its first traced point,
+       and that bound is compared with the crossing of the other state.
+     - ``StableWindow.ScanEnvelopeMovedInHoldTakesTheLargerHoldCorner``.

@@ -30,26 +30,26 @@ Library  Cell      Constraints  Delays and slews  Bound            In the kit
                    median       median                             library
 =======  ========  ===========  ================  ===============  ============
 hdll     dfrtp_2   21.96%       12.32%            25%              yes
-hd       dfxtp_1   11.05%       5.23%             10%              no
+hd       dfxtp_1   11.07%       5.23%             10%              no
 hd       dfrtp_2   14.58%       3.60%             10%              no
 =======  ========  ===========  ================  ===============  ============
 
-Every figure comes from ``make -j 8 full`` at commit b6f7147 on a clean clone and from the
-signoff runs below on its libraries. ``make -j 8 full`` at commit 4ecc81a wrote the same bytes
-into both kit-comparison libraries (hdll's, and hd's library of left-out cells), since no
-independent endpoint moved (the Benchmark report, section Moves against the last full run), so
-the figures stand for the committed libraries:
+Every figure comes from the full set of commit f7c9672 (``make -j 8 sample`` and then
+``make -j 8 full`` in one clean clone) and from the signoff runs below on its libraries. The
+same runs on ``make -j 8 full`` at commit b6f7147 gave the same figures, except 11.05% for the
+constraints of hd dfxtp_1, because the held-large offsets of DR-29 moved its independent
+endpoints by under 0.1 ps.
 
 * hdll dfrtp_2: ``signoff run signoff/hdll-kit.toml -D set=full`` on the full set's
-  kit-comparison library, which passed (SIGNOFF PASS). That library equals the sample's, so
-  ``make check`` measures the same figures on every landing.
+  kit-comparison library, which passed (SIGNOFF PASS). The sample's kit-comparison library
+  holds the same cell and table points, so ``make check`` measures the same figures on every
+  landing.
 * hd dfxtp_1 and dfrtp_2: ``signoff run signoff/hd-kit.toml -D set=full-left-out --only
-  reference`` on the full set's left-out library, which holds both cells. signoff gives one
-  median over both cells (11.25% for constraints, 4.41% for delays and slews). The figure of
-  each cell is the median of that cell's rows of signoff's ``models/reference.tt_025C_1v80.csv``
-  of that run, with signoff's error as defined above. For dfxtp_1 this split gives exactly
-  signoff's own figures for the sample's left-out library, which holds dfxtp_1 alone and which
-  ``make check`` measures on every landing.
+  reference`` on the full set's left-out library, which holds both cells, gives one median over
+  both cells (11.26% for constraints, 4.41% for delays and slews). The figure of each cell comes
+  from the same run on a set file that names that cell alone (a copy of the left-out set file
+  with one cell, not committed). ``make check`` measures dfxtp_1 on the sample's left-out
+  library, which holds dfxtp_1 alone, on every landing.
 
 The delays and slews of the hd cells agree with the kit well inside 10%, which tells us that
 the extracted netlists and the ramps are close to what the kit was characterised on. Their

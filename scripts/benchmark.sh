@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
 # Writes reports/benchmark.md from the job results in build/results, the recorded `make full`
 # (build/full-run.txt) and, where this build folder has one, the last `make check`. A benchmark,
-# so it reports and never fails on a figure. ZOSET names another binary than build/cmake/zoset.
+# so it reports and never fails on a figure. It always runs the binary that make builds, so that
+# the report names it.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=${1:-reports/benchmark.md}
-zoset=${ZOSET:-build/cmake/zoset}
+zoset=build/cmake/zoset
 results=build/results
 steps=build/ci/steps.txt
 full=build/full-run.txt
