@@ -124,51 +124,47 @@ StablePair one_state(const Contour& contour, Endpoints ends, Criterion criterion
 
 // Ordering (DR-26)
 
-TEST(StableWindow, ScanEnvelopeTakesTheLargerCornerAndTheCrossingFurtherOut)
+// hdll dfrtp_2 at tt_025C_1v60 as one side state (s0 167.9, t0 -36.0 ps) and the same contour
+// moved later by (setup, hold) as the other, each listed first in turn; pair.state is then
+// the index of the moved state
+std::vector<StablePair> scan_pairs(Offsets shift)
 {
-    // hdll dfrtp_2 at tt_025C_1v60 as one side state (s0 167.9, t0 -36.0 ps), moved 160 ps
-    // later in setup as the other
     const Cut cut = read_cut("hdll_tt_025C_1v60_dfrtp_2_fall.csv");
     std::vector<Offsets> later = cut.traced;
     for (Offsets& at : later)
-        at.setup += 160;
+        at = {at.setup + shift.setup, at.hold + shift.hold};
     Endpoints later_ends = cut.endpoints;
-    later_ends.setup += 160;
+    later_ends.setup += shift.setup;
+    later_ends.hold += shift.hold;
     const Contour early_contour = contour_of(cut.traced), late_contour = contour_of(later);
     const SideState early{&early_contour, cut.endpoints, PolylineCriterion{cut.traced}};
     const SideState late{&late_contour, later_ends, PolylineCriterion{later}};
+    return {stable_window({early, late}), stable_window({late, early})};
+}
 
-    for (bool late_first : {false, true}) {
-        const auto pair = stable_window(late_first ? std::vector{late, early} : std::vector{early, late});
-        EXPECT_NEAR(pair.at.setup, 365.8, 0.05) << late_first;
-        EXPECT_NEAR(pair.at.hold, 1.9, 0.05) << late_first;
-        EXPECT_DOUBLE_EQ(pair.corner.setup, 327.9375);
-        EXPECT_DOUBLE_EQ(pair.corner.hold, -36.0);
-        EXPECT_EQ(pair.state, late_first ? 0u : 1u);
+TEST(StableWindow, ScanEnvelopeTakesTheLargerCornerAndTheCrossingFurtherOut)
+{
+    const auto pairs = scan_pairs({160, 0});
+    for (size_t k = 0; k < 2; ++k) {
+        EXPECT_NEAR(pairs[k].at.setup, 365.8, 0.05) << k;
+        EXPECT_NEAR(pairs[k].at.hold, 1.9, 0.05) << k;
+        EXPECT_DOUBLE_EQ(pairs[k].corner.setup, 327.9375);
+        EXPECT_DOUBLE_EQ(pairs[k].corner.hold, -36.0);
+        EXPECT_EQ(pairs[k].state, k == 0 ? 1u : 0u);
     }
 }
 
+// Moved 160 ps in hold, the other state's traced points all lie on the far side of the
+// diagonal through (167.9, 124.0), so its crossing is on its setup asymptote and the pair is
+// (205.8, 161.9), the crossing of the moved contour
 TEST(StableWindow, ScanEnvelopeMovedInHoldTakesTheLargerHoldCorner)
 {
-    // The same contour moved 160 ps later in hold: the other state's traced points all lie on
-    // the far side of the diagonal through (167.9, 124.0), so its crossing is on its setup
-    // asymptote and the pair is (205.8, 161.9), the crossing of the moved contour
-    const Cut cut = read_cut("hdll_tt_025C_1v60_dfrtp_2_fall.csv");
-    std::vector<Offsets> later = cut.traced;
-    for (Offsets& at : later)
-        at.hold += 160;
-    Endpoints later_ends = cut.endpoints;
-    later_ends.hold += 160;
-    const Contour early_contour = contour_of(cut.traced), late_contour = contour_of(later);
-    const SideState early{&early_contour, cut.endpoints, PolylineCriterion{cut.traced}};
-    const SideState late{&late_contour, later_ends, PolylineCriterion{later}};
-
-    for (bool late_first : {false, true}) {
-        const auto pair = stable_window(late_first ? std::vector{late, early} : std::vector{early, late});
-        EXPECT_NEAR(pair.at.setup, 205.82, 0.05) << late_first;
-        EXPECT_NEAR(pair.at.hold, 161.88, 0.05) << late_first;
-        EXPECT_DOUBLE_EQ(pair.corner.hold, 124.0);
-        EXPECT_EQ(pair.state, late_first ? 0u : 1u);
+    const auto pairs = scan_pairs({0, 160});
+    for (size_t k = 0; k < 2; ++k) {
+        EXPECT_NEAR(pairs[k].at.setup, 205.82, 0.05) << k;
+        EXPECT_NEAR(pairs[k].at.hold, 161.88, 0.05) << k;
+        EXPECT_DOUBLE_EQ(pairs[k].corner.hold, 124.0);
+        EXPECT_EQ(pairs[k].state, k == 0 ? 1u : 0u);
     }
 }
 
