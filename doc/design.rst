@@ -391,7 +391,15 @@ Run                                Core-minutes  Minutes on 8 cores
 ``make -j 8 full`` at 4ecc81a      482.4         63.8
 ``make check`` at e23eb55          296.2         40.0
 ``make check`` at 94c866c          304.7         41.4
+``make -j 8 sample`` at f7c9672    242.5         64.9 (1)
+``make -j 8 full`` at f7c9672      322.2         42.7 (2)
+``make check`` at 29a6f97          360.3         48.7
 =================================  ============  ==================
+
+(1) Two clean clones ran ``make -j 8 sample`` side by side, so the minutes are those of 16
+workers on 8 cores. (2) After the sample in the same clone, so it ran only the jobs and the
+playback that the sample had not. The two together are the full set's 564.7 core-minutes at
+that commit.
 
 The minutes of ``make check`` add up its steps in sequence, with the unit steps counted in the
 sample's time because they run beside it. The Benchmark report gives the full run at 4ecc81a

@@ -89,7 +89,8 @@ yet says so and stands on ``signoff/pending``.
      - high
      - The sample is hdll dfrtp_2 and hd dfxtp_1, each at the three corners of its library,
        and ``make check`` prints its own core-minutes per step. ``make check`` took 296.2
-       core-minutes at commit e23eb55 and 304.7 at commit 94c866c, above the 90 core-minute
+       core-minutes at commit e23eb55, 304.7 at commit 94c866c and 360.3 at commit 29a6f97,
+       above the 90 core-minute
        budget, which stands on ``signoff/pending`` (``zoset:budget:ci``).
      - The step table that ``make check`` prints, and the Core-minutes of each CI step in the
        Benchmark report.
