@@ -8,6 +8,7 @@
 #include <iostream>
 #include <map>
 #include <memory>
+#include <regex>
 #include <string>
 #include <vector>
 
@@ -652,6 +653,51 @@ TEST_F(DelayDeckClear, ResetBToQAgainstAPlainRun) {
     EXPECT_NEAR(high.transition, plain[0].transition, 1 * ps);
     EXPECT_NEAR(low.delay, plain[1].delay, 1 * ps);
     EXPECT_NEAR(low.transition, plain[1].transition, 1 * ps);
+}
+
+// Model bin at a bin boundary
+
+// Bin numbers of every model that the loaded circuit's devices use
+std::vector<std::string> bins_in_use(const std::string& text, const std::string& family) {
+    std::vector<std::string> bins;
+    const std::regex bin(family + R"(\.([0-9]+))");
+    for (auto match = std::sregex_iterator(text.begin(), text.end(), bin); match != std::sregex_iterator(); ++match)
+        bins.push_back((*match)[1]);
+    std::sort(bins.begin(), bins.end());
+    bins.erase(std::unique(bins.begin(), bins.end()), bins.end());
+    return bins;
+}
+
+// Nearly every pfet of the hdll cells is drawn at l = 0.18 um, where phighvt_model.47 (lmin
+// 0.18 um) meets phighvt_model.48 (lmax 0.18 um). Under the kit's own ngspice init the rule
+// lmin <= L < lmax gives .47; at ss_125C_1v60 the two bins differ by 2.1% in drain current.
+TEST(SessionModelBin, BoundaryLengthTakesTheKitsBin) {
+    const auto folder = fresh_folder("zoset-spice-bin");
+    const std::string deck = (folder / "bin.sp").string();
+    deck::write_file(deck, "* pfet_01v8_hvt at a bin boundary\n"
+                           ".lib \"" + kit_models() + "\" ss\n"
+                           ".temp 125\n"
+                           "XP D G S B sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18\n"
+                           "VD D 0 0\nVG G 0 0\nVS S 0 1.6\nVB B 0 1.6\n"
+                           ".end\n");
+    auto& session = spice::Session::instance();
+    std::string shown;
+    try {
+        session.load(deck);
+        session.command("op");
+        session.take_output();
+        session.command("show all : model");
+        shown = session.take_output();
+        session.command("remcirc");
+    } catch (const std::exception& error) {
+        ADD_FAILURE() << error.what();
+    }
+    std::filesystem::remove_all(folder);
+
+    const auto bins = bins_in_use(shown, "phighvt_model");
+    ASSERT_FALSE(bins.empty()) << "no phighvt_model bin in ngspice's showmod output:\n" << shown;
+    EXPECT_EQ(bins, std::vector<std::string>{"47"})
+        << "listed miss: l = 0.18 um took phighvt_model." << bins.front() << ", not the kit's bin .47";
 }
 
 // A missing model file. ngspice asks for a controlled exit when a .lib file is missing and
