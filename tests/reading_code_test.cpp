@@ -32,17 +32,21 @@ TEST(ReadingCodeDigest, FollowsTheSources)
 
 TEST(ReadingCodeDigest, EveryPartChangesTheIdentity)
 {
-    const std::string base = measure::bench_identity("code", "deck", "netlist", "models", "tt");
+    const std::string base = measure::bench_identity("code", "init", "deck", "netlist", "models", "tt");
     EXPECT_EQ(base.size(), 64u);
-    EXPECT_EQ(base, measure::bench_identity("code", "deck", "netlist", "models", "tt"));
-    EXPECT_NE(base, measure::bench_identity("code2", "deck", "netlist", "models", "tt"));
-    EXPECT_NE(base, measure::bench_identity("code", "deck2", "netlist", "models", "tt"));
-    EXPECT_NE(base, measure::bench_identity("code", "deck", "netlist2", "models", "tt"));
-    EXPECT_NE(base, measure::bench_identity("code", "deck", "netlist", "models2", "tt"));
-    EXPECT_NE(base, measure::bench_identity("code", "deck", "netlist", "models", "ss"));
+    EXPECT_EQ(base, measure::bench_identity("code", "init", "deck", "netlist", "models", "tt"));
+    EXPECT_NE(base, measure::bench_identity("code2", "init", "deck", "netlist", "models", "tt"));
+    EXPECT_NE(base, measure::bench_identity("code", "init2", "deck", "netlist", "models", "tt"));
+    EXPECT_NE(base, measure::bench_identity("code", "init", "deck2", "netlist", "models", "tt"));
+    EXPECT_NE(base, measure::bench_identity("code", "init", "deck", "netlist2", "models", "tt"));
+    EXPECT_NE(base, measure::bench_identity("code", "init", "deck", "netlist", "models2", "tt"));
+    EXPECT_NE(base, measure::bench_identity("code", "init", "deck", "netlist", "models", "ss"));
 
     // text moved between parts is another identity
-    EXPECT_NE(measure::bench_identity("ab", "c", "n", "m", "tt"), measure::bench_identity("a", "bc", "n", "m", "tt"));
+    EXPECT_NE(measure::bench_identity("ab", "i", "c", "n", "m", "tt"),
+              measure::bench_identity("a", "i", "bc", "n", "m", "tt"));
+    EXPECT_NE(measure::bench_identity("c", "set a", "d", "n", "m", "tt"),
+              measure::bench_identity("c", "set", "a d", "n", "m", "tt"));
 }
 
 }  // namespace

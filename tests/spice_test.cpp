@@ -135,6 +135,30 @@ TEST(DeckFill, MissingTemplateThrows) {
     EXPECT_THROW(deck::read_file(case_path("deck_absent.sp")), Error);
 }
 
+// Kit's ngspice init
+
+TEST(SessionInit, CommandsSkipCommentsAndBlankLines) {
+    const auto commands = spice::init_commands("* title\n\nset ngbehavior=hsa\n  * note\n# note\n  set ng_nomodcheck \r\n", "init");
+    EXPECT_EQ(commands, (std::vector<std::string>{"set ngbehavior=hsa", "set ng_nomodcheck"}));
+}
+
+TEST(SessionInit, FileWithoutACommandThrows) {
+    EXPECT_THROW(spice::init_commands("", "init"), spice::SimulatorError);
+    EXPECT_THROW(spice::init_commands("* only a title\n\n  \n", "init"), spice::SimulatorError);
+}
+
+TEST(SessionInit, MissingFileThrows) {
+    EXPECT_THROW(deck::read_file(kit::pdk_root() + "/nokit/libs.tech/ngspice/spinit"), Error);
+}
+
+// The instance ran the kit's own init, which selects the kit's compatibility mode
+TEST(SessionInit, InstanceRanTheKitsInit) {
+    const std::string path = spice::kit_init_path();
+    const auto& ran = spice::Session::instance().init();
+    EXPECT_EQ(ran, spice::init_commands(deck::read_file(path), path));
+    EXPECT_NE(std::find(ran.begin(), ran.end(), "set ngbehavior=hsa"), ran.end());
+}
+
 // Bench setup shared by the deck tests
 
 measure::BenchConfig dfrtp_config(const std::filesystem::path& folder, const std::string& models) {

@@ -119,11 +119,11 @@ std::string fill_deck(const BenchConfig& config)
     return deck::fill(deck::read_file(config.deck), values, config.deck);
 }
 
-std::string bench_identity(const std::string& reading_code, const std::string& deck, const std::string& netlist,
-                           const std::string& models, const std::string& process)
+std::string bench_identity(const std::string& reading_code, const std::string& init, const std::string& deck,
+                           const std::string& netlist, const std::string& models, const std::string& process)
 {
     std::string text;
-    for (const auto* part : {&reading_code, &deck, &netlist, &models, &process})
+    for (const auto* part : {&reading_code, &init, &deck, &netlist, &models, &process})
         text += cache::sha256_hex(*part) + "\n";
     return cache::sha256_hex(text);
 }
@@ -178,10 +178,14 @@ ConstraintBench::ConstraintBench(BenchConfig config, std::shared_ptr<cache::Stor
     std::string deck_text = fill_deck(config_);
     std::string deck_path = config_.run_folder + "/constraint.sp";
     deck::write_file(deck_path, deck_text);
-    identity_ = bench_identity(reading_code(), deck_text, deck::read_file(config_.netlist),
+    auto& session = spice::Session::instance();
+    std::string init;
+    for (const auto& line : session.init())
+        init += line + "\n";
+    identity_ = bench_identity(reading_code(), init, deck_text, deck::read_file(config_.netlist),
                                deck::read_file(config_.models), config_.corner.process);
     double start = cpu_now();
-    spice::Session::instance().load(deck_path);
+    session.load(deck_path);
     split["model load"].cpu_seconds += cpu_now() - start;
 }
 

@@ -69,9 +69,10 @@ struct Reading {
 // Digest of the sources that turn a waveform into a reading, made at build time
 std::string reading_code();
 
-// Cache identity of a loaded bench. Two builds whose reading code differs never share an entry.
-std::string bench_identity(const std::string& reading_code, const std::string& deck, const std::string& netlist,
-                           const std::string& models, const std::string& process);
+// Cache identity of a loaded bench. Two builds whose reading code differs never share an entry,
+// and neither do two simulator modes (init, the commands run before the deck).
+std::string bench_identity(const std::string& reading_code, const std::string& init, const std::string& deck,
+                           const std::string& netlist, const std::string& models, const std::string& process);
 
 std::string encode(const Reading& reading);
 Reading decode(const std::string& text);

@@ -2,6 +2,9 @@
 
 #include <ngspice/sharedspice.h>
 
+#include "deck/template.h"
+#include "kit/header.h"
+
 #include <algorithm>
 #include <cctype>
 #include <cmath>
@@ -106,6 +109,25 @@ bool is_problem_line(const std::string& line)
     return false;
 }
 
+std::string kit_init_path() { return kit::pdk_root() + "/sky130A/libs.tech/ngspice/spinit"; }
+
+std::vector<std::string> init_commands(const std::string& text, const std::string& path)
+{
+    std::vector<std::string> commands;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        const auto first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '*' || line[first] == '#')
+            continue;
+        const auto last = line.find_last_not_of(" \t\r");
+        commands.push_back(line.substr(first, last - first + 1));
+    }
+    if (commands.empty())
+        throw SimulatorError("ngspice init " + path + " holds no command");
+    return commands;
+}
+
 Session& Session::instance()
 {
     static Session session;
@@ -122,6 +144,15 @@ Session::Session()
     // ngspice's device loop starts OpenMP threads by default. We set one thread, because a
     // worker is one process on one core.
     command("set num_threads=1");
+
+    // The kit's init selects its compatibility mode (ngbehavior=hsa), which ngspice applies
+    // when a deck is read, so it runs before any load. In the default mode a length on a bin
+    // boundary, such as the hdll pfets' l = 0.18 um, takes the lower bin.
+    const std::string path = kit_init_path();
+    for (const auto& line : init_commands(deck::read_file(path), path)) {
+        command(line);
+        init_.push_back(line);
+    }
 }
 
 void Session::on_text(const std::string& text)

@@ -40,6 +40,9 @@ public:
     // Loads a deck once; it must carry no analysis of its own
     void load(const std::string& deck_path);
 
+    // Commands of the kit's ngspice init, as run before the first deck
+    const std::vector<std::string>& init() const { return init_; }
+
     void command(const std::string& line);
     void alter_pwl(const std::string& source, const std::vector<double>& points);
     void alter(const std::string& device, double value);
@@ -62,6 +65,7 @@ private:
     void run_command(const std::string& line);
     void check_clean(const std::string& what) const;
 
+    std::vector<std::string> init_;
     std::string output_;
     std::vector<std::string> problems_;
     bool exited_ = false;
@@ -72,6 +76,13 @@ private:
     int time_column_ = -1;
     Waveform current_;
 };
+
+// The kit's ngspice init (sky130A's libs.tech/ngspice/spinit under $PDK_ROOT)
+std::string kit_init_path();
+
+// Commands of an init file, one per line that is neither blank nor a comment; throws on a file
+// without any
+std::vector<std::string> init_commands(const std::string& text, const std::string& path);
 
 // Lines of ngspice output that void an evaluation
 bool is_problem_line(const std::string& line);
