@@ -59,7 +59,16 @@ Simulation
 ----------
 
 Each worker is one process with one libngspice instance on one thread (``set num_threads=1``,
-because ngspice's device loop runs OpenMP threads otherwise). It loads the models
+because ngspice's device loop runs OpenMP threads otherwise). Before any deck is read, the
+instance runs the commands of the kit's own ngspice init (sky130A's
+``libs.tech/ngspice/spinit``), which select the kit's compatibility mode
+(``ngbehavior=hsa``), the mode signoff's direct runs use too. The mode matters at a bin
+boundary: the hdll pfets are drawn at l = 0.18 um, where ``phighvt_model.47`` (lmin 0.18 um)
+meets ``phighvt_model.48`` (lmax 0.18 um). The kit's mode takes .47 by the rule
+lmin <= L < lmax, while ngspice's default mode takes .48, whose drain current at
+ss_125C_1v60 and w = 0.42 um is 2.1% lower (26.53 against 27.10 uA, with gate and drain at
+0 V and source at 1.6 V, from the deck of ``SessionModelBin.BoundaryLengthTakesTheKitsBin``
+run to an operating point with ``ngspice -b`` in each mode). The worker then loads the models
 (``libs.tech/combined/sky130.lib.spice``), the converted netlist and one filled deck template
 once, then changes the clock and data sources with ``alter`` before every transient and reads
 Q, CLK and D back through the SendData callback.
@@ -115,14 +124,16 @@ reading noise within 0.05 ps over six points 0.01 ps apart, 2 ps past the setup 
 step halves until all of this holds, and past the fifth halving (1.5625 ps) the 1 ps step
 itself is taken. The 1 ps reference is not converged: ``make reference-check`` read the check's
 points of one table point per job of the CI sample and data edge (clock 1.5 ns, data 0.01 ns)
-at 1, 0.5 and 0.25 ps, and the 1 ps runs lay up to 0.266 ps from the 0.25 ps ones, past the
-0.05 ps a converged reference may move, while the 0.5 ps runs lay within 0.044 ps (the
-Benchmark report, at commit 24d5e5b). A 0.5 ps reference was tried and given up: at hdll
-dfrtp_2 ss_125C_1v60, D rising, clock 0.5 ns, data 0.01 ns, its run of the setup-endpoint probe
-failed in ngspice ("timestep too small", at the start of the data's return ramp) and failed
-again at 0.25 ps, which stops the job (``make -j 8 full`` at commit 97a40be on a clean clone
-stopped there), where the same probe runs clean at 1 ps. The reference
-stays at 1 ps and stands on ``signoff/pending`` with these figures. A worker for independent pairs
+at 1, 0.5 and 0.25 ps, and the 1 ps runs lay up to 0.265 ps from the 0.25 ps ones, past the
+0.05 ps a converged reference may move, while the 0.5 ps runs lay within 0.045 ps (the
+Benchmark report, at commit 31a41f2). A 0.5 ps reference was tried at commit 97a40be, before
+ngspice ran in the kit's mode, and given up: at hdll dfrtp_2 ss_125C_1v60, D rising, clock
+0.5 ns, data 0.01 ns, its run of the setup-endpoint probe failed in ngspice ("timestep too
+small", at the start of the data's return ramp) and failed again at 0.25 ps, which stopped
+``make -j 8 full`` on a clean clone. In the kit's mode that table point's worker completes
+with a 0.5 ps reference (two evaluations rerun at half the step, in a scratch copy of commit
+31a41f2), but no whole set has run with it. The reference stays at 1 ps and stands on
+``signoff/pending`` with these figures. A worker for independent pairs
 (the kit-comparison corner) reads no contour, so it checks the held-large reading and the two
 endpoints only. The contour points matter because
 the held-large reading barely moves with the step (see Time step on the contour below). The
@@ -161,14 +172,14 @@ the setup endpoint and 1.43 ps off at the point where setup equals hold, so the 
 the step to 3.125 ps, where the three contour points read within 0.05 ps.
 
 The steps chosen over the 108 table points and edges of the CI sample (72 delivered contours
-and 36 kit endpoint pairs, 36 at each corner) in ``make -j 8 full`` at commit 4ecc81a were:
+and 36 kit endpoint pairs, 36 at each corner) in ``make -j 8 full`` at commit 31a41f2 were:
 
 ==============  ====  ====  =====  =====  ======  ========  ====
 Corner          50    25    12.5   6.25   3.125   1.5625    1
 ==============  ====  ====  =====  =====  ======  ========  ====
-tt_025C_1v60    1     3     5      10     10      4         3
-ss_125C_1v60          2     7      11     12      1         3
-tt_025C_1v80    3     3     4      11     9       4         2
+tt_025C_1v60    2     1     6      10     10      4         3
+ss_125C_1v60          3     6      11     12      1         3
+tt_025C_1v80    6     3     5      8      8       4         2
 ==============  ====  ====  =====  =====  ======  ========  ====
 
 Every point that runs at the 1 ps reference step has D falling, where no halving down to
@@ -237,9 +248,10 @@ These runs were made with the code committed at 799d462, and the 3.125 ps trace 
 the commit before it (0ab305d). They compare the two steps on the code of that time, and
 today's cost is in the Benchmark report.
 
-Evaluations are cached under ``build/cache`` by the SHA-256 of the reading code, deck,
-netlist, models and altered values. The reading code is every source under ``src/measure``,
-``src/spice``, ``src/stimulus`` and ``src/deck``, hashed when the program is built, so a
+Evaluations are cached under ``build/cache`` by the SHA-256 of the reading code, the
+commands of the kit's ngspice init, deck, netlist, models and altered values. The reading
+code is every source under ``src/measure``, ``src/spice``, ``src/stimulus`` and
+``src/deck``, hashed when the program is built, so a
 build that reads waveforms differently never takes an older build's readings. Job results,
 libraries and playback reports are made again whenever the ``zoset`` binary changes (make
 keeps its SHA-256 in ``build/zoset.sha256``), and make deletes the target of a step that
@@ -267,21 +279,21 @@ points. Each table point's result records the pair's criterion value and how far
 that is incomplete or ends before the diagonal gets no pair, so its table point is not
 written and the cell is left out of that library with the reason.
 
-The window excess of the written pairs in ``make -j 8 full`` at commit f7c9672, from
+The window excess of the written pairs in ``make -j 8 full`` at commit 31a41f2, from
 ``scripts/pairs.py``, is given below in ps over the 18 pairs of each job. A negative excess
 means the solved pair lies up to the corrector's tolerance inside the traced points. Two
-``make -j 8 sample`` runs of that commit, each in its own clean clone from an empty cache,
+``make -j 8 sample`` runs at commit f7c9672, each in its own clean clone from an empty cache,
 wrote every pair of the sample at the same place (largest move 0.000 ps).
 
 =======  =============  =======  ========  ======  =======
 Library  Corner         Cell     Smallest  Median  Largest
 =======  =============  =======  ========  ======  =======
-hdll     tt_025C_1v60   dfrtp_2  -1.134    1.378   16.420
-hdll     ss_125C_1v60   dfrtp_2  -0.789    2.779   16.040
-hd       tt_025C_1v60   dfxtp_1  -1.214    1.617   14.387
-hd       ss_125C_1v60   dfxtp_1  -0.274    2.475   15.391
-hd       tt_025C_1v60   dfrtp_2  -1.702    1.955   23.047
-hd       ss_125C_1v60   dfrtp_2  -1.415    3.290   17.964
+hdll     tt_025C_1v60   dfrtp_2  -1.563    1.391   16.415
+hdll     ss_125C_1v60   dfrtp_2  -0.804    2.666   15.898
+hd       tt_025C_1v60   dfxtp_1  -1.257    1.496   13.446
+hd       ss_125C_1v60   dfxtp_1  -1.093    2.612   15.198
+hd       tt_025C_1v60   dfrtp_2  -0.926    2.873   23.047
+hd       ss_125C_1v60   dfrtp_2  -1.441    3.233   17.997
 =======  =============  =======  ========  ======  =======
 
 The point of least ``s + t`` is not used, because many contours are nearly flat in ``s + t``
@@ -394,16 +406,18 @@ Run                                Core-minutes  Minutes on 8 cores
 ``make -j 8 sample`` at f7c9672    242.5         64.9 (1)
 ``make -j 8 full`` at f7c9672      322.2         42.7 (2)
 ``make check`` at 29a6f97          360.3         48.7
+``make -j 8 full`` at 31a41f2      315.3         41.9 (3)
 =================================  ============  ==================
 
 (1) Two clean clones ran ``make -j 8 sample`` side by side, so the minutes are those of 16
 workers on 8 cores. (2) After the sample in the same clone, so it ran only the jobs and the
 playback that the sample had not. The two together are the full set's 564.7 core-minutes at
-that commit.
+that commit. (3) From an empty cache in a clean clone, with a second full run, of commit
+7bc9ac3, beside it at nice 19, which took the cores that the first left idle.
 
 The minutes of ``make check`` add up its steps in sequence, with the unit steps counted in the
-sample's time because they run beside it. The Benchmark report gives the full run at 4ecc81a
-and each step of ``make check`` at e23eb55, with the split of one job by purpose before and
-after the cost work and the targets with their runs. No run in the table meets its budget
+sample's time because they run beside it. The Benchmark report gives the full run at 31a41f2,
+with the split of one job by purpose before and after the cost work and the targets with their
+runs. No run in the table meets its budget
 (180 core-minutes for the full run, 90 core-minutes and 30 minutes for ``make check``), and
 both budgets stand on ``signoff/pending``.

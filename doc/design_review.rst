@@ -277,6 +277,12 @@ yet says so and stands on ``signoff/pending``.
        played back in both side states (Design, section Rules for parts not built yet). Not
        built yet.
      - Not built: ``zoset:cell:sky130_fd_sc_hdll/sdfxtp_1``.
+   * - SR-4
+     - hdll pfets at l = 0.18 um took the lower model bin outside the kit's ngspice mode, so
+       hdll ss_125C_1v60 D-fall pairs missed playback in that mode.
+     - high
+     - The session runs the kit's ngspice init first.
+     - ``SessionModelBin.BoundaryLengthTakesTheKitsBin``.
    * - HD-1
      - Both hd cells miss the kit's 10% constraint median at tt_025C_1v80 (dfxtp_1 11.05%,
        dfrtp_2 14.58%, from ``make -j 8 full`` at commit b6f7147 and signoff's reference
@@ -407,11 +413,11 @@ yet says so and stands on ``signoff/pending``.
      - A settle check at each job's fastest slews, both data edges, runs the setup endpoint (to
        0.01 ps) and ``tq_nom`` again with twice the 0.5 ns gap after the storing pulse, at the
        1 ps reference step, and records both moves against 0.1 ps. In ``make -j 8 full`` at
-       commit f7c9672, 15 of 18 edges passed. Three rising edges missed on ``tq_nom`` by 0.102
-       to 0.132 ps (hd dfxtp_1 and dfrtp_2 at tt_025C_1v60, hdll dfrtp_2 at ss_125C_1v60).
+       commit 31a41f2, 15 of 18 edges passed. Three rising edges missed on ``tq_nom`` by 0.102
+       to 0.128 ps (hd dfxtp_1 and dfrtp_2 at tt_025C_1v60, hdll dfrtp_2 at ss_125C_1v60).
        Longer gaps were tried at two of them with the quiet time changed in a scratch copy of
-       that commit: each doubling from 0.5 to 8 ns moved ``tq_nom`` by 0.108 to 0.150 ps, so a
-       longer quiet time does not bring the move under the limit, and the gap stays 0.5 ns.
+       commit f7c9672: each doubling from 0.5 to 8 ns moved ``tq_nom`` by 0.108 to 0.150 ps, so
+       a longer quiet time does not bring the move under the limit, and the gap stays 0.5 ns.
        The misses stand on ``signoff/pending`` (``zoset:check:settle``).
      - ``SettleCheck.UsualGapAndItsDouble``, ``SettleCheck.TqJustInsideAndJustPast``,
        ``SettleCheck.SetupJustInsideAndJustPast`` and

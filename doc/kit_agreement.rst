@@ -34,11 +34,12 @@ hd       dfxtp_1   11.07%       5.23%             10%              no
 hd       dfrtp_2   14.58%       3.60%             10%              no
 =======  ========  ===========  ================  ===============  ============
 
-Every figure comes from the full set of commit f7c9672 (``make -j 8 sample`` and then
-``make -j 8 full`` in one clean clone) and from the signoff runs below on its libraries. The
-same runs on ``make -j 8 full`` at commit b6f7147 gave the same figures, except 11.05% for the
-constraints of hd dfxtp_1, because the held-large offsets of DR-29 moved its independent
-endpoints by under 0.1 ps.
+Every figure comes from the full set of commit 31a41f2 (``make -j 8 full`` in a clean clone,
+with ngspice in the kit's compatibility mode) and from the signoff runs below on its
+libraries. The same runs on the full set of commit f7c9672 gave the same figures, and on
+``make -j 8 full`` at commit b6f7147 the same except 11.05% for the constraints of hd
+dfxtp_1, because the held-large offsets of DR-29 moved its independent endpoints by under
+0.1 ps.
 
 * hdll dfrtp_2: ``signoff run signoff/hdll-kit.toml -D set=full`` on the full set's
   kit-comparison library, which passed (SIGNOFF PASS). The sample's kit-comparison library

@@ -51,8 +51,8 @@ inventory` writes from the kit's Liberty headers together with `doc/inventory.rs
 
 | Tool | Use |
 | --- | --- |
-| ngspice 45, as the shared library libngspice under /usr/local | every simulation |
-| the sky130 kit at `$PDK_ROOT` (sky130A and sky130_fd_sc_hdll) | models, CDL netlists, the hd GDS, every kit Liberty file's header and grids |
+| ngspice 45, as the shared library libngspice under /usr/local | every simulation, in the kit's compatibility mode, which its ngspice init selects before any deck is read |
+| the sky130 kit at `$PDK_ROOT` (sky130A and sky130_fd_sc_hdll) | models and their ngspice init, CDL netlists, the hd GDS, every kit Liberty file's header and grids |
 | Magic 8.3 | extraction of the hd cells from the kit GDS (`magic/extract.tcl`) |
 | `signoff` | sign-off of the written libraries |
 | OpenSTA (`sta`) and Yosys | called by `signoff` |
