@@ -92,8 +92,7 @@ yet says so and stands on ``signoff/pending``.
        core-minutes at commit e23eb55, 304.7 at commit 94c866c and 360.3 at commit 29a6f97,
        above the 90 core-minute
        budget, which stands on ``signoff/pending`` (``zoset:budget:ci``).
-     - The step table that ``make check`` prints, and the Core-minutes of each CI step in the
-       Benchmark report.
+     - The step table that ``make check`` prints.
    * - DR-8
      - hd dfrtp_2, data slew 1.5 ns: a trace from (s0, T) to (S, t0) is at least 2.8 ns long.
      - high
@@ -105,8 +104,8 @@ yet says so and stands on ``signoff/pending``.
    * - DR-9
      - The full-run count left out endpoints, off-grid runs and delay tables.
      - medium
-     - Budgets are stated per item and in core-hours. ``make -j 8 full`` at commit 4ecc81a ran
-       the nine jobs of the built cells in 482.4 core-minutes (63.8 minutes on 8 cores),
+     - Budgets are stated per item and in core-hours. ``make -j 8 full`` at commit 31a41f2 ran
+       the nine jobs of the built cells in 315.3 core-minutes (41.9 minutes on 8 cores),
        above the 180 core-minute target, which stands on ``signoff/pending``
        (``zoset:budget:full``). Off-grid runs are not built yet.
      - The Full run and Where the time goes sections of the Benchmark report. Off-grid runs:
@@ -328,9 +327,10 @@ yet says so and stands on ``signoff/pending``.
        with hdll dfrtp_2 at ss_125C_1v60 left out of the sample. With that job in the sample,
        CI would not have finished within its 60 minutes on 8 cores.
      - high
-     - The cost work (DR-20 to DR-24) cut the job of hdll dfrtp_2 at ss_125C_1v60 from 74.7 to
-       53.6 core-minutes (the Benchmark report, Where the time goes), and the sample holds
-       that job again. ``make check`` took 40.0 minutes on 8 cores for its steps in sequence
+     - The cost work (DR-20 to DR-24) cut the job of hdll dfrtp_2 at ss_125C_1v60 from 74.7
+       core-minutes to 53.6 at commit 4ecc81a. It took 36.1 in ``make -j 8 full`` at commit
+       31a41f2 (the Benchmark report, Where the time goes), and the sample holds that job
+       again. ``make check`` took 40.0 minutes on 8 cores for its steps in sequence
        at commit e23eb55 and 41.4 at commit 94c866c.
      - The core-minutes and wall minutes per step that ``make check`` prints, and the Targets
        of the Benchmark report.

@@ -38,7 +38,8 @@ first). The three constraint grid points of one clock slew and one data edge of 
 worker and its model load, and each point's result lands in `build/results/LIBRARY/CORNER` as
 `CELL.constraints-EDGE.I-J.json`, which every set shares. Each result holds the evaluations and
 CPU seconds its worker spent by purpose. `make benchmark` writes `reports/benchmark.md` from a
-recorded full run, and `make reference-check` reads the step check's points of one table point
+recorded full run (`build/full-run.txt`, a `scripts/step` line) and the results of the full run
+before it (`build/benchmark/old-results`, named in `old-run.txt`), and `make reference-check` reads the step check's points of one table point
 of each job at 1, 0.5 and 0.25 ps, which the benchmark reports. The libraries of a set land in `build/lib/SET`, the contour files in `build/contours/SET`
 and the playback reports, one per grid point, in `build/playback/SET`. A cell listed in
 `sets/left-out`, because its model misses an accuracy gate, goes into a library of its own under
