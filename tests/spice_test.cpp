@@ -721,7 +721,7 @@ TEST(SessionModelBin, BoundaryLengthTakesTheKitsBin) {
     const auto bins = bins_in_use(shown, "phighvt_model");
     ASSERT_FALSE(bins.empty()) << "no phighvt_model bin in ngspice's showmod output:\n" << shown;
     EXPECT_EQ(bins, std::vector<std::string>{"47"})
-        << "listed miss: l = 0.18 um took phighvt_model." << bins.front() << ", not the kit's bin .47";
+        << "l = 0.18 um took phighvt_model." << bins.front() << ", not the kit's bin .47";
 }
 
 // A missing model file. ngspice asks for a controlled exit when a .lib file is missing and
