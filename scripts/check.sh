@@ -32,6 +32,8 @@ step "split.py cases" tests/split_test.sh
 step "moves.py cases" tests/moves_test.sh
 step "pairs.py cases" tests/pairs_test.sh
 step "extract.tcl cases" tests/extract_test.sh
+step "stale.py cases" tests/stale_test.sh
+step "stale cells" scripts/stale.py
 
 # Suppress only leaks with a libngspice frame in their allocation stack. libngspice is not
 # built with the sanitizers, and every leak LeakSanitizer reported in it came from a deck's
