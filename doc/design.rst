@@ -123,7 +123,8 @@ endpoint and the point where setup equals hold. A step that passes these must al
 reading noise within 0.05 ps over six points 0.01 ps apart, 2 ps past the setup endpoint. The
 step halves until all of this holds, and past the fifth halving (1.5625 ps) the 1 ps step
 itself is taken. The 1 ps reference is not converged: ``make reference-check`` read the check's
-points of one table point per job of the CI sample and data edge (clock 1.5 ns, data 0.01 ns)
+points of one table point per job and data edge (clock 1.5 ns, data 0.01 ns) of hd dfxtp_1 and
+hdll dfrtp_2 at the three corners of each library (the CI sample at commit 31a41f2)
 at 1, 0.5 and 0.25 ps, and the 1 ps runs lay up to 0.265 ps from the 0.25 ps ones, past the
 0.05 ps a converged reference may move, while the 0.5 ps runs lay within 0.045 ps (the
 Benchmark report, at commit 31a41f2). A 0.5 ps reference was tried at commit 97a40be, before
@@ -171,8 +172,9 @@ data 0.5 ns and D rising read 0.12 ps off its 1 ps run at held-large offsets, 0.
 the setup endpoint and 1.43 ps off at the point where setup equals hold, so the check halved
 the step to 3.125 ps, where the three contour points read within 0.05 ps.
 
-The steps chosen over the 108 table points and edges of the CI sample (72 delivered contours
-and 36 kit endpoint pairs, 36 at each corner) in ``make -j 8 full`` at commit 31a41f2 were:
+The steps chosen over the 108 table points and edges of hd dfxtp_1 and hdll dfrtp_2 at the
+three corners of each library (72 delivered contours and 36 kit endpoint pairs, 36 at each
+corner) in ``make -j 8 full`` at commit 31a41f2 were:
 
 ==============  ====  ====  =====  =====  ======  ========  ====
 Corner          50    25    12.5   6.25   3.125   1.5625    1
@@ -184,7 +186,7 @@ tt_025C_1v80    6     3     5      8      8       4         2
 
 Every point that runs at the 1 ps reference step has D falling, where no halving down to
 1.5625 ps read within 0.2 ps of the 1 ps run. The counts are those of the Benchmark report's
-Time step of each table point, for the jobs of ``sets/sample.jobs``, and the same report gives
+Time step of each table point, for those six jobs, and the same report gives
 the cost per evaluation at each step.
 
 Measurement and tracing
@@ -390,11 +392,23 @@ repeats no worker. Playback runs once per grid point. The longest worker is one 
 table points and shrinks no further as cores are added.
 
 ``make full`` builds the libraries of the full set, nine jobs of hdll dfrtp_2, hd dfxtp_1 and
-hd dfrtp_2, and they are committed under ``liberty/``. CI characterises only the sample afresh
-and signs off the committed full set as it is. The sample is hd dfxtp_1 and hdll dfrtp_2, each
-at the three corners of its library. Every configuration's sample is therefore signed off
-whole, except hd-kit's, whose only cell is left out, so ``make check`` prints the reason in
-place of its verdict (see the Kit agreement notes).
+hd dfrtp_2. They are committed under ``liberty/``, with the contour files under ``contours/``
+and the library of the left-out hd cells under ``liberty/left-out/``. CI characterises one
+delivered job afresh, the sample: hdll dfrtp_2 at ss_125C_1v60 on the kit's whole 3 by 3 grid,
+with its delay tables and playback. Its library is signed off with ``[[rebuilt]]`` against the
+committed sample library, and the committed tt_025C_1v60 library stands for the corner that the
+sample does not build. The configurations without a sample job (hdll-kit, hd and hd-kit) print
+that reason in place of a sample verdict.
+
+Every committed library is signed off as it is, the left-out one with signoff's reference check
+alone. The stale-cell check (``scripts/stale.py``) holds each committed library and contour file
+to the files its jobs read. A cell is current while none of ``src/``, ``CMakeLists.txt``, the
+Makefile, ``decks/``, its own description, ``cells/plan.txt``, the locked limits and, for hd,
+``magic/`` differs between the commit in the file's run line and the checkout. A stale cell
+fails ``make check`` unless ``signoff/pending`` lists it as ``zoset:run:stale:LIBRARY/CORNER/CELL``
+with that commit. A full run still runs every job of its set. Re-running only the stale cells
+and writing each library from their results and the committed cell groups of the others is not
+built yet.
 
 =================================  ============  ==================
 Run                                Core-minutes  Minutes on 8 cores

@@ -423,6 +423,33 @@ yet says so and stands on ``signoff/pending``.
        ``SettleCheck.SetupJustInsideAndJustPast`` and
        ``SettleCheck.NoCrossingWithTheLongerGapFails``, and the settle figures in every job's
        results.
+   * - DR-32
+     - A landing that changes only ``src/solver``, as the move from the least-window pick to
+       the stable-window pair did (DR-25), changes no input of the reading-code digest, so a
+       committed library made before it would keep its old pairs under a header that names the
+       new rule.
+     - high
+     - A committed cell is current while no file its jobs read differs between the commit in
+       its file's run line and the checkout. ``scripts/stale.py`` fails ``make check`` on a
+       stale cell that ``signoff/pending`` does not list with that commit, and on a listed
+       cell that is current. A full run that re-runs only the stale cells is not built yet
+       (``zoset:run:incremental``).
+     - ``tests/stale_test.sh`` (a change of each kind of input, of another cell's description
+       and of ``magic/`` for an hdll cell, a stale cell listed with and without its commit, a
+       listed current cell, uncommitted and untracked sources, a dirty or unknown run commit,
+       no run line) and the stale cells step of ``make check``.
+   * - DR-35
+     - CI must end within 60 minutes on 2 cores. With a sample of six jobs (hd dfxtp_1 and
+       hdll dfrtp_2 at three corners each), ``make check`` under ``taskset -c 0,1`` took 187
+       minutes at commit 7bc9ac3, and at commit 4070567 it was stopped at 63 minutes with 17 of
+       the sample's 54 playback reports written.
+     - high
+     - The sample is one delivered job, hdll dfrtp_2 at ss_125C_1v60 on the kit's whole 3 by 3
+       grid with its delay tables and playback, signed off with ``[[rebuilt]]``. The other
+       committed libraries are signed off as committed and held to their inputs by the
+       stale-cell check (DR-32). The sanitizer build is compiled unoptimised.
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` (the runs table of the Design
+       notes, section Runs).
    * - SW-1
      - A scan flop's second side state can have every traced point beyond the diagonal through
        the larger corner (hdll dfrtp_2's contour moved 160 ps in hold as the other state). A

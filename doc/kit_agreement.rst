@@ -42,15 +42,14 @@ dfxtp_1, because the held-large offsets of DR-29 moved its independent endpoints
 0.1 ps.
 
 * hdll dfrtp_2: ``signoff run signoff/hdll-kit.toml -D set=full`` on the full set's
-  kit-comparison library, which passed (SIGNOFF PASS). The sample's kit-comparison library
-  holds the same cell and table points, so ``make check`` measures the same figures on every
-  landing.
+  kit-comparison library, which passed (SIGNOFF PASS). ``make check`` runs the same on the
+  committed library on every landing.
 * hd dfxtp_1 and dfrtp_2: ``signoff run signoff/hd-kit.toml -D set=full-left-out --only
   reference`` on the full set's left-out library, which holds both cells, gives one median over
   both cells (11.26% for constraints, 4.41% for delays and slews). The figure of each cell comes
   from the same run on a set file that names that cell alone (a copy of the left-out set file
-  with one cell, not committed). ``make check`` measures dfxtp_1 on the sample's left-out
-  library, which holds dfxtp_1 alone, on every landing.
+  with one cell, not committed). ``make check`` measures the median over both cells on the
+  committed left-out library on every landing.
 
 The delays and slews of the hd cells agree with the kit well inside 10%, which tells us that
 the extracted netlists and the ramps are close to what the kit was characterised on. Their
@@ -59,8 +58,8 @@ setup and hold do not.
 Both hd cells miss the 10% bound, so the hd kit-comparison library holds no cell. signoff
 cannot judge a library without a cell, so ``make check`` prints the reason from
 ``scripts/left_out.py`` in place of the hd-kit verdict, and runs signoff's reference check
-alone on the left-out library of the sample to measure dfxtp_1's median on every landing. Its
-verdict is PARTIAL, which signs nothing off.
+alone on the committed left-out library (``liberty/left-out/``) to measure the two cells'
+median on every landing. Its verdict is PARTIAL, which signs nothing off.
 
 Drift with clock slew
 ---------------------

@@ -83,21 +83,21 @@ for set in sample full; do
     done
 done
 
-# The kit medians of the sample's left-out cells, from signoff's reference check alone. Its
+# The kit medians of the committed left-out cells, from signoff's reference check alone. Its
 # verdict is PARTIAL, which signs nothing off.
 left_out_figures=()
 for config in "${configs[@]}"; do
-    [ -f "signoff/sets/$config-sample-left-out.toml" ] || continue
-    step "left out $config" bash -c "signoff run signoff/$config.toml -D set=sample-left-out --only reference 2>&1 | \
+    [ -f "signoff/sets/$config-full-left-out.toml" ] || continue
+    step "left out $config" bash -c "signoff run signoff/$config.toml -D set=full-left-out --only reference 2>&1 | \
         tee build/ci/left-out-$config.log; [ \${PIPESTATUS[0]} -eq 0 ] && \
         grep -q '^SIGNOFF PARTIAL' build/ci/left-out-$config.log"
     figures=$(python3 -c "import json, sys
-report = json.load(open('build/signoff/$config-sample-left-out/report.json'))
+report = json.load(open('build/signoff/$config-full-left-out/report.json'))
 figures = {k: v for k, v in report['figures'].items() if k.startswith('kit_median_error_')}
 if not figures:
     sys.exit('no kit median in the report')
 print(', '.join(f'{k} {v:.2f}' for k, v in sorted(figures.items())))") || { failed+=("left out $config"); continue; }
-    left_out_figures+=("$config left out ($(grep -o 'cells = .*' "signoff/sets/$config-sample-left-out.toml")): $figures")
+    left_out_figures+=("$config left out ($(grep -o 'cells = .*' "signoff/sets/$config-full-left-out.toml")): $figures")
 done
 
 echo

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whether a signoff configuration has nothing to judge in a set, every cell of it being left out."""
+"""Whether a signoff configuration has nothing to judge in a set: no job of it, or every cell of it left out."""
 import sys
 import tomllib
 from pathlib import Path
@@ -49,8 +49,9 @@ def main(config, set_name):
             if lib == library and corner in corners]
     left_out = set(rows("sets/left-out", 3))
     if not jobs:
-        print(f"{config} {set_name}: the set has no job of {library} at {', '.join(corners)}")
-        return 1
+        print(f"not run: the {set_name} set has no job of {library} at {', '.join(corners)}, so there is no "
+              f"{set_name} library of {config} to judge")
+        return 0
     kept = [job for job in jobs if job not in left_out]
     if kept:
         print(f"{config} {set_name}: signoff/sets/{config}-{set_name}.toml is missing, and these cells are "

@@ -1,13 +1,13 @@
 #!/usr/bin/env bash
 # A playback that fails must leave no report behind, so that running the step again
-# simulates again and fails again. Uses the kit-comparison library of the sample, with one
+# simulates again and fails again. Uses the delivered library of the sample, with one
 # setup value moved in a copy, at grid point 0-0.
 set -u
 cd "$(dirname "$0")/.."
-library=zoset_sky130_fd_sc_hdll__tt_025C_1v80.lib
+library=zoset_sky130_fd_sc_hdll__ss_125C_1v60.lib
 built=build/lib/sample/$library
 work=build/ci/playback-rerun
-report=$work/playback/sky130_fd_sc_hdll/tt_025C_1v80/dfrtp_2.0-0.txt
+report=$work/playback/sky130_fd_sc_hdll/ss_125C_1v60/dfrtp_2.0-0.txt
 fail() { echo "playback_rerun_test: $*" >&2; exit 1; }
 
 [ -f "$built" ] || fail "$built is missing; run make sample first"
