@@ -421,17 +421,22 @@ Run                                Core-minutes  Minutes on 8 cores
 ``make -j 8 full`` at f7c9672      322.2         42.7 (2)
 ``make check`` at 29a6f97          360.3         48.7
 ``make -j 8 full`` at 31a41f2      315.3         41.9 (3)
+``make -j 6 full`` at 4070567      205.6         34.8 (4)
+``make check`` at da44064          34.7          7.8 (5)
+``make check`` at da44064          34.6          18.8 on 2 cores (5)
 =================================  ============  ==================
 
 (1) Two clean clones ran ``make -j 8 sample`` side by side, so the minutes are those of 16
 workers on 8 cores. (2) After the sample in the same clone, so it ran only the jobs and the
 playback that the sample had not. The two together are the full set's 564.7 core-minutes at
 that commit. (3) From an empty cache in a clean clone, with a second full run, of commit
-7bc9ac3, beside it at nice 19, which took the cores that the first left idle.
+7bc9ac3, beside it at nice 19, which took the cores that the first left idle. (4) On six
+cores, beside a ``make check`` pinned to the other two. (5) The one-job sample, on clean clones:
+elapsed minutes from the first step to the last, on 8 cores and under ``taskset -c 0,1``.
 
-The minutes of ``make check`` add up its steps in sequence, with the unit steps counted in the
-sample's time because they run beside it. The Benchmark report gives the full run at 31a41f2,
+The minutes of the earlier ``make check`` rows add up its steps in sequence, with the unit steps
+counted in the sample's time because they run beside it. The Benchmark report gives the full run at 31a41f2,
 with the split of one job by purpose before and after the cost work and the targets with their
-runs. No run in the table meets its budget
-(180 core-minutes for the full run, 90 core-minutes and 30 minutes for ``make check``), and
-both budgets stand on ``signoff/pending``.
+runs. No full run in the table meets its budget of 180 core-minutes, which stands on
+``signoff/pending``. ``make check`` with the one-job sample meets its budget of 90 core-minutes
+and 30 minutes, and ends within 60 minutes on 2 cores.

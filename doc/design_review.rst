@@ -87,11 +87,12 @@ yet says so and stands on ``signoff/pending``.
        runs and fault rebuilds that miss the cache, the sample came to about 246
        core-minutes, 123 minutes on 2 cores.
      - high
-     - The sample is hdll dfrtp_2 and hd dfxtp_1, each at the three corners of its library,
-       and ``make check`` prints its own core-minutes per step. ``make check`` took 296.2
-       core-minutes at commit e23eb55, 304.7 at commit 94c866c and 360.3 at commit 29a6f97,
-       above the 90 core-minute
-       budget, which stands on ``signoff/pending`` (``zoset:budget:ci``).
+     - ``make check`` prints its own core-minutes per step. With a sample of hdll dfrtp_2 and
+       hd dfxtp_1 at the three corners of each library it took 296.2 core-minutes at commit
+       e23eb55, 304.7 at commit 94c866c and 360.3 at commit 29a6f97, above the 90 core-minute
+       budget. With the one-job sample of DR-35 it took 34.7 core-minutes and 7.8 minutes on
+       8 cores at commit da44064, and 34.6 core-minutes and 18.8 minutes under
+       ``taskset -c 0,1``.
      - The step table that ``make check`` prints.
    * - DR-8
      - hd dfrtp_2, data slew 1.5 ns: a trace from (s0, T) to (S, t0) is at least 2.8 ns long.
