@@ -7,8 +7,7 @@ from pathlib import Path
 
 # Files a cell's jobs read, besides its own description cells/CELL.cell. The hdll netlist
 # conversion is part of src/; the hd netlists come from magic/.
-SHARED = ["src", "CMakeLists.txt", "Makefile", "decks", "cells/plan.txt", "signoff/hd.limits.toml",
-          "signoff/hdll.limits.toml", "signoff/hd-kit.limits.toml", "signoff/hdll-kit.limits.toml"]
+SHARED = ["src", "CMakeLists.txt", "Makefile", "decks", "cells/plan.txt", "signoff/*.limits.toml"]
 EXTRACTED = {"sky130_fd_sc_hd": ["magic"], "sky130_fd_sc_hdll": []}
 
 RUN = re.compile(r"^\s*(?:\*|#)\s*Run: make \w[\w-]* at commit ([0-9a-f]{7,40})( \(cells left out\))?\s*$")
@@ -44,8 +43,8 @@ def cells_of(path):
         if not match:
             raise Garbled(f"{path}: not named zoset_LIBRARY__CORNER.lib")
         library, corner = match.groups()
-        cells = [name.removeprefix(library + "__") for name in
-                 (CELL_GROUP.match(line).group(1) for line in text.splitlines() if CELL_GROUP.match(line))]
+        names = [match.group(1) for match in map(CELL_GROUP.match, text.splitlines()) if match]
+        cells = [name.removeprefix(library + "__") for name in names]
         if not cells or any(cell.startswith("sky130_") for cell in cells):
             raise Garbled(f"{path}: no cell group of {library}")
     else:

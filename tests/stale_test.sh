@@ -24,7 +24,7 @@ fresh() {
     echo "pins" > cells/dfxtp_1.cell
     echo "# magic" > magic/extract.tcl
     echo "notes" > doc/notes.rst
-    touch CMakeLists.txt Makefile signoff/pending
+    touch CMakeLists.txt Makefile signoff/pending signoff/hd.limits.toml
     git add -A
     git commit -qm one
     made=$(git rev-parse --short HEAD)
@@ -90,7 +90,8 @@ fresh
 echo "int x;" > src/new.cpp
 expect untracked_source 1 "src/new.cpp"
 
-for file in CMakeLists.txt Makefile decks/constraint.sp cells/plan.txt cells/dfrtp_2.cell magic/extract.tcl; do
+for file in CMakeLists.txt Makefile decks/constraint.sp cells/plan.txt cells/dfrtp_2.cell magic/extract.tcl \
+    signoff/hd.limits.toml; do
     fresh
     echo "change" >> "$file"
     git commit -qam "$file"
